@@ -1,0 +1,16 @@
+"""Layout scripts, one per cell."""
+
+from importlib import import_module
+
+CELLS = {
+    "atslice_tap_1": "tap",
+    "atslice_xor2_1": "xor2",
+    "atslice_maj3_1": "maj3",
+}
+
+
+def draw(name, rules, template, sizing):
+    if name not in CELLS:
+        raise KeyError(f"no layout script for cell {name!r}")
+    module = import_module(f"atslice.cells.{CELLS[name]}")
+    return module.draw(name, rules, template, sizing[name]["balanced"])

@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the
+request and the plan. Each row below is a fault they showed with a failing
+case, the fix taken into the plan, and the test or run that must show the fix.
+Status says what the project holds today. Rows R1 to R8 come from the first
+review. Rows S1 to S5 are the cases of a second review of the plan, found by
+reading the plan and the specification without simulation. Each held when it
+was checked against the plan by reasoning, and each concerns a part that is
+not built yet, so its rule stands in the part's row of ``signoff/pending``
+until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - On a 2-core machine, naive characterisation, setup and hold searches
+       and critical-charge bisection add up to 3 to 5 CPU-hours, so CI misses
+       60 minutes by a factor of 2 or more.
+     - blocker
+     - Budget set for 2 workers. Side states screened at one point, full
+       tables for the slowest, transients cut to the settling window, one
+       ngspice process per cell and corner, bracketed bisections, strike
+       vectors grouped, one shared worker pool. No table, corner or node is
+       dropped.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone under 60 minutes,
+       each stage's time printed.
+     - Stage times are printed. The simulation work is not written yet, so
+       the budget is not yet tested.
+   * - R2
+     - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
+       the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
+       rising.
+     - blocker
+     - The master is a second, explicit state in Liberty (latch group or
+       statetable) and Verilog. ``legal = "!(DP ^ DN)"`` only with a written
+       reason if OpenSTA or Yosys can't read the exact form.
+     - ``signoff run --only logic,liberty`` on TSDFF at tt and ss; a pytest
+       replaying 10, 00, 01, CK rising; the hold-on-disagree bench.
+     - TSDFF is not drawn yet (pending).
+   * - R3
+     - Gate-array sizing as widest NMOS and widest PMOS per type leaves inv,
+       nand3 and nor3 equal to their balanced cells, so the carry-through
+       study compares a chain with itself.
+     - serious
+     - Every device of a gate takes the width of the widest device of its
+       balanced version. The ``_ga`` cells have their own Liberty file and
+       are exempt from the balance rule.
+     - The sizing loader refuses any other gate-array width;
+       ``tests/test_tables.py`` checks one width equal to the balanced
+       maximum and a netlist that differs.
+     - Loader rule and tests in place for XOR2. The other ``_ga`` cells are
+       not drawn yet (pending).
+   * - R4
+     - Signoff extracts, benches and faults only listed cells, and probes
+       only nets labelled in the top cell, so a temporal-separation bench on
+       ``atslice_dp8`` can't see net S.
+     - serious
+     - The slice is its own listed cell (``atslice_slice_fa``,
+       ``row = false``) with S labelled in its top cell.
+     - A clean ``signoff run`` passes the temporal-separation rows on the
+       slice, and the DN-tied-to-DP fault fails them.
+     - Slice not built yet (pending).
+   * - R5
+     - With a pulse of TD + step, both flip-flop inputs are wrong together
+       for one step only, and a step under about 100 ps fails the long-pulse
+       half at every offset. TD measured inside the faulted slice becomes 0.
+     - serious
+     - The step, stated per corner, is at least TSDFF's measured capture
+       time with both inputs wrong. TD comes from a second extracted TSDLY
+       carrying the slice's DN load. A width sweep places the boundary.
+     - At tt and ss, both polarities: short pulse ignored at every offset,
+       long pulse latched. Under the DN-tied fault the short pulse is
+       latched.
+     - Not built yet (pending).
+   * - R6
+     - One guard-ring contact removed from a row at the kit's minimum pitch
+       leaves a gap under any sensible pitch rule, and abutted rings mask a
+       tap missing on an inner shared edge.
+     - serious
+     - The hardening deck derives every tap site from the rule table and
+       template per slice origin and requires a contact stack at each, in the
+       lone slice and in every slice of the macro. The fault is planted at
+       bit 3.
+     - The ``[[fault]]`` fails with a missing tap at bit 3; a short test does
+       the same at bit 0's outer edge.
+     - Hardening deck not written yet (pending).
+   * - R7
+     - The balance rule read from Liberty alone misses a swapped
+       ``cell_rise``/``cell_fall`` in a balanced cell and can hide about 15%
+       of imbalance inside signoff's 5%.
+     - serious
+     - Direct ngspice checks at each arc's worst-ratio point, and at one
+       point per cell the Liberty's rise and fall each within 1% of a direct
+       run.
+     - Two deliberate-bug patches (tables swapped; one rise table scaled by
+       1.06) each fail pytest.
+     - Characteriser not written yet (pending).
+   * - R8
+     - A slew axis ending at 200 ps is below what our cells drive at ss into
+       40 fF (about 313 to 333 ps).
+     - minor
+     - The slew axis reaches the largest output slew of the ss tables.
+     - A pytest that each ss table's largest output transition is at most
+       its largest slew index.
+     - Characteriser not written yet (pending).
+   * - S1
+     - A strike that holds S wrong from 0.5 to 1.5 ns, shorter than TD =
+       1.3 ns, with new data at 0 and CK at 1.4 ns: DP and DN are never both
+       high before the edge, so the master keeps the old 0. Static timing
+       with one TD passes.
+     - serious
+     - S must settle TD plus the longest tolerated pulse before the clock
+       edge. That sum is TSDFF's setup on S, TD and the 5 ns target are
+       recomputed with it, and the temporal-separation bench also runs with
+       new data arriving at that limit.
+     - Temporal-separation bench with data changing in the struck cycle.
+     - Not built yet (pending).
+   * - S2
+     - The balance check reads tables of the slowest side state, so a rise
+       from one side state and a fall from another can look balanced while a
+       pulse through MAJ3 with B and C held changes width by a third of its
+       mean.
+     - serious
+     - Rise is compared with fall within the same side state, for every side
+       state that sensitises the input, over the stated slews and loads at
+       both corners.
+     - The balance invariant run by side state.
+     - Characteriser not written yet (pending). The XOR2 and MAJ3 drawn here
+       send both edges of one side state through the same devices.
+   * - S3
+     - An ion that reaches FA's S drain and TSDLY's output drain in row 0
+       sets DP and DN wrong together. Pairs are listed per cell, and neither
+       cell holds state, so the pair is never listed or measured.
+     - serious
+     - The double-strike bench also runs on the extracted slice, and the
+       pairs it finds across cells are measured in the slice and in
+       ``atslice_dp8``.
+     - Sensitive-pair measurement on the slice and the macro.
+     - Not built yet (pending).
+   * - S4
+     - Strike vectors grouped by the struck node's driver inputs put every
+       CK = 1 vector of TSDFF's CKN into one class, so the vector with DP and
+       DN opposite to the stored bit, which upsets, can be skipped.
+     - serious
+     - Vectors are grouped only when the driver inputs, the stored state and
+       the side inputs on every path from the struck node to an output or
+       storage node are all equal.
+     - A critical-charge case on CKN with both data cases.
+     - Not built yet (pending).
+   * - S5
+     - The test bit's pulse grows in one polarity and shrinks in the other
+       through the 24-gate chain, and the final XOR with D picks which. A
+       study run with the shrinking polarity sizes TD too short.
+     - serious
+     - The carry-through study runs at a stated charge for both values of D
+       and both strike directions, reports the widest pulse for each sizing,
+       and TD is sized from the widest balanced one.
+     - The carry-through study's report.
+     - Not built yet (pending).

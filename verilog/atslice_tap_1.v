@@ -1,0 +1,4 @@
+// atslice_tap_1: well and substrate ties, no logic
+`timescale 1ns / 1ps
+module atslice_tap_1 ();
+endmodule
