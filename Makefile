@@ -3,16 +3,18 @@
 PYTHON ?= python3
 CONFIG := signoff/atslice.toml
 SHELL := /bin/bash
-export TIMEFORMAT := == %R s
+export TIMEFORMAT := == took %R s
 
 .PHONY: all gds lef views test pytest signoff clean
 
 all: gds lef
 
 gds:
+	@echo "== build GDS"
 	time $(PYTHON) -m atslice.build --out build/gds
 
 lef: gds
+	@echo "== write LEF"
 	time $(PYTHON) -m atslice.views --gds build/gds --out build/lef
 
 # copy rebuilt views over the committed ones, after a deliberate change
@@ -20,9 +22,11 @@ views: lef
 	cp build/lef/*.lef lef/
 
 pytest:
+	@echo "== pytest"
 	time $(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "== signoff run"
 	time signoff run $(CONFIG)
 
 test: all pytest signoff

@@ -2,9 +2,12 @@
 
 from dataclasses import dataclass, field
 
+import math
+
 import klayout.db as db
 
 DBU = 0.001
+OPEN = math.inf
 
 
 def nm(um):
@@ -22,6 +25,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.grid = nm(rules.grid)
+        self.height = nm(template.site_height)
         self.layer_index = {
             key: self.layout.layer(layer, datatype)
             for key, (layer, datatype) in rules.layers.items()
@@ -29,6 +33,10 @@ class Canvas:
 
     def rule(self, key):
         return nm(self.rules[key])
+
+    def area(self, key):
+        """An area rule in square nm."""
+        return round(self.rules[key] / DBU ** 2)
 
     def row(self, key):
         return nm(self.template.row[key])
@@ -94,8 +102,7 @@ class Canvas:
 
     def min_area_width(self, height):
         """Width a Metal1 piece of this height needs for M1.d."""
-        area = round(self.rules["metal1_area"] * 1e6)
-        return self.snap(-(-area // height) + self.grid)
+        return self.snap(-(-self.area("metal1_area") // height) + self.grid)
 
     # wires
 
@@ -117,6 +124,11 @@ class Canvas:
                      max(x1, x2) + half, max(y1, y2) + half)
 
     # row frame
+
+    def sites_for(self, used):
+        """Fewest sites that hold `used` nm of devices with half an Activ space at each side."""
+        site = nm(self.template.site_width)
+        return -(-(used + self.rule("activ_space")) // site)
 
     def frame(self, sites):
         """Boundary, rails, NWell and pSD of a row cell that is `sites` CoreSites wide."""

@@ -30,7 +30,8 @@ def test_vsub_never_touches_vss(inputs):
     ptap_contacts = region(canvas, "Cont") & region(canvas, "pSD")
     assert not ptap_contacts.is_empty()
     vsub_metal1 = metal1.interacting(ptap_contacts)
-    rail = db.Region(db.Box(0, -220, canvas.width, 220))
+    half_rail = round(inputs[1].row["rail_width"] * 500)
+    rail = db.Region(db.Box(0, -half_rail, canvas.width, half_rail))
     assert vsub_metal1.interacting(rail).is_empty()
     assert not region(canvas, "Metal2").interacting(region(canvas, "Via1") & vsub_metal1).is_empty()
 

@@ -1,11 +1,10 @@
 """atslice_maj3_1: X = maj(A, B, C), columns INV C A A B B C with A and B bridged in poly."""
 
-from atslice.geometry import Canvas, contacted_width, gate_poly, nm, strip, to_rail, windows
+from atslice.geometry import OPEN, Canvas, contacted_width, gate_poly, nm, strip, to_rail, windows
 
 
 def draw(name, rules, template, devices):
     canvas = Canvas(name, rules, template)
-    canvas.frame(8)
     low, high = windows(canvas)
     poly = canvas.rule("poly_width")
     half = canvas.rule("cont_size") // 2
@@ -27,6 +26,7 @@ def draw(name, rules, template, devices):
     inverter_vss = max(middle, pad_left_gap + 2 * pad + poly_space - poly)
     widths = [end, inverter_vss, beside_pad, middle, poly_space, middle, beside_pad, end]
     used = sum(widths) + 7 * poly
+    canvas.frame(canvas.sites_for(used))
     x0 = canvas.snap((canvas.width - used) // 2)
     columns, x = [], x0
     for width in widths[:-1]:
@@ -43,8 +43,8 @@ def draw(name, rules, template, devices):
     below_strap = track_xn - m1_half - m1_space - cap
     above_strap = track_xp + m1_half + m1_space + cap
 
-    n_window = {"VSS": (-10 ** 6, below_strap), "X": (low, below_strap), "XB": (low, below_strap)}
-    p_window = {"VDD": (above_strap, 10 ** 6), "X": (above_strap, high), "XB": (above_strap, high)}
+    n_window = {"VSS": (-OPEN, below_strap), "X": (low, below_strap), "XB": (low, below_strap)}
+    p_window = {"VDD": (above_strap, OPEN), "X": (above_strap, high), "XB": (above_strap, high)}
     series = []
     for kind, rail, inner in (("n", "VSS", ("N3", "N1", "N2")), ("p", "VDD", ("P3", "P1", "P2"))):
         prefix = "MN" if kind == "n" else "MP"

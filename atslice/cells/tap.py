@@ -39,7 +39,7 @@ def draw(name, rules, template, devices):
     middle = (bottom + top) // 2
     canvas.via1(centre, middle)
     half_wire = canvas.rule("metal2_width") // 2
-    length = canvas.snap(canvas.rule("metal2_area") * 1000 // canvas.rule("metal2_width")) + size
+    length = canvas.snap(canvas.area("metal2_area") // canvas.rule("metal2_width")) + size
     pin = db.Box(centre - half_wire, middle - length // 2, centre + half_wire, middle + length // 2)
     canvas.pin("Metal2", pin, "VSUB")
     return canvas

@@ -2,12 +2,11 @@
 
 import klayout.db as db
 
-from atslice.geometry import Canvas, contacted_width, gate_poly, nm, strip, to_rail, windows
+from atslice.geometry import OPEN, Canvas, contacted_width, gate_poly, nm, strip, to_rail, windows
 
 
 def draw(name, rules, template, devices):
     canvas = Canvas(name, rules, template)
-    canvas.frame(8)
     low, high = windows(canvas)
     poly = canvas.rule("poly_width")
     space = canvas.rule("activ_space")
@@ -18,6 +17,7 @@ def draw(name, rules, template, devices):
     # column plan: diffusion widths shared by both strips
     widths = [end, middle, gap, middle, middle, end]
     used = sum(widths) + 5 * poly
+    canvas.frame(canvas.sites_for(used))
     x0 = canvas.snap((canvas.width - used) // 2)
     columns = []
     x = x0
@@ -38,19 +38,19 @@ def draw(name, rules, template, devices):
     cap = canvas.rule("metal1_cont_endcap")
 
     # NMOS: NOR2 pull-down, then the AOI21 pull-down
-    n_window = {"NAB": (low, 10 ** 6), "X": (low, 10 ** 6)}
+    n_window = {"NAB": (low, OPEN), "X": (low, OPEN)}
     nmos, _ = strip(canvas, "n", x0, [
         ("VSS", True), ("MN_NA", "A"), ("NAB", True, middle), ("MN_NB", "B"),
         ("VSS", True, gap), ("MN_XN", "NAB"), ("X", True), ("MN_XB", "B"),
         ("NX", False, middle), ("MN_XA", "A"), ("VSS", True)], devices, n_window)
 
     # PMOS: NOR2 series stack, a break, then the AOI21 pull-up
-    p_window = {"NAB": (-10 ** 6, high), "X": (-10 ** 6, high),
+    p_window = {"NAB": (-OPEN, high), "X": (-OPEN, high),
                 "PX": (strap_bottom + cap, high),
-                "VDD": (strap_top + canvas.rule("metal1_space") + cap, 10 ** 6)}
+                "VDD": (strap_top + canvas.rule("metal1_space") + cap, OPEN)}
     nor_p, _ = strip(canvas, "p", x0, [
         ("VDD", True), ("MP_NA", "A"), ("PN", False, middle), ("MP_NB", "B"),
-        ("NAB", True)], devices, {"NAB": (-10 ** 6, high)})
+        ("NAB", True)], devices, {"NAB": (-OPEN, high)})
     aoi_p, _ = strip(canvas, "p", columns[2] - poly // 2 - end, [
         ("X", True), ("MP_XN", "NAB"), ("PX", True), ("MP_XB", "B"),
         ("VDD", True), ("MP_XA", "A"), ("PX", True)], devices, p_window)
@@ -86,8 +86,7 @@ def draw(name, rules, template, devices):
     landing = via_half + canvas.rule("metal1_via1_enclosure")
     via_cap = via_half + canvas.rule("metal1_via1_endcap")
     y_n = track_a - canvas.rule("metal1_width") // 2 - canvas.rule("metal1_space") - via_cap
-    area = round(canvas.rules["metal1_area"] * 1e6)
-    landing_height = canvas.snap(-(-area // (2 * landing)) + canvas.grid)
+    landing_height = canvas.min_area_width(2 * landing)
     for n_region, p_region in ((nmos[1], nab_p), (nmos[3], aoi_p[0])):
         y_p = p_region.bar.top - via_cap
         canvas.box("Metal1", n_region.x - landing, min(n_region.bar.bottom, y_n + via_cap - landing_height),
