@@ -69,3 +69,40 @@ def test_contact_column_needs_room(inputs):
 def test_unknown_cell_fails(inputs):
     with pytest.raises(KeyError, match="no layout script"):
         draw("atslice_nokit_1", *inputs)
+
+
+def test_sites_for_rounds_up_just_past_a_site(inputs):
+    rules, template, _ = inputs
+    canvas = Canvas("case", rules, template)
+    site, space = 480, 210
+    assert canvas.sites_for(8 * site - space) == 8
+    assert canvas.sites_for(8 * site - space + 1) == 9
+
+
+def test_contact_column_second_contact_just_fits(inputs):
+    rules, template, _ = inputs
+    canvas = Canvas("case", rules, template)
+    assert len(contact_column(canvas, 0, 0, 499)[0]) == 1
+    assert len(contact_column(canvas, 0, 0, 500)[0]) == 2
+
+
+@pytest.mark.parametrize("order", ["narrow first", "wide first"])
+def test_activ_steps_clear_of_the_narrow_gate(inputs, order):
+    rules, template, _ = inputs
+    from atslice.tables import Device
+    devices = {"narrow": Device(0.36, 0.13, 1), "wide": Device(0.60, 0.13, 1)}
+    gates = [("narrow", "A"), ("wide", "B")]
+    if order == "wide first":
+        gates.reverse()
+    canvas = Canvas("case", rules, template)
+    canvas.frame(6)
+    regions, placed = strip(canvas, "n", 300, [("VSS", True), gates[0], ("X", True), gates[1], ("VSS", True)], devices)
+    activ = region(canvas, "Activ").merged()
+    narrow = next(gate for gate in placed if gate.device == "narrow")
+    wide = next(gate for gate in placed if gate.device == "wide")
+    assert regions[1].top == wide.top
+    # no Activ beside the narrow gate's poly above its channel, within Gat.d
+    band = db.Box(narrow.x - 65 - 70, narrow.top, narrow.x + 65 + 70, wide.top)
+    assert (activ & db.Region(band)).is_empty()
+    # the wide device keeps its full width beside its own poly
+    assert not (activ & db.Region(db.Box(wide.x - 70, wide.top - 10, wide.x + 70, wide.top))).is_empty()
