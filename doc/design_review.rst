@@ -11,6 +11,13 @@ was checked against the plan by reasoning, and each concerns a part that is
 not built yet, so its rule stands in the part's row of ``signoff/pending``
 until the part lands.
 
+The plan with S1 to S5 taken in was reviewed again by a reviewer who read only
+the request and the amended plan. The reviewer ran schematic-level ngspice
+stand-ins (kit PSP models, its own sizings, tt and ss) and read the kit's
+Liberty files, so its figures are indicative. Rows T1 to T9 are its findings.
+Each fix is taken into the plan, and since every part concerned is not built
+yet, it is written into that part's row of ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 17 10
@@ -166,3 +173,100 @@ until the part lands.
        and TD is sized from the widest balanced one.
      - The carry-through study's report.
      - Not built yet (pending).
+   * - T1
+     - The S1 setup leaves out the master's capture time. New data at the
+       setup limit, struck back to the old value just as DN settles, brings
+       DP and DN into agreement 10 ps before the edge against a capture time
+       of about 100 ps, so the old bit is stored.
+     - serious
+     - The setup on S is TD plus the tolerated width plus the measured
+       capture time. The bench places its pulse relative to the new data's
+       arrival, leading edge just before DN settles, at both polarities.
+     - Temporal-separation bench, struck-cycle case.
+     - Not built yet (pending).
+   * - T2
+     - TSDFF's netlist holds no TSDLY, so a setup of TD plus width on DP
+       can't be re-simulated from the cell and is not what a direct run of
+       the cell measures.
+     - serious
+     - TSDFF's Liberty keeps the cell's own setup and hold. The extra margin
+       is a setup constraint on the DP endpoints in the macro and block
+       timing, stated in the datasheet.
+     - Signoff's arcs on TSDFF; the block's timing constraints.
+     - Not built yet (pending).
+   * - T3
+     - With S1's longer setup, a TD of 1.3 ns at tt (about 2 ns at ss by
+       the kit's tt-to-ss delay ratio) gives an 8-bit path of about 6 ns
+       at ss against the 5 ns target.
+     - minor
+     - TD at most about 0.95 ns at tt (about 1.45 ns at ss).
+     - The block's timing at ss.
+     - Not built yet (pending).
+   * - T4
+     - S2 with full tables for every sensitising side state needs about
+       9,000 runs for CMP42 alone, 55 to 68 minutes on 2 workers.
+     - blocker
+     - Full tables only for the state the Liberty keeps. Every other state
+       is run at the four corners of the slew and load box and at its
+       worst-ratio point, and balance is judged on those direct runs.
+     - ``taskset -c 0,1 bash .ci/run`` under 60 minutes with the balance
+       study in place.
+     - Not built yet (pending).
+   * - T5
+     - S3 over every cross-cell node pair of the slice is about 5,700 runs,
+       66 minutes on 2 workers at tt alone.
+     - blocker
+     - Pairs are pruned by structure. A pair can defeat TSDFF only with one
+       node reaching DP and the other DN, the DN-side section or a storage
+       node, so S is struck with the widest pulse and paired with TSDLY's
+       nodes and TSDFF's DN-side nodes. Every FA drain stays in the spacing
+       measurement.
+     - The pair study's run count and time, printed in CI.
+     - Not built yet (pending).
+   * - T6
+     - The slice's second row is flipped about the shared VDD rail, so the
+       two PMOS bands are 0.96 um apart in one NWell. TSDLY's output PMOS
+       drain and TSDFF's DP-side PMOS node form a sensitive pair that no
+       horizontal order keeps apart.
+     - serious
+     - The template fixes the x ranges of TSDLY's output stage and of
+       TSDFF's DP-side and DN-side devices with their gap, and that gap is
+       measured in the slice and in ``atslice_dp8`` before the bit pitch is
+       fixed.
+     - Pair spacing on the slice and macro.
+     - Not built yet (pending).
+   * - T7
+     - S4's finer classes raise CMP42's critical-charge search from about 63
+       to 133 CPU-minutes.
+     - serious
+     - Bisect once per driver class, then check each finer class at the two
+       bracket charges. A class that fails the check gets its own bisection.
+     - The strike study's run count and time, printed in CI.
+     - Not built yet (pending).
+   * - T8
+     - The test bit's pulse width is set mostly by the source's fall time,
+       not its charge: 296 ps at 500 fC with tau_f 50 ps against 790 ps
+       with 300 ps (kit inv_1 at tt in the reviewer's run), so a charge
+       alone can leave TD three times short.
+     - serious
+     - Charge and tau_f are stated together as the threat. The study sweeps
+       tau_f (50, 150 and 300 ps), TD is sized at ss for the widest pulse
+       under the T3 ceiling, and the tau_f at which protection ends is
+       reported.
+     - Carry-through study report.
+     - Not built yet (pending).
+   * - T9
+     - The target inverters are driven from D, so each D value allows one
+       strike direction, and two of S5's four runs give no pulse, which a
+       failed measurement would turn into a CI failure.
+     - minor
+     - The strike direction follows from D, and a run that can give no
+       pulse reports "no pulse" as a stated result.
+     - Carry-through study report.
+     - Not built yet (pending).
+
+The reviewer also found, in a MAJ3 sizing sweep of its own, a worst imbalance
+of 8.9% with the same cyclic order of series devices in both networks and 5.9%
+with opposite orders. The drawn MAJ3 uses the same order in both networks, so
+its poly columns run straight. The balance study will show whether it meets
+the 10% rule once the characteriser exists.
