@@ -198,8 +198,10 @@ def strip(canvas, kind, x0, items, devices, window=None):
     """Draw one diffusion strip of series devices.
 
     items alternate diffusion and gate, starting and ending with diffusion:
-    diffusion is (net, contacted) and gate is (device, net). A contacted
-    diffusion gets a column of contacts, an uncontacted one the poly space.
+    diffusion is (net, contacted) or (net, contacted, least width) and gate
+    is (device, net). A contacted diffusion gets a column of contacts, an
+    uncontacted one the poly space, unless a least width asks for more so
+    that two strips keep their gates in line.
     window maps a net to the (bottom, top) span its contacts may use.
     NMOS strips stand on the template's nmos_floor, PMOS strips hang from pmos_ceiling.
     """
