@@ -1,8 +1,7 @@
 """Drawing primitives for row cells on klayout.db, in database units (1 nm)."""
 
-from dataclasses import dataclass, field
-
 import math
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -133,9 +132,9 @@ class Canvas:
     def frame(self, sites):
         """Boundary, rails, NWell and pSD of a row cell that is `sites` CoreSites wide."""
         width = sites * nm(self.template.site_width)
-        height = nm(self.template.site_height)
+        height = self.height
         half_rail = self.row("rail_width") // 2
-        self.width, self.height = width, height
+        self.width = width
         self.box("prBoundary", 0, 0, width, height)
         rail = self.template.row["rail_layer"]
         self.pin(rail, db.Box(0, -half_rail, width, half_rail), "VSS")

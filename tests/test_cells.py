@@ -3,7 +3,8 @@ import pytest
 
 from atslice.cells import CELLS, draw
 from atslice.geometry import Canvas, contact_column, strip
-from atslice.tables import load_rules, load_sizing, load_template
+from atslice.geometry import nm
+from atslice.tables import Device, load_rules, load_sizing, load_template
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +75,7 @@ def test_unknown_cell_fails(inputs):
 def test_sites_for_rounds_up_just_past_a_site(inputs):
     rules, template, _ = inputs
     canvas = Canvas("case", rules, template)
-    site, space = 480, 210
+    site, space = nm(template.site_width), nm(rules["activ_space"])
     assert canvas.sites_for(8 * site - space) == 8
     assert canvas.sites_for(8 * site - space + 1) == 9
 
@@ -89,7 +90,6 @@ def test_contact_column_second_contact_just_fits(inputs):
 @pytest.mark.parametrize("order", ["narrow first", "wide first"])
 def test_activ_steps_clear_of_the_narrow_gate(inputs, order):
     rules, template, _ = inputs
-    from atslice.tables import Device
     devices = {"narrow": Device(0.36, 0.13, 1), "wide": Device(0.60, 0.13, 1)}
     gates = [("narrow", "A"), ("wide", "B")]
     if order == "wide first":
@@ -102,7 +102,8 @@ def test_activ_steps_clear_of_the_narrow_gate(inputs, order):
     wide = next(gate for gate in placed if gate.device == "wide")
     assert regions[1].top == wide.top
     # no Activ beside the narrow gate's poly above its channel, within Gat.d
-    band = db.Box(narrow.x - 65 - 70, narrow.top, narrow.x + 65 + 70, wide.top)
+    reach = nm(rules["poly_width"]) // 2 + nm(rules["poly_activ_space"])
+    band = db.Box(narrow.x - reach, narrow.top, narrow.x + reach, wide.top)
     assert (activ & db.Region(band)).is_empty()
     # the wide device keeps its full width beside its own poly
-    assert not (activ & db.Region(db.Box(wide.x - 70, wide.top - 10, wide.x + 70, wide.top))).is_empty()
+    assert not (activ & db.Region(db.Box(wide.x - reach, wide.top - 10, wide.x + reach, wide.top))).is_empty()
