@@ -29,7 +29,9 @@ A value the generators need is added to the tables first. No PCell is used.
 | `atslice_maj3_1` | X = AB + AC + BC (symmetric complex gate and inverter) | 8 | 14.52 |
 | `atslice_tap_1` | ntap1 to VDD, ptap1 to VSUB | 2 | 3.63 |
 
-The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`.
+The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
+as run by `.ci/run` on a clean clone at commit c2e597c (also in that run's
+`build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. The NMOS body of a logic cell
 is the body-only port `VSUB`, and a row needs an `atslice_tap_1` at least
