@@ -5,9 +5,9 @@ CONFIG := signoff/atslice.toml
 SHELL := /bin/bash
 export TIMEFORMAT := == took %R s
 
-.PHONY: all gds lef views test pytest signoff clean
+.PHONY: all gds lef extract characterise liberty verilog views test pytest signoff clean
 
-all: gds lef
+all: gds lef extract characterise liberty verilog
 
 gds:
 	@echo "== build GDS"
@@ -17,9 +17,28 @@ lef: gds
 	@echo "== write LEF"
 	time $(PYTHON) -m atslice.views --gds build/gds --out build/lef
 
+extract: gds
+	@echo "== extract"
+	time signoff extract $(CONFIG)
+
+characterise: extract
+	@echo "== characterise"
+	time $(PYTHON) -m atslice.characterise --out build/char
+
+liberty: characterise lef
+	@echo "== write Liberty"
+	time $(PYTHON) -m atslice.liberty --results build/char --lef build/lef --out build/lib
+
+verilog: liberty
+	@echo "== write Verilog"
+	time $(PYTHON) -m atslice.verilog --lib build/lib --out build/verilog
+
 # copy rebuilt views over the committed ones, after a deliberate change
-views: lef
+views: all
+	mkdir -p lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 pytest:
 	@echo "== pytest"

@@ -40,8 +40,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        dropped.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone under 60 minutes,
        each stage's time printed.
-     - Stage times are printed. The simulation work is not written yet, so
-       the budget is not yet tested.
+     - Stage times are printed. Characterisation of XOR2 and MAJ3 is in CI
+       (every side state with a full table, one ngspice process per cell and
+       corner); strikes, the block and the other faults are not written yet,
+       so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -110,7 +112,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        run.
      - Two deliberate-bug patches (tables swapped; one rise table scaled by
        1.06) each fail pytest.
-     - Characteriser not written yet (pending).
+     - Done. ``tests/test_balance.py`` compares the Liberty with a direct run
+       at every state arc's worst point within 1%, and signoff's ``faults``
+       check runs both patches (``tests/faults/balance_*.patch``), which fail
+       that test.
    * - R8
      - A slew axis ending at 200 ps is below what our cells drive at ss into
        40 fF (about 313 to 333 ps).
@@ -118,7 +123,8 @@ yet, it is written into that part's row of ``signoff/pending``.
      - The slew axis reaches the largest output slew of the ss tables.
      - A pytest that each ss table's largest output transition is at most
        its largest slew index.
-     - Characteriser not written yet (pending).
+     - Done. XOR2 drives 0.575 ns into 40 fF at ss, so the axis ends at
+       0.6 ns; ``test_slew_axis_covers_slow_outputs`` checks every cell.
    * - S1
      - A strike that holds S wrong from 0.5 to 1.5 ns, shorter than TD =
        1.3 ns, with new data at 0 and CK at 1.4 ns: DP and DN are never both
@@ -141,8 +147,9 @@ yet, it is written into that part's row of ``signoff/pending``.
        state that sensitises the input, over the stated slews and loads at
        both corners.
      - The balance invariant run by side state.
-     - Characteriser not written yet (pending). The XOR2 and MAJ3 drawn here
-       send both edges of one side state through the same devices.
+     - Done for XOR2 and MAJ3, whose every sensitising side state has its own
+       timing group and full table. Three XOR2 arcs miss the limit at tt
+       (10.5 to 10.7%) and are listed in ``signoff/pending``.
    * - S3
      - An ion that reaches FA's S drain and TSDLY's output drain in row 0
        sets DP and DN wrong together. Pairs are listed per cell, and neither
@@ -211,7 +218,8 @@ yet, it is written into that part's row of ``signoff/pending``.
        worst-ratio point, and balance is judged on those direct runs.
      - ``taskset -c 0,1 bash .ci/run`` under 60 minutes with the balance
        study in place.
-     - Not built yet (pending).
+     - Not needed yet. XOR2 and MAJ3 have two side states per arc, so every
+       state gets a full table. The screening comes with CMP42 (pending).
    * - T5
      - S3 over every cross-cell node pair of the slice is about 5,700 runs,
        66 minutes on 2 workers at tt alone.

@@ -65,6 +65,11 @@ def draw(name, rules, template, devices):
     px_left, px_right = aoi_p[1], aoi_p[3]
     canvas.box("Metal1", px_left.x - half, strap_bottom, px_right.x + half, strap_top)
 
+    # A PMOS narrower than the gap plan leaves the PX contacts above the strap, so
+    # each PX bar is carried down to it.
+    for region in (px_left, px_right):
+        canvas.box("Metal1", region.bar.left, strap_bottom, region.bar.right, region.bar.top)
+
     # gate columns through the gap
     endcap = canvas.rule("poly_endcap")
     bottom = canvas.row("nmos_floor") - endcap

@@ -1,0 +1,269 @@
+"""Rise and fall balance of our cells, on the Liberty and on direct ngspice runs."""
+
+import argparse
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from atslice.cdl import read_ports
+from atslice.characterise.spice import header, load_corners, netlist, run
+from atslice.liberty import LibertyError, axes, library_name, read, values_of
+from atslice.tables import ROOT
+
+# the specification's box and limit
+BOX_SLEWS_NS = (0.02, 0.2)
+BOX_LOADS_PF = (0.005, 0.04)
+LIMIT_PCT = 10.0
+
+# a Liberty delay against a direct run of the same point
+AGREEMENT_PCT = 1.0
+
+# Gate-array cells are unbalanced by design and the tap has no logic.
+EXEMPT = re.compile(r"_ga_\d+$|^atslice_tap_")
+
+DIRECT_STEP_PS = 1
+DIRECT_EDGE_NS = 4.0
+TOLERANCE = 1e-9
+
+
+class BalanceError(ValueError):
+    """A figure the balance check can't judge."""
+
+
+def imbalance_pct(rise, fall):
+    if rise <= 0 or fall <= 0:
+        raise BalanceError(f"delays must be positive, got rise {rise} and fall {fall}")
+    return abs(rise - fall) / ((rise + fall) / 2) * 100
+
+
+def balanced(rise, fall, limit=LIMIT_PCT):
+    return imbalance_pct(rise, fall) <= limit
+
+
+def agrees(table, direct, limit=AGREEMENT_PCT):
+    if direct <= 0:
+        raise BalanceError(f"direct delay {direct} is not positive")
+    return abs(table - direct) / direct * 100 <= limit
+
+
+def in_box(slew, load):
+    return (BOX_SLEWS_NS[0] - TOLERANCE <= slew <= BOX_SLEWS_NS[1] + TOLERANCE
+            and BOX_LOADS_PF[0] - TOLERANCE <= load <= BOX_LOADS_PF[1] + TOLERANCE)
+
+
+@dataclass
+class StateArc:
+    cell: str
+    related: str
+    output: str
+    when: str
+    sense: str
+    slews: list
+    loads: list
+    rise: list
+    fall: list
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.related}->{self.output}" + (f" when {self.when}" if self.when else "")
+
+
+def state_arcs(library, cell):
+    """The timing groups of a cell that hold one side state each.
+
+    Where an input has groups with `when`, its default group mixes side
+    states and is left out. Where it has one group only, that is its state.
+    """
+    groups = [group for group in library.find("cell") if group.args == [cell]]
+    if len(groups) != 1:
+        raise LibertyError(f"{library.args[0]}: no cell {cell}")
+    found = []
+    for pin in groups[0].find("pin"):
+        by_input = {}
+        for timing in pin.find("timing"):
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise LibertyError(f"{cell}: a timing group of {pin.args[0]} has no related_pin")
+            by_input.setdefault(related, []).append(timing)
+        for related, timings in by_input.items():
+            states = [timing for timing in timings if "when" in timing.attributes]
+            if not states:
+                if len(timings) != 1:
+                    raise LibertyError(f"{cell}: {len(timings)} groups from {related} without when")
+                states = timings
+            for timing in states:
+                tables = {group.kind: group for group in timing.groups}
+                for kind in ("cell_rise", "cell_fall"):
+                    if kind not in tables:
+                        raise LibertyError(f"{cell}: {related}->{pin.args[0]} has no {kind}")
+                rise, fall = values_of(tables["cell_rise"]), values_of(tables["cell_fall"])
+                slews, loads = axes(library, tables["cell_rise"])
+                if axes(library, tables["cell_fall"]) != (slews, loads):
+                    raise LibertyError(f"{cell}: {related}->{pin.args[0]} rise and fall tables have other axes")
+                for values in (rise, fall):
+                    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+                        raise LibertyError(f"{cell}: {related}->{pin.args[0]} table is not "
+                                           f"{len(slews)} by {len(loads)}")
+                found.append(StateArc(cell, related, pin.args[0], timing.attributes.get("when", ""),
+                                      timing.attributes.get("timing_sense", ""), slews, loads, rise, fall))
+    return found
+
+
+def worst_point(arc):
+    """(slew index, load index, imbalance) of the worst point inside the box; the first wins a tie."""
+    worst = None
+    for i, slew in enumerate(arc.slews):
+        for j, load in enumerate(arc.loads):
+            if not in_box(slew, load):
+                continue
+            share = imbalance_pct(arc.rise[i][j], arc.fall[i][j])
+            if worst is None or share > worst[2]:
+                worst = (i, j, share)
+    if worst is None:
+        raise BalanceError(f"{arc.name}: no table point inside the box")
+    return worst
+
+
+def side_state(when):
+    """{pin: level} from a conjunction such as 'A&!C'."""
+    state = {}
+    for literal in when.split("&") if when else []:
+        match = re.fullmatch(r"\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*", literal)
+        if not match:
+            raise BalanceError(f"when {when!r} is not a conjunction of pins")
+        state[match[2]] = 0 if match[1] else 1
+    return state
+
+
+def direct_deck(arc, corner, slew, load):
+    """A plain transient of one point, measured with .meas, apart from the characteriser."""
+    ports = read_ports(ROOT / "cells" / f"{arc.cell}.cdl", arc.cell)
+    state = side_state(arc.when)
+    if arc.sense not in ("positive_unate", "negative_unate"):
+        raise BalanceError(f"{arc.name}: sense {arc.sense!r} has no single output edge per input edge")
+    vdd = corner.vdd
+    ramp = slew / 0.6
+    start, back = 0.1, 0.1 + ramp + DIRECT_EDGE_NS
+    stop = back + ramp + DIRECT_EDGE_NS
+    lines = [f"* direct balance run: {arc.name} at {corner.name}, slew {slew} ns, load {load} pF",
+             header(corner).rstrip(), f".include {netlist(arc.cell)}",
+             f"xdut {' '.join(pin.lower() for pin in ports)} {arc.cell}",
+             f"vsupply vdd 0 {vdd:g}", "vground vss 0 0"]
+    if "VSUB" in ports:
+        lines.append("vbody vsub 0 0")
+    for pin, direction in ports.items():
+        if direction != "input":
+            continue
+        if pin == arc.related:
+            lines.append(f"vdrive {pin.lower()} 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n {vdd:g} "
+                         f"{back:.6g}n {vdd:g} {back + ramp:.6g}n 0)")
+        elif pin in state:
+            lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {vdd * state[pin]:g}")
+        else:
+            raise BalanceError(f"{arc.name}: input {pin} has no level in when")
+    for pin, direction in ports.items():
+        if direction == "output":
+            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {load:g}p")
+    out, pin, middle = arc.output.lower(), arc.related.lower(), vdd / 2
+    rising_in = "rise" if arc.sense == "positive_unate" else "fall"
+    falling_in = "fall" if arc.sense == "positive_unate" else "rise"
+    lines += [f".tran {DIRECT_STEP_PS}p {stop:.6g}n",
+              f".meas tran rise_delay trig v({pin}) val={middle:g} {rising_in}=1 targ v({out}) val={middle:g} rise=1",
+              f".meas tran fall_delay trig v({pin}) val={middle:g} {falling_in}=1 targ v({out}) val={middle:g} fall=1",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def direct_delays(arc, corner, slew, load, folder):
+    """(rise, fall) in ns from a direct run."""
+    values = run(direct_deck(arc, corner, slew, load), folder, ["rise_delay", "fall_delay"])
+    return values["rise_delay"] * 1e9, values["fall_delay"] * 1e9
+
+
+def interpolate(arc, table, slew, load):
+    """Bilinear value of a table of the arc inside its index range."""
+    def bracket(axis, value, what):
+        if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
+            raise BalanceError(f"{arc.name}: {what} {value} is outside the table ({axis[0]} to {axis[-1]})")
+        for k in range(len(axis) - 1):
+            if value <= axis[k + 1] + TOLERANCE:
+                return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+        return len(axis) - 2, 1.0
+
+    i, u = bracket(arc.slews, slew, "slew")
+    j, v = bracket(arc.loads, load, "load")
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def worst_on_grid(arc, slews, loads):
+    """(slew, load, imbalance) of the worst grid point, tables interpolated; the first wins a tie."""
+    worst = None
+    for slew in slews:
+        for load in loads:
+            if not in_box(slew, load):
+                continue
+            share = imbalance_pct(interpolate(arc, arc.rise, slew, load), interpolate(arc, arc.fall, slew, load))
+            if worst is None or share > worst[2]:
+                worst = (slew, load, share)
+    if worst is None:
+        raise BalanceError(f"{arc.name}: no grid point inside the box")
+    return worst
+
+
+# the kit's libraries at our corners, and the kit cells set beside ours
+KIT_LIBRARIES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_inv_1")
+
+
+def report(ours, kit, cells, grid):
+    """Markdown rows: each cell's worst arc per corner, ours at table points, the kit's interpolated."""
+    lines = ["| cell | arc | corner | rise (ns) | fall (ns) | slew (ns) | load (pF) | imbalance |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for cell in cells:
+        for corner in ours:
+            library = kit[corner] if cell.startswith("sg13g2_") else ours[corner]
+            worst = None
+            for arc in state_arcs(library, cell):
+                slew, load, share = worst_on_grid(arc, *grid)
+                if worst is None or share > worst[3]:
+                    worst = (arc, slew, load, share)
+            arc, slew, load, share = worst
+            rise, fall = interpolate(arc, arc.rise, slew, load), interpolate(arc, arc.fall, slew, load)
+            label = f"{arc.related}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
+            lines.append(f"| {cell} | {label} | {corner} | {rise:.4f} | {fall:.4f} | {slew:g} | {load:g} "
+                         f"| {share:.1f}% |")
+    return lines
+
+
+def main(argv=None):
+    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS
+    from atslice.logic import FUNCTIONS
+
+    parser = argparse.ArgumentParser(prog="atslice.balance")
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--out", default="build/reports/balance.md")
+    args = parser.parse_args(argv)
+
+    corners = load_corners()
+    ours = {name: read(Path(args.lib) / f"{library_name(corner)}.lib") for name, corner in corners.items()}
+    kit_folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    kit = {name: read(kit_folder / KIT_LIBRARIES[name]) for name in corners}
+    cells = [cell for cell in sorted(FUNCTIONS) if FUNCTIONS[cell].outputs and not EXEMPT.search(cell)]
+    grid = ([slew for slew in SLEWS_NS if in_box(slew, BOX_LOADS_PF[0])],
+            [load for load in LOADS_PF if in_box(BOX_SLEWS_NS[0], load)])
+    text = ["# Rise and fall balance", "",
+            f"Written by atslice.balance from the Liberty in {args.lib}/ and the kit's own Liberty.",
+            f"Each row is the worst arc of a cell over slews {BOX_SLEWS_NS[0]} to {BOX_SLEWS_NS[1]} ns and "
+            f"loads {BOX_LOADS_PF[0]} to {BOX_LOADS_PF[1]} pF, on our table points. Kit tables are "
+            f"interpolated at the same points. The limit for our cells is {LIMIT_PCT:g}% of the mean.", "",
+            *report(ours, kit, cells + list(KIT_CELLS), grid), ""]
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text))
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

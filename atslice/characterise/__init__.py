@@ -1,0 +1,1 @@
+"""Our characteriser: ngspice on the netlists that signoff extract writes."""

@@ -1,0 +1,79 @@
+"""Verilog models: the function from atslice.logic, path delays from the tt Liberty."""
+
+import argparse
+from pathlib import Path
+
+from atslice.characterise.spice import load_corners
+from atslice.liberty import LibertyError, library_name, read, values_of
+from atslice.logic import FUNCTIONS, parse, verilog
+
+TYPICAL = "tt"
+
+# Specify delays are the tables' centre point, so they lie inside every table's range.
+CENTRE = (2, 2)
+
+
+def path_delays(cell_group, output):
+    """(related pin, when or None, rise ns, fall ns) for each timing group of an output."""
+    pins = [pin for pin in cell_group.find("pin") if pin.args == [output]]
+    if len(pins) != 1:
+        raise LibertyError(f"{cell_group.args[0]}: no pin {output} in the Liberty")
+    found = []
+    for timing in pins[0].find("timing"):
+        tables = {group.kind: values_of(group) for group in timing.groups}
+        if "cell_rise" not in tables or "cell_fall" not in tables:
+            raise LibertyError(f"{cell_group.args[0]}: a timing group of {output} lacks cell_rise or cell_fall")
+        i, j = CENTRE
+        found.append((timing.attributes.get("related_pin"), timing.attributes.get("sdf_cond"),
+                      tables["cell_rise"][i][j], tables["cell_fall"][i][j]))
+    return found
+
+
+def module_text(cell, cell_group, source):
+    function = FUNCTIONS[cell]
+    outputs = list(function.outputs)
+    ports = ", ".join(outputs + list(function.inputs))
+    note = f"; path delays are {source}'s table centres (slew 0.1 ns, load 20 fF)" if outputs else ""
+    lines = [f"// {cell}: {function.about}", f"// Written by atslice.verilog{note}.",
+             "`timescale 1ns / 1ps", f"module {cell} ({ports});"]
+    for output in outputs:
+        lines.append(f"  output {output};")
+    if function.inputs:
+        lines.append(f"  input {', '.join(function.inputs)};")
+    if outputs:
+        lines.append("")
+    for output, expression in function.outputs.items():
+        lines.append(f"  assign {output} = {verilog(parse(expression))};")
+    paths = []
+    for output in outputs:
+        for related, condition, rise, fall in path_delays(cell_group, output):
+            if related not in function.inputs:
+                raise LibertyError(f"{cell}: timing from {related!r}, which is not an input")
+            prefix = f"if ({condition}) " if condition else "ifnone "
+            paths.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    if paths:
+        lines += ["", "  specify", *paths, "  endspecify"]
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atslice.verilog")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--out", default="build/verilog")
+    args = parser.parse_args(argv)
+
+    corner = load_corners()[TYPICAL]
+    path = Path(args.lib) / f"{library_name(corner)}.lib"
+    library = read(path)
+    groups = {group.args[0]: group for group in library.find("cell")}
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in args.cells or sorted(FUNCTIONS):
+        if cell not in groups:
+            raise LibertyError(f"{path}: no cell {cell}")
+        (out / f"{cell}.v").write_text(module_text(cell, groups[cell], library_name(corner)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,109 @@
+"""Balance invariant on the Liberty just built, with direct ngspice runs at each worst point."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from atslice.balance import (AGREEMENT_PCT, EXEMPT, LIMIT_PCT, agrees, balanced, direct_delays,
+                             imbalance_pct, state_arcs, worst_point)
+from atslice.characterise.spice import load_corners
+from atslice.liberty import library_name, read, values_of
+from atslice.logic import FUNCTIONS, arcs
+from atslice.tables import ROOT
+
+BUILT = ROOT / "build" / "lib"
+RUNS = ROOT / "build" / "balance"
+CORNERS = load_corners()
+
+# Listed misses: arcs that do not meet the limit yet. Each stays on
+# signoff/pending under plan:spec:balance until it is met.
+XOR2_TT = ("10.5 to 10.7% at tt (8.2% at ss): in the AOI21 stage B ends the NMOS stack at the "
+           "output and the PMOS stack at the rail, and no width choice within the cell's track "
+           "plan centres the slew dependence that follows")
+MISSES = {
+    ("tt", "atslice_xor2_1", "A", "!B"): XOR2_TT,
+    ("tt", "atslice_xor2_1", "A", "B"): XOR2_TT,
+    ("tt", "atslice_xor2_1", "B", "A"): XOR2_TT,
+}
+
+
+def cases():
+    found = []
+    for cell in sorted(FUNCTIONS):
+        if EXEMPT.search(cell):
+            continue
+        for arc in arcs(FUNCTIONS[cell]):
+            for corner in CORNERS:
+                key = (corner, cell, arc.input, arc.when)
+                marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if key in MISSES else []
+                found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.when}", marks=marks))
+    return found
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    return {name: read(BUILT / f"{library_name(corner)}.lib") for name, corner in CORNERS.items()}
+
+
+def find_arc(libraries, key):
+    corner, cell, related, when = key
+    matches = [arc for arc in state_arcs(libraries[corner], cell)
+               if arc.related == related and arc.when == when]
+    assert len(matches) == 1, f"{cell} at {corner}: {len(matches)} Liberty groups for {related} when {when}"
+    return matches[0]
+
+
+@pytest.fixture(scope="module")
+def direct(libraries):
+    """Direct runs of every state arc at its worst point, all at once on the worker pool."""
+    keys = [case.values[0] for case in cases()]
+
+    def one(key):
+        arc = find_arc(libraries, key)
+        i, j, _ = worst_point(arc)
+        folder = RUNS / "-".join(part.replace("&", "_").replace("!", "n") or "none" for part in key)
+        return key, (arc, i, j, direct_delays(arc, CORNERS[key[0]], arc.slews[i], arc.loads[j], folder))
+
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        return dict(pool.map(one, keys))
+
+
+@pytest.mark.parametrize("key", cases())
+def test_liberty_balance(libraries, key):
+    arc = find_arc(libraries, key)
+    i, j, share = worst_point(arc)
+    assert share <= LIMIT_PCT, (f"{arc.name} at {key[0]}: rise {arc.rise[i][j]:.4f} ns, fall "
+                                f"{arc.fall[i][j]:.4f} ns at slew {arc.slews[i]} ns, load {arc.loads[j]} pF "
+                                f"differ by {share:.1f}% of their mean")
+
+
+@pytest.mark.parametrize("key", cases())
+def test_direct_balance(direct, key):
+    arc, i, j, (rise, fall) = direct[key]
+    assert balanced(rise, fall), (f"{arc.name} at {key[0]}: direct run gives rise {rise:.4f} ns, fall "
+                                  f"{fall:.4f} ns ({imbalance_pct(rise, fall):.1f}%) at slew "
+                                  f"{arc.slews[i]} ns, load {arc.loads[j]} pF")
+
+
+# agreement holds for every arc, balanced or not, so no miss is marked here
+@pytest.mark.parametrize("key", [pytest.param(case.values[0], id=case.id) for case in cases()])
+def test_liberty_agrees_with_direct_run(direct, key):
+    arc, i, j, (rise, fall) = direct[key]
+    for edge, table, measured in (("rise", arc.rise[i][j], rise), ("fall", arc.fall[i][j], fall)):
+        assert agrees(table, measured), (f"{arc.name} at {key[0]}: Liberty {edge} {table:.4f} ns differs "
+                                         f"from the direct run {measured:.4f} ns by more than "
+                                         f"{AGREEMENT_PCT}% at slew {arc.slews[i]} ns, load {arc.loads[j]} pF")
+
+
+@pytest.mark.parametrize("cell", [cell for cell in sorted(FUNCTIONS) if FUNCTIONS[cell].outputs])
+def test_slew_axis_covers_slow_outputs(cell):
+    library = read(BUILT / f"{library_name(CORNERS['ss'])}.lib")
+    largest = max(arc.slews[-1] for arc in state_arcs(library, cell))
+    group = [group for group in library.find("cell") if group.args == [cell]][0]
+    transitions = [max(map(max, values_of(table))) for pin in group.find("pin") for timing in pin.find("timing")
+                   for table in timing.groups if table.kind.endswith("_transition")]
+    assert transitions, f"{cell}: no transition tables at ss"
+    assert max(transitions) <= largest, (f"{cell}: output slew {max(transitions):.3f} ns at ss is past "
+                                         f"the slew axis, which ends at {largest} ns")

@@ -1,0 +1,83 @@
+import pytest
+
+from atslice.characterise.arcs import ramp_ns
+from atslice.characterise.spice import SimulationError, load_corners, run
+
+
+def test_ramp_spans_the_full_swing():
+    # a 20-80% slew of 0.1 ns is a 0-100% ramp of 0.1667 ns
+    assert ramp_ns(0.1) == pytest.approx(0.1 / 0.6)
+
+
+def test_corners_come_from_the_specification():
+    corners = load_corners()
+    assert set(corners) == {"tt", "ss"}
+    assert corners["ss"].vdd == pytest.approx(1.08) and corners["ss"].temp == 125
+    assert corners["ss"].res == "wcs" and corners["tt"].res == "typ"
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="corner file not found"):
+        load_corners(tmp_path / "none.toml")
+
+
+def test_garbled_corner_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n[[corner]\nname = "tt"\n')
+    with pytest.raises(SimulationError, match="not readable as TOML"):
+        load_corners(path)
+
+
+def test_wrong_kit_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\nkit = "nokit"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(SimulationError, match="kit 'nokit'"):
+        load_corners(path)
+
+
+def test_corner_without_voltage_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(SimulationError, match="corner tt"):
+        load_corners(path)
+
+
+DIVIDER = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+let half = v(b)
+print half
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_reads_printed_values(tmp_path):
+    values = run(DIVIDER.format(extra=""), tmp_path / "run", ["half"])
+    assert values["half"] == pytest.approx(0.5)
+
+
+def test_missing_measurement_fails(tmp_path):
+    with pytest.raises(SimulationError, match="1 measurements missing, first quarter"):
+        run(DIVIDER.format(extra=""), tmp_path / "run", ["half", "quarter"])
+
+
+def test_failed_measure_fails(tmp_path):
+    deck = DIVIDER.format(extra="tran 1n 10n\nmeas tran never when v(b)=5")
+    with pytest.raises(SimulationError, match="failed"):
+        run(deck, tmp_path / "run", ["half"])
+
+
+def test_simulator_error_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run("* broken\nr1 a\n.end\n", tmp_path / "run", ["half"])
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice not found"):
+        run(DIVIDER.format(extra=""), tmp_path / "run", ["half"])

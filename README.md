@@ -39,16 +39,84 @@ every `row_tap_pitch`. The rest of the cell set, the slice and the 8-bit macro
 are listed in `signoff/pending` until they are built.
 
 Each cell has a layout script (`atslice/cells/`), a CDL schematic written from
-the circuit (`cells/`), a LEF written from the GDS (`lef/`) and a Verilog model
-(`verilog/`). GDS and extracted netlists are built, never committed.
+the circuit (`cells/`), a LEF written from the GDS (`lef/`), Liberty at tt and
+ss (`lib/`) and a Verilog model (`verilog/`). The function of each cell is
+written once, in `atslice/logic.py`, and both the Liberty and the Verilog take
+it from there. GDS and extracted netlists are built, never committed.
+
+## Characterisation
+
+Our characteriser (`python3 -m atslice.characterise`) simulates the netlists
+that `signoff extract` writes into `build/extracted`, with the kit's ngspice
+models, at the two corners of `signoff/atslice.limits.toml`:
+
+| corner | process | supply | temperature | res and cap |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.20 V | 25 C | typical |
+| ss | ss | 1.08 V | 125 C | worst case |
+
+It uses the kit's thresholds (50% for delay, 20 to 80% for slew) and drives
+each input with a straight ramp whose 20 to 80% time is the table's slew.
+Tables are 5 by 5, slews 0.02 to 0.6 ns by loads 5 to 40 fF. The slew axis
+ends past the largest output slew at ss (0.575 ns, XOR2 into 40 fF), so a
+cell driven by ours stays on its table.
+
+Every side state that sensitises an arc gets its own timing group, with
+`when` and `sdf_cond`, and a default group takes the slower state at each
+point. Internal energy is the supply energy of each edge, less leakage and,
+for a rising output, less the load's CV2. Pin capacitance is the input charge
+over the swing at 0.1 ns and 10 fF, leakage comes from an operating point at
+each input vector.
+
+All points of one cell and corner run in one ngspice process, after a short
+probe that sets the settling window. Jobs share one worker pool (one per core
+by default), each with its own run folder and one ngspice thread. The results
+land in `build/char`, `python3 -m atslice.liberty` writes
+`build/lib/atslice_tt_1p20V_25C.lib` and `build/lib/atslice_ss_1p08V_125C.lib`
+from them, and `python3 -m atslice.verilog` writes the specify blocks from the
+tt Liberty's table centres (slew 0.1 ns, load 20 fF).
+
+## Balance
+
+A gate whose rise and fall delays differ stretches or shrinks a transient
+that passes through it. Our limit is 10% of the mean of rise and fall, at
+every table point with slews 0.02 to 0.2 ns and loads 5 to 40 fF, at tt and
+ss, with rise and fall taken in the same side state. `tests/test_balance.py`
+checks this on the Liberty just built and again on a separate direct ngspice
+run at each arc's worst point, where the Liberty's rise and fall must each
+agree with the direct run within 1%.
+
+| cell | worst at tt | worst at ss | kit cell beside it | its worst at tt | at ss |
+| --- | --- | --- | --- | --- | --- |
+| `atslice_xor2_1` | 10.7% | 8.2% | `sg13g2_xor2_1` | 49.6% | 47.8% |
+| `atslice_maj3_1` | 8.4% | 6.0% | `sg13g2_a21o_1` | 44.0% | 45.5% |
+
+The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
+writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
+found equal at commit 3f1d1a5 (see that report for the worst arc of each).
+Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
+10.5 to 10.7% and stay listed as misses in the test and in
+`signoff/pending`. In the AOI21 stage, B ends the NMOS stack at the output
+but the PMOS stack at the rail, so its slew dependence differs between edges,
+and no width within the cell's track plan centres it. A split NMOS stack would,
+at the cost of a new layout.
+
+MAJ3's input C sits at the output end of one series pair and at the rail end
+of the other, so the B-C pairs are sized apart from the others (PMOS 1.15 um
+against 1.03 um) to bring the C arcs in line with A and B.
+
+At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
+`atslice_xor2_1` is 230 ps at tt and 346 ps at ss, against 223 ps and 332 ps
+for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 332 ps.
 
 ## Use
 
-    make         # build the GDS and LEF of every cell into build/
+    make         # build GDS, LEF, extraction, Liberty and Verilog into build/
     make test    # build, run pytest, then signoff run signoff/atslice.toml
 
-`make views` copies the rebuilt LEF over the committed files after a
-deliberate change.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed
+files after a deliberate change. Signoff's `rebuilt` check compares them on
+every run.
 
 The library is signed off by the `signoff` command installed on the machine,
 configured in `signoff/atslice.toml` and `signoff/atslice.limits.toml`. Only a
