@@ -42,8 +42,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        each stage's time printed.
      - Stage times are printed. Characterisation of XOR2 and MAJ3 is in CI
        (every side state with a full table, one ngspice process per cell and
-       corner); strikes, the block and the other faults are not written yet,
-       so the whole budget is not yet tested.
+       corner). Under ``taskset -c 0,1`` on a clean clone at commit 82c15ed,
+       ``.ci/run`` took 346 s, of which characterisation took 120 s. Strikes,
+       the block and the other faults are not written yet, so the whole
+       budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -276,5 +278,8 @@ yet, it is written into that part's row of ``signoff/pending``.
 The reviewer also found, in a MAJ3 sizing sweep of its own, a worst imbalance
 of 8.9% with the same cyclic order of series devices in both networks and 5.9%
 with opposite orders. The drawn MAJ3 uses the same order in both networks, so
-its poly columns run straight. The balance study will show whether it meets
-the 10% rule once the characteriser exists.
+its poly columns run straight. On its extracted netlist that order leaves
+input C at the output end of one pair and the rail end of the other, and
+with the B-C pairs sized apart from the others (PMOS 1.15 um against
+1.03 um) every MAJ3 arc is within 8.4% at tt and 6.0% at ss
+(``reports/balance.md``).

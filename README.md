@@ -30,7 +30,7 @@ A value the generators need is added to the tables first. No PCell is used.
 | `atslice_tap_1` | ntap1 to VDD, ptap1 to VSUB | 2 | 3.63 |
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
-as run by `.ci/run` on a clean clone at commit c2e597c (also in that run's
+as run by `.ci/run` on a clean clone at commit 82c15ed (also in that run's
 `build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. The NMOS body of a logic cell
@@ -58,8 +58,8 @@ models, at the two corners of `signoff/atslice.limits.toml`:
 It uses the kit's thresholds (50% for delay, 20 to 80% for slew) and drives
 each input with a straight ramp whose 20 to 80% time is the table's slew.
 Tables are 5 by 5, slews 0.02 to 0.6 ns by loads 5 to 40 fF. The slew axis
-ends past the largest output slew at ss (0.575 ns, XOR2 into 40 fF), so a
-cell driven by ours stays on its table.
+ends past the largest output slew at ss (0.575 ns, XOR2 into 40 fF in the
+ss Liberty at commit 82c15ed), so a cell driven by ours stays on its table.
 
 Every side state that sensitises an arc gets its own timing group, with
 `when` and `sdf_cond`, and a default group takes the slower state at each
@@ -93,7 +93,7 @@ agree with the direct run within 1%.
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
 writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
-found equal at commit 3f1d1a5 (see that report for the worst arc of each).
+found equal at commit 82c15ed (see that report for the worst arc of each).
 Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
 10.5 to 10.7% and stay listed as misses in the test and in
 `signoff/pending`. In the AOI21 stage, B ends the NMOS stack at the output
@@ -107,7 +107,9 @@ against 1.03 um) to bring the C arcs in line with A and B.
 
 At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
 `atslice_xor2_1` is 230 ps at tt and 346 ps at ss, against 223 ps and 332 ps
-for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 332 ps.
+for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 332 ps. These delays were
+read off the Liberty in `lib/` at commit 82c15ed and the kit's Liberty at that
+point, with the interpolation `atslice.balance` uses.
 
 ## Use
 
