@@ -143,6 +143,8 @@ def direct_deck(arc, corner, slew, load):
     if arc.sense not in ("positive_unate", "negative_unate"):
         raise BalanceError(f"{arc.name}: sense {arc.sense!r} has no single output edge per input edge")
     vdd = corner.vdd
+
+    # full-swing ramp whose 20-80% time is the slew
     ramp = slew / 0.6
     start, back = 0.1, 0.1 + ramp + DIRECT_EDGE_NS
     stop = back + ramp + DIRECT_EDGE_NS

@@ -4,7 +4,7 @@ import argparse
 from pathlib import Path
 
 from atslice.characterise.spice import load_corners
-from atslice.liberty import LibertyError, library_name, read, values_of
+from atslice.liberty import LibertyError, axes, library_name, read, values_of
 from atslice.logic import FUNCTIONS, parse, verilog
 
 TYPICAL = "tt"
@@ -13,27 +13,45 @@ TYPICAL = "tt"
 CENTRE = (2, 2)
 
 
-def path_delays(cell_group, output):
-    """(related pin, when or None, rise ns, fall ns) for each timing group of an output."""
+def path_delays(library, cell_group, output):
+    """(related pin, condition or None, rise ns, fall ns, slew, load) for each timing group of an output."""
     pins = [pin for pin in cell_group.find("pin") if pin.args == [output]]
     if len(pins) != 1:
         raise LibertyError(f"{cell_group.args[0]}: no pin {output} in the Liberty")
     found = []
     for timing in pins[0].find("timing"):
-        tables = {group.kind: values_of(group) for group in timing.groups}
-        if "cell_rise" not in tables or "cell_fall" not in tables:
+        groups = {group.kind: group for group in timing.groups}
+        if "cell_rise" not in groups or "cell_fall" not in groups:
             raise LibertyError(f"{cell_group.args[0]}: a timing group of {output} lacks cell_rise or cell_fall")
         i, j = CENTRE
+        slews, loads = axes(library, groups["cell_rise"])
+        if len(slews) <= i or len(loads) <= j:
+            raise LibertyError(f"{cell_group.args[0]}: tables of {output} have no centre point {CENTRE}")
         found.append((timing.attributes.get("related_pin"), timing.attributes.get("sdf_cond"),
-                      tables["cell_rise"][i][j], tables["cell_fall"][i][j]))
+                      values_of(groups["cell_rise"])[i][j], values_of(groups["cell_fall"])[i][j],
+                      slews[i], loads[j]))
     return found
 
 
-def module_text(cell, cell_group, source):
+def module_text(cell, library, cell_group):
     function = FUNCTIONS[cell]
     outputs = list(function.outputs)
     ports = ", ".join(outputs + list(function.inputs))
-    note = f"; path delays are {source}'s table centres (slew 0.1 ns, load 20 fF)" if outputs else ""
+    paths, points = [], set()
+    for output in outputs:
+        for related, condition, rise, fall, slew, load in path_delays(library, cell_group, output):
+            if related not in function.inputs:
+                raise LibertyError(f"{cell}: timing from {related!r}, which is not an input")
+            prefix = f"if ({condition}) " if condition else "ifnone "
+            paths.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+            points.add((slew, load))
+    note = ""
+    if points:
+        if len(points) != 1:
+            raise LibertyError(f"{cell}: timing tables with other axes")
+        slew, load = points.pop()
+        note = (f"; path delays are {library.args[0]}'s table centres "
+                f"(slew {slew:g} ns, load {load * 1000:g} fF)")
     lines = [f"// {cell}: {function.about}", f"// Written by atslice.verilog{note}.",
              "`timescale 1ns / 1ps", f"module {cell} ({ports});"]
     for output in outputs:
@@ -44,13 +62,6 @@ def module_text(cell, cell_group, source):
         lines.append("")
     for output, expression in function.outputs.items():
         lines.append(f"  assign {output} = {verilog(parse(expression))};")
-    paths = []
-    for output in outputs:
-        for related, condition, rise, fall in path_delays(cell_group, output):
-            if related not in function.inputs:
-                raise LibertyError(f"{cell}: timing from {related!r}, which is not an input")
-            prefix = f"if ({condition}) " if condition else "ifnone "
-            paths.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
     if paths:
         lines += ["", "  specify", *paths, "  endspecify"]
     return "\n".join(lines + ["endmodule", ""])
@@ -72,7 +83,7 @@ def main(argv=None):
     for cell in args.cells or sorted(FUNCTIONS):
         if cell not in groups:
             raise LibertyError(f"{path}: no cell {cell}")
-        (out / f"{cell}.v").write_text(module_text(cell, groups[cell], library_name(corner)))
+        (out / f"{cell}.v").write_text(module_text(cell, library, groups[cell]))
 
 
 if __name__ == "__main__":
