@@ -7,8 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atslice.cdl import read_ports
+from atslice.characterise.arcs import LOADS_PF, SLEWS_NS
 from atslice.characterise.spice import header, load_corners, netlist, run
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
+from atslice.logic import FUNCTIONS
 from atslice.tables import ROOT
 
 # the specification's box and limit
@@ -240,9 +242,6 @@ def report(ours, kit, cells, grid):
 
 
 def main(argv=None):
-    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS
-    from atslice.logic import FUNCTIONS
-
     parser = argparse.ArgumentParser(prog="atslice.balance")
     parser.add_argument("--lib", default="lib")
     parser.add_argument("--out", default="build/reports/balance.md")

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from atslice.cdl import read_ports
+from atslice.characterise.arcs import DELAY_SHARE, SLEW_HIGH, SLEW_LOW
 from atslice.characterise.spice import load_corners
 from atslice.logic import FUNCTIONS
 from atslice.tables import ROOT
@@ -177,14 +178,10 @@ def library_text(corner, results, areas):
         "  leakage_power_unit : \"1pW\";",
         "  pulling_resistance_unit : \"1kohm\";",
         "  capacitive_load_unit (1, pf);",
-        "  input_threshold_pct_rise : 50;",
-        "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  slew_upper_threshold_pct_fall : 80;",
+        *[f"  {kind}_threshold_pct_{edge} : {DELAY_SHARE * 100:g};"
+          for kind in ("input", "output") for edge in ("rise", "fall")],
+        *[f"  slew_{bound}_threshold_pct_{edge} : {share * 100:g};"
+          for bound, share in (("lower", SLEW_LOW), ("upper", SLEW_HIGH)) for edge in ("rise", "fall")],
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         f"  nom_voltage : {corner.vdd:g};",

@@ -19,7 +19,6 @@ def job(cell, corner, out):
     folder = out / "run" / f"{cell}.{corner.name}"
     shutil.rmtree(folder, ignore_errors=True)
     result = measure(cell, corner, folder)
-    result["cpu_note"] = "wall time of this job, one ngspice thread"
     result["seconds"] = round(time.monotonic() - start, 1)
     (out / f"{cell}.{corner.name}.json").write_text(json.dumps(result, indent=1) + "\n")
     return cell, corner.name, result["seconds"]
