@@ -1,15 +1,35 @@
-# atslice: build the library views, then test and sign off what was built.
+# atslice: build the library views and the routed block, then test and sign off what was built.
 
-PYTHON ?= python3
-CONFIG := signoff/atslice.toml
 SHELL := /bin/bash
 export TIMEFORMAT := == took %R s
 
-.PHONY: all gds lef extract characterise liberty verilog views test pytest signoff clean
+# What the project imports goes into a virtual environment under build/, which
+# also sees the system's packages; its python3 comes first on PATH, for the
+# commands that signoff runs too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIG := signoff/atslice.toml
 
-all: gds lef extract characterise liberty verilog
+# inputs of the block (`make block BLOCK_VIEWS=...` points the flow elsewhere)
+BLOCK_VIEWS ?= build
+BLOCK_NETLIST ?= flow/block/atslice_block.v
 
-gds:
+.PHONY: all venv gds lef extract characterise liberty verilog block views test pytest signoff clean
+
+all: gds lef extract characterise liberty verilog block
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@echo "== install Python packages into $(VENV)"
+	python3 -m venv --system-site-packages $(VENV)
+	python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+		print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
+gds: venv
 	@echo "== build GDS"
 	time $(PYTHON) -m atslice.build --out build/gds
 
@@ -33,14 +53,18 @@ verilog: liberty
 	@echo "== write Verilog"
 	time $(PYTHON) -m atslice.verilog --lib build/lib --out build/verilog
 
+block: liberty
+	@echo "== block (OpenROAD flow in build/block)"
+	time $(PYTHON) -m atslice.block --views $(BLOCK_VIEWS) --netlist $(BLOCK_NETLIST) --out build/block
+
 # copy rebuilt views over the committed ones, after a deliberate change
-views: all
+views: gds lef extract characterise liberty verilog
 	mkdir -p lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-pytest:
+pytest: venv
 	@echo "== pytest"
 	time $(PYTHON) -m pytest -q tests
 

@@ -99,6 +99,37 @@ class Canvas:
         side = max(cap, (landing_width or 0) // 2)
         return self.box("Metal1", centre - side, y - half, centre + side, y + half)
 
+    def track(self, x, rounding="nearest"):
+        """The Metal2 track nearest x ("nearest"), at or above it ("up") or at or below it ("down").
+
+        Tracks are one per CoreSite from the cell's origin, as in the kit's technology LEF.
+        """
+        pitch = nm(self.template.site_width)
+        if rounding == "up":
+            return -(-x // pitch) * pitch
+        if rounding == "down":
+            return x // pitch * pitch
+        return int(round(x / pitch)) * pitch
+
+    def landing(self, x, bottom, vertical=False, pin=True):
+        """Metal1 on which the router's Via1 lands, centred on x with its lower edge at bottom.
+
+        It is the via plus its Metal1 enclosures (V1.c on the sides, V1.c1 at the ends), with
+        the ends along x unless vertical. A pin landing is also drawn on the pin layer.
+        """
+        half = self.rule("via1_size") // 2
+        side = half + self.rule("metal1_via1_enclosure")
+        cap = half + self.rule("metal1_via1_endcap")
+        across, along = (side, 2 * cap) if vertical else (cap, 2 * side)
+        box = self.box("Metal1", x - across, bottom, x + across, bottom + along)
+        if pin:
+            self.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        return box
+
+    def landing_height(self):
+        """The short side of a Via1 landing: the via and V1.c on both sides."""
+        return self.rule("via1_size") + 2 * self.rule("metal1_via1_enclosure")
+
     def min_area_width(self, height):
         """Width a Metal1 piece of this height needs for M1.d."""
         return self.snap(-(-self.area("metal1_area") // height) + self.grid)

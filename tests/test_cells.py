@@ -107,3 +107,59 @@ def test_activ_steps_clear_of_the_narrow_gate(inputs, order):
     assert (activ & db.Region(band)).is_empty()
     # the wide device keeps its full width beside its own poly
     assert not (activ & db.Region(db.Box(wide.x - reach, wide.top - 10, wide.x + reach, wide.top))).is_empty()
+
+
+# --- pin access: the router's Via1 must land on every signal pin ---
+
+def landings(rules, template, pin, metal2, width, step=5):
+    """Track positions (x, y) where a Via1 lands wholly on the pin's Metal1, with its
+    Metal2 pad clear of the cell's other Metal2. Tracks are one per CoreSite."""
+    half = nm(rules["via1_size"]) // 2
+    side = half + nm(rules["metal1_via1_enclosure"])
+    cap = half + nm(rules["metal1_via1_endcap"])
+    m2_side = max(half + nm(rules["metal2_via1_enclosure"]), nm(rules["metal2_width"]) // 2)
+    m2_cap = half + nm(rules["metal2_via1_endcap"])
+    space = nm(rules["metal2_space"])
+    site = nm(template.site_width)
+    found = []
+    box = pin.bbox()
+    for x in range(0, width + 1, site):
+        for y in range(box.bottom, box.top + 1, step):
+            for m1 in (db.Box(x - cap, y - side, x + cap, y + side), db.Box(x - side, y - cap, x + side, y + cap)):
+                if not (db.Region(m1) - pin).is_empty():
+                    continue
+                for m2 in (db.Box(x - m2_cap, y - m2_side, x + m2_cap, y + m2_side),
+                           db.Box(x - m2_side, y - m2_cap, x + m2_side, y + m2_cap)):
+                    if (metal2 & db.Region(m2.enlarged(space - 1, space - 1))).is_empty():
+                        found.append((x, y))
+                        break
+    return found
+
+
+def pin_metal(canvas, name):
+    metal1 = region(canvas, "Metal1").merged()
+    labels = canvas.cell.shapes(canvas.layer_index["Metal1.text"])
+    points = [text.position() for text in (shape.text for shape in labels.each()) if text.string == name]
+    assert points, f"no label {name}"
+    return metal1.interacting(db.Region([db.Box(p.x, p.y, p.x + 1, p.y + 1) for p in points]))
+
+
+@pytest.mark.parametrize("name,port", [("atslice_xor2_1", p) for p in ("A", "B", "X")]
+                         + [("atslice_maj3_1", p) for p in ("A", "B", "C", "X")])
+def test_every_signal_pin_has_a_via1_landing_on_a_track(inputs, name, port):
+    canvas = draw(name, *inputs)
+    found = landings(inputs[0], inputs[1], pin_metal(canvas, port), region(canvas, "Metal2"), canvas.width)
+    assert found, f"{name}/{port}: no Via1 lands on a Metal2 track"
+
+
+@pytest.mark.parametrize("height,lands", [(200, False), (210, True)])
+def test_via1_landing_needs_the_enclosed_height(inputs, height, lands):
+    pin = db.Region(db.Box(0, 1000, 1920, 1000 + height))
+    assert bool(landings(inputs[0], inputs[1], pin, db.Region(), 1920)) == lands
+
+
+def test_via1_landing_keeps_clear_of_other_metal2(inputs):
+    pin = db.Region(db.Box(800, 1000, 1200, 1210))
+    near = db.Region(db.Box(1100, 0, 1300, 3000))
+    assert landings(inputs[0], inputs[1], pin, db.Region(), 1920)
+    assert not landings(inputs[0], inputs[1], pin, near, 1920)

@@ -8,11 +8,11 @@ module atslice_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.230, 0.218);
+    if (B == 1'b0) (A => X) = (0.230, 0.219);
     if (B == 1'b1) (A => X) = (0.192, 0.179);
-    ifnone (A => X) = (0.230, 0.218);
-    if (A == 1'b0) (B => X) = (0.225, 0.218);
+    ifnone (A => X) = (0.230, 0.219);
+    if (A == 1'b0) (B => X) = (0.226, 0.218);
     if (A == 1'b1) (B => X) = (0.185, 0.177);
-    ifnone (B => X) = (0.225, 0.218);
+    ifnone (B => X) = (0.226, 0.218);
   endspecify
 endmodule

@@ -39,7 +39,8 @@ def draw(name, rules, template, devices):
     track_xn = nmos_top + canvas.rule("poly_cont_activ_space") + half
     track_c = track_xn + pitch
     track_ab = track_c + pitch
-    track_xp = track_ab + pitch
+    # the PMOS strap stands a little higher, so the A and B pads below it can hold a Via1
+    track_xp = track_ab + pitch + canvas.landing_height() - canvas.rule("metal1_width")
     below_strap = track_xn - m1_half - m1_space - cap
     above_strap = track_xp + m1_half + m1_space + cap
 
@@ -72,7 +73,7 @@ def draw(name, rules, template, devices):
 
     # XB: inverter gate, straps over both series networks, Metal2 jumper at the right end
     inverter_pad = x0 + x_bar_right + m1_space + half
-    canvas.poly_contact(columns[0], track_xn, pad_x=inverter_pad, vertical=True)
+    inverter_metal = canvas.poly_contact(columns[0], track_xn, pad_x=inverter_pad, vertical=True)
     canvas.metal1(inverter_pad, track_xn, nmos[7].x, track_xn)
     canvas.metal1(pmos[3].x, track_xp, pmos[7].x, track_xp)
     for region in (nmos[3], nmos[7]):
@@ -89,8 +90,20 @@ def draw(name, rules, template, devices):
     # C: pads on the outer C columns, joined on one track
     for column in (columns[1], columns[6]):
         canvas.poly_contact(column, track_c)
-    canvas.metal1(columns[1], track_c, columns[6], track_c)
+    c_track = canvas.metal1(columns[1], track_c, columns[6], track_c)
     canvas.label("Metal1", columns[1], track_c, "C")
+    # Via1 landings for C and X, on the tracks left of C's first pad and right of the
+    # X bar, standing clear of the inverter's input pad
+    above_inverter = inverter_metal.top + m1_space
+    c_landing = canvas.landing(canvas.track(columns[1], "down"), above_inverter)
+    # carried a Metal1 width over the track's end, so the step between them stays M1.a wide
+    shoulder = c_track.left + canvas.rule("metal1_width")
+    if c_landing.right < shoulder:
+        canvas.box("Metal1", c_landing.right, c_landing.bottom, shoulder, c_landing.top)
+        canvas.box("Metal1.pin", c_landing.right, c_landing.bottom, shoulder, c_landing.top)
+    x_landing = canvas.landing(canvas.track(bar.right, "up"), above_inverter, vertical=True)
+    canvas.box("Metal1", bar.right, x_landing.bottom, x_landing.left, x_landing.top)
+    canvas.box("Metal1.pin", bar.right, x_landing.bottom, x_landing.left, x_landing.top)
 
     # A and B: each pair of gates bridged in poly, one pad between them
     landing = canvas.min_area_width(canvas.rule("cont_size"))
@@ -99,5 +112,6 @@ def draw(name, rules, template, devices):
         centre = (pair[0] + pair[1]) // 2
         metal = canvas.poly_contact(centre, track_ab, landing_width=landing)
         canvas.box("Metal1.pin", metal.left, metal.bottom, metal.right, metal.top)
+        canvas.landing(canvas.track(centre), metal.bottom)
         canvas.label("Metal1", centre, track_ab, net)
     return canvas

@@ -80,11 +80,11 @@ def draw(name, rules, template, devices):
     # input and NAB tracks in the gap
     for column, track in zip(columns, (track_a, track_b, track_nab, track_b, track_a)):
         canvas.poly_contact(column, track)
-    canvas.metal1(columns[0], track_a, columns[4], track_a)
-    canvas.metal1(columns[1], track_b, columns[3], track_b)
+    a_bar = canvas.metal1(columns[0], track_a, columns[4], track_a)
+    b_bar = canvas.metal1(columns[1], track_b, columns[3], track_b)
     nab_p = nor_p[2]
     canvas.box("Metal1", nab_p.bar.left, track_nab - half, nab_p.bar.right, nab_p.bar.top)
-    canvas.metal1(nab_p.x, track_nab, columns[2], track_nab)
+    nab_strap = canvas.metal1(nab_p.x, track_nab, columns[2], track_nab)
 
     # NAB and X jumpers on Metal2, NMOS drain to PMOS drain
     via_half = canvas.rule("via1_size") // 2
@@ -99,6 +99,14 @@ def draw(name, rules, template, devices):
         canvas.via1(n_region.x, y_n)
         canvas.via1(p_region.x, y_p)
         canvas.path("Metal2", [(n_region.x, y_n), (n_region.x, y_p), (p_region.x, y_p)])
+
+    # Via1 landings for the router, on Metal2 tracks clear of both jumpers. A's hangs
+    # below its bar between the two jumpers' NMOS landings; B's stands on its bar past
+    # the end of the NAB strap; X's is on its PMOS bar, below the X jumper.
+    canvas.landing(canvas.track((nmos[1].x + nmos[3].x) // 2), a_bar.top - canvas.landing_height())
+    canvas.landing(canvas.track(nab_strap.right + canvas.rule("metal1_space") + via_cap, "up"), b_bar.bottom)
+    x_bar = aoi_p[0].bar
+    canvas.landing(canvas.track(aoi_p[0].x), x_bar.bottom, vertical=True)
 
     # pins
     canvas.label("Metal1", columns[0], track_a, "A")

@@ -1,0 +1,234 @@
+"""Build flow/block with OpenROAD-flow-scripts, then report its timing and cells.
+
+`make block` runs this from the project's root. It checks that every view the flow
+reads exists, runs the flow into build/block, then runs flow/block/sta.tcl on the
+routed block: worst setup and hold slack at ss and tt, with the flow's parasitics,
+and the cells by master. The figures go to build/block/summary.json.
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from atslice.tables import ROOT, load_rules
+
+PLATFORM = "ihp-sg13g2"
+DESIGN = "atslice_block"
+CONFIG = ROOT / "signoff" / "atslice.toml"
+FLOW = ROOT / "flow" / "block"
+KIT_LIBS = {
+    "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+CORNERS = ("ss", "tt")
+CHECKS = ("setup", "hold")
+PREFIX = "atslice: "
+
+
+class BlockError(Exception):
+    pass
+
+
+def row_cells(config=CONFIG):
+    """Our row cells, as the signoff configuration lists them."""
+    with open(config, "rb") as handle:
+        return list(tomllib.load(handle)["library"]["cells"])
+
+
+def our_libs(views):
+    """Our Liberty per corner: the committed file names, under the built views."""
+    with open(CONFIG, "rb") as handle:
+        corners = {entry["name"]: entry["lib"] for entry in tomllib.load(handle)["corner"]}
+    return {corner: [views / "lib" / Path(lib).name for lib in corners[corner]] for corner in CORNERS}
+
+
+def inputs(views, netlist, flow_home):
+    """Every file the flow reads from us or the kit, as (kind, path)."""
+    found = [("netlist", netlist)]
+    for cell in row_cells():
+        found.append(("LEF", views / "lef" / f"{cell}.lef"))
+        found.append(("GDS", views / "gds" / f"{cell}.gds"))
+    for corner, libs in our_libs(views).items():
+        found += [("Liberty", lib) for lib in libs]
+    kit = flow_home / "platforms" / PLATFORM
+    found += [("Liberty", kit / "lib" / name) for name in KIT_LIBS.values()]
+    found += [("flow Makefile", flow_home / "Makefile")]
+    for name in ("config.mk", "constraint.sdc", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl", "sta.tcl"):
+        found.append(("flow file", FLOW / name))
+    return found
+
+
+def check_inputs(views, netlist, flow_home):
+    missing = [f"missing {kind}: {path}" for kind, path in inputs(views, netlist, flow_home)
+               if not Path(path).is_file()]
+    if missing:
+        raise BlockError("\n".join(missing))
+
+
+def tap_pitch():
+    return load_rules().hardening["row_tap_pitch"]
+
+
+def results(out):
+    return out / "results" / PLATFORM / DESIGN / "base"
+
+
+def run_flow(views, netlist, flow_home, out):
+    # the flow rebuilds only what is older than its inputs, and our views are not among them
+    for name in ("results", "logs", "objects", "reports"):
+        shutil.rmtree(out / name, ignore_errors=True)
+    for name in ("flow.log", "sta.txt", "summary.json"):
+        (out / name).unlink(missing_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
+    variables = {
+        "DESIGN_CONFIG": FLOW / "config.mk",
+        "ATSLICE_ROOT": ROOT,
+        "ATSLICE_VIEWS": views,
+        "ATSLICE_NETLIST": netlist,
+        "ATSLICE_CELLS": " ".join(row_cells()),
+        "ATSLICE_ROW_TAP_PITCH": f"{tap_pitch():g}",
+        "WORK_HOME": out,
+    }
+    command = ["make", "-f", str(flow_home / "Makefile")] + [f"{key}={value}" for key, value in variables.items()]
+    log = out / "flow.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=out, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-30:]
+        raise BlockError(f"the flow failed (exit {done.returncode}); last lines of {log}:\n" + "\n".join(tail))
+    for name in ("6_final.odb", "6_final.gds", "6_final.sdc", "6_final.spef"):
+        if not (results(out) / name).is_file():
+            raise BlockError(f"the flow left no {results(out) / name}")
+
+
+def run_sta(views, flow_home, out):
+    final = results(out)
+    kit = flow_home / "platforms" / PLATFORM / "lib"
+    libs = our_libs(views)
+    env = dict(os.environ,
+               ATSLICE_ODB=str(final / "6_final.odb"),
+               ATSLICE_SDC=str(final / "6_final.sdc"),
+               ATSLICE_SPEF=str(final / "6_final.spef"),
+               **{f"ATSLICE_LIBS_{corner.upper()}": " ".join([str(kit / KIT_LIBS[corner])] + [str(lib) for lib in libs[corner]])
+                  for corner in CORNERS})
+    report = out / "sta.txt"
+    with open(report, "w") as handle:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "sta.tcl")],
+                              cwd=out, env=env, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
+    if done.returncode != 0:
+        raise BlockError(f"OpenSTA on the routed block failed (exit {done.returncode}); see {report}")
+    return report.read_text()
+
+
+def parse_report(text):
+    """Slack per corner and check, cell counts and core size from sta.tcl's report."""
+    slack, cells, core = {}, {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(PREFIX):
+            continue
+        words = line[len(PREFIX):].split()
+        try:
+            if words[0] == "slack" and len(words) == 4 and words[1] in CORNERS and words[2] in CHECKS:
+                slack.setdefault(words[1], {})[words[2]] = float(words[3])
+            elif words[0] == "cell" and len(words) == 3:
+                cells[words[1]] = int(words[2])
+            elif words[0] == "core" and len(words) == 3:
+                core = (float(words[1]), float(words[2]))
+            elif words[0] == "path" and len(words) == 3:
+                pass
+            else:
+                raise ValueError
+        except ValueError:
+            raise BlockError(f"line {number} of the timing report is not understood: {line!r}") from None
+    for corner in CORNERS:
+        for check in CHECKS:
+            if check not in slack.get(corner, {}):
+                raise BlockError(f"the timing report has no {check} slack at {corner}")
+    if not cells:
+        raise BlockError("the timing report lists no cells")
+    if core is None:
+        raise BlockError("the timing report has no core size")
+    return slack, cells, core
+
+
+def cell_areas(lefs):
+    """SIZE of each MACRO in the LEF files, in um2."""
+    areas = {}
+    for lef in lefs:
+        name = None
+        for line in Path(lef).read_text().splitlines():
+            words = line.split()
+            if words[:1] == ["MACRO"]:
+                name = words[1]
+            elif words[:1] == ["SIZE"] and name:
+                areas[name] = float(words[1]) * float(words[3])
+    return areas
+
+
+def summarise(report, views, flow_home):
+    slack, cells, (width, height) = parse_report(report)
+    ours = set(row_cells())
+    lefs = [views / "lef" / f"{cell}.lef" for cell in ours]
+    lefs.append(flow_home / "platforms" / PLATFORM / "lef" / "sg13g2_stdcell.lef")
+    areas = cell_areas(lefs)
+    unknown = sorted(set(cells) - set(areas))
+    if unknown:
+        raise BlockError(f"no LEF size for {', '.join(unknown)}")
+    fill = {name for name in cells if re.fullmatch(r"sg13g2_fill_\d+", name)}
+    placed = sum(areas[name] * count for name, count in cells.items() if name not in fill)
+    missing = sorted(ours - set(cells))
+    return {
+        "slack_ns": slack,
+        "cells": cells,
+        "ours": sum(count for name, count in cells.items() if name in ours),
+        "kit": sum(count for name, count in cells.items() if name not in ours and name not in fill),
+        "fill": sum(cells[name] for name in fill),
+        "missing_row_cells": missing,
+        "core_um": [width, height],
+        "core_area_um2": round(width * height, 2),
+        "utilisation": round(placed / (width * height), 4),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atslice.block", description=__doc__.splitlines()[0])
+    parser.add_argument("--views", default="build", help="folder with the built lef/, lib/ and gds/")
+    parser.add_argument("--netlist", default=str(FLOW / f"{DESIGN}.v"))
+    parser.add_argument("--out", default="build/block")
+    args = parser.parse_args(argv)
+    views, netlist, out = Path(args.views).resolve(), Path(args.netlist).resolve(), Path(args.out).resolve()
+    flow_home = Path(os.environ.get("FLOW_HOME", ""))
+    try:
+        if not os.environ.get("FLOW_HOME"):
+            raise BlockError("FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder")
+        check_inputs(views, netlist, flow_home)
+        start = time.monotonic()
+        run_flow(views, netlist, flow_home, out)
+        seconds = round(time.monotonic() - start)
+        summary = summarise(run_sta(views, flow_home, out), views, flow_home)
+    except BlockError as error:
+        print(f"make block: {error}", file=sys.stderr)
+        return 1
+    summary["flow_seconds"] = seconds
+    (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    for corner in CORNERS:
+        print(f"{corner}: worst setup slack {summary['slack_ns'][corner]['setup']:.3f} ns, "
+              f"hold {summary['slack_ns'][corner]['hold']:.3f} ns")
+    print(f"cells: {summary['ours']} ours, {summary['kit']} kit, {summary['fill']} fill; "
+          f"core {summary['core_um'][0]:g} x {summary['core_um'][1]:g} um, "
+          f"utilisation {100 * summary['utilisation']:.1f}%; flow {seconds} s")
+    if summary["missing_row_cells"]:
+        print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+// atslice_block: a registered 8-bit adder. Kit flip-flops register the
+// operands, the carry in and the sum; our MAJ3 forms the carry chain and our
+// XOR2 the half and full sums. Structural, so that every row cell of ours
+// reaches the routed block as drawn.
+module atslice_block (clk, rst_n, a, b, ci, s, co);
+  input clk, rst_n;
+  input [7:0] a, b;
+  input ci;
+  output [7:0] s;
+  output co;
+
+  wire [7:0] a_q, b_q, p, sum;
+  wire [8:0] c;
+
+  sg13g2_dfrbpq_1 reg_ci (.CLK(clk), .RESET_B(rst_n), .D(ci), .Q(c[0]));
+  sg13g2_dfrbpq_1 reg_co (.CLK(clk), .RESET_B(rst_n), .D(c[8]), .Q(co));
+
+  genvar i;
+  generate
+    for (i = 0; i < 8; i = i + 1) begin : adder_bit
+      sg13g2_dfrbpq_1 reg_a (.CLK(clk), .RESET_B(rst_n), .D(a[i]), .Q(a_q[i]));
+      sg13g2_dfrbpq_1 reg_b (.CLK(clk), .RESET_B(rst_n), .D(b[i]), .Q(b_q[i]));
+      atslice_xor2_1 half (.A(a_q[i]), .B(b_q[i]), .X(p[i]));
+      atslice_xor2_1 full (.A(p[i]), .B(c[i]), .X(sum[i]));
+      atslice_maj3_1 carry (.A(a_q[i]), .B(b_q[i]), .C(c[i]), .X(c[i+1]));
+      sg13g2_dfrbpq_1 reg_s (.CLK(clk), .RESET_B(rst_n), .D(sum[i]), .Q(s[i]));
+    end
+  endgenerate
+endmodule

@@ -33,7 +33,9 @@ The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.tom
 as run by `.ci/run` on a clean clone at commit 82c15ed (also in that run's
 `build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
-are Metal1, 0.44 um wide, and pins are on Metal1. The NMOS body of a logic cell
+are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
+Via1 landing (0.29 by 0.21 um of Metal1) on a 0.48 um Metal2 track, clear of
+the cell's own Metal2, so the router can reach it. The NMOS body of a logic cell
 is the body-only port `VSUB`, and a row needs an `atslice_tap_1` at least
 every `row_tap_pitch`. The rest of the cell set, the slice and the 8-bit macro
 are listed in `signoff/pending` until they are built.
@@ -111,9 +113,32 @@ for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 332 ps. These delays were
 read off the Liberty in `lib/` at commit 82c15ed and the kit's Liberty at that
 point, with the interpolation `atslice.balance` uses.
 
+## Routed block
+
+`flow/block/` is an OpenROAD-flow-scripts configuration for the ihp-sg13g2
+platform under `$FLOW_HOME`: a registered 8-bit adder whose carry chain is
+our MAJ3 and whose sums are our XOR2, with the kit's `sg13g2_dfrbpq_1`
+registers, buffers and fill. `make block` runs it into `build/block/` (none
+of which is committed) and reports worst setup and hold slack at ss and tt
+and the cells by kind in `build/block/summary.json`. Signoff's `routed`
+check runs the kit's DRC and LVS on its GDS. `doc/block.md` gives its figures
+and the run that made them.
+
+The block changes three platform files, copied into `flow/block/`:
+`tapcell.tcl` places `atslice_tap_1` in every row, in columns at most
+`row_tap_pitch` apart, because our logic cells carry no taps; `pdn.tcl`
+joins every `VSUB` pin to `VSS`, with a Metal2 strap over each tap column;
+`make_tracks.tcl` uses the technology LEF's 0.48 um Metal2 pitch in place of
+the platform's 0.42 um (see `doc/block.md`).
+
+The kit's cells tie the substrate to `VSS`, so in a block that mixes them
+with ours `VSUB` is `VSS`. The quiet substrate holds only in our macro and in
+blocks built from our cells alone.
+
 ## Use
 
-    make         # build GDS, LEF, extraction, Liberty and Verilog into build/
+    make         # install the Python packages into build/venv, then build GDS, LEF,
+                 # extraction, Liberty, Verilog and the routed block into build/
     make test    # build, run pytest, then signoff run signoff/atslice.toml
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
@@ -124,12 +149,14 @@ The library is signed off by the `signoff` command installed on the machine,
 configured in `signoff/atslice.toml` and `signoff/atslice.limits.toml`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on `signoff/pending`, the list of what is not met or not built
-yet, with its reason. CI (`.ci/run`) installs its Python packages, runs
-`make test` and prints that list.
+yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
+`make test` and prints the block's figures and that list.
 
 ## Requirements
 
-Python 3.11 with klayout and PyYAML (pytest for the tests), GNU make, and the
-machine's `signoff` with the tools it drives (KLayout, Magic, Netgen, ngspice)
-and the ihp-sg13g2 kit under `$PDK_ROOT`. Every package the request names is
+Python 3.11 with its venv module (`make` installs klayout, PyYAML and pytest
+into `build/venv` from `pyproject.toml`, and uses what the system already
+has), GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
+Yosys, and the machine's `signoff` with the tools it drives (KLayout, Magic,
+Netgen, ngspice) and the ihp-sg13g2 kit under `$PDK_ROOT`. Every package the request names is
 served here, so no substitute is used.

@@ -5,10 +5,10 @@ Each row is the worst arc of a cell over slews 0.02 to 0.2 ns and loads 0.005 to
 
 | cell | arc | corner | rise (ns) | fall (ns) | slew (ns) | load (pF) | imbalance |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| atslice_maj3_1 | A->X when !B&C | tt | 0.1188 | 0.1292 | 0.02 | 0.005 | 8.4% |
-| atslice_maj3_1 | A->X when B&!C | ss | 0.3332 | 0.3537 | 0.02 | 0.03 | 6.0% |
-| atslice_xor2_1 | B->X when A | tt | 0.1185 | 0.1319 | 0.2 | 0.005 | 10.7% |
-| atslice_xor2_1 | A->X when !B | ss | 0.1638 | 0.1777 | 0.02 | 0.005 | 8.2% |
+| atslice_maj3_1 | A->X when !B&C | tt | 0.1193 | 0.1297 | 0.02 | 0.005 | 8.4% |
+| atslice_maj3_1 | A->X when B&!C | ss | 0.3339 | 0.3545 | 0.02 | 0.03 | 6.0% |
+| atslice_xor2_1 | A->X when !B | tt | 0.3896 | 0.3502 | 0.2 | 0.04 | 10.7% |
+| atslice_xor2_1 | A->X when !B | ss | 0.1641 | 0.1781 | 0.02 | 0.005 | 8.2% |
 | sg13g2_xor2_1 | B->X when !A | tt | 0.2986 | 0.1799 | 0.02 | 0.04 | 49.6% |
 | sg13g2_xor2_1 | B->X when !A | ss | 0.4645 | 0.2853 | 0.02 | 0.04 | 47.8% |
 | sg13g2_a21o_1 | B1->X when (A1 * !A2) | tt | 0.0653 | 0.1023 | 0.02 | 0.005 | 44.0% |
