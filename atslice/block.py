@@ -158,9 +158,58 @@ def parse_report(text):
     return slack, cells, core
 
 
-def cell_areas(lefs):
-    """SIZE of each MACRO in the LEF files, in um2."""
-    areas = {}
+DEF_UNITS = re.compile(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;")
+DEF_ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1"
+                     r"\s+STEP\s+(\d+)\s+0\s*;", re.M)
+DEF_COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)((?:\s+\+\s+[^;]*?)?)\s*;")
+DEF_PLACE = re.compile(r"\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
+
+
+def tap_gaps(text, tap, tap_width, pitch):
+    """Check that every point of every row lies within pitch/2 (um) of a tap's centre.
+
+    Reads a DEF: its ROW statements and the placed tap cells. Returns the problems found,
+    one line each; a DEF with no rows, no components or a placement it can't read fails.
+    """
+    units = DEF_UNITS.search(text)
+    if not units:
+        raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
+    scale = int(units.group(1))
+    rows = [(name, int(x), int(y), int(count) * int(step)) for name, _site, x, y, _orient, count, step
+            in DEF_ROW.findall(text)]
+    if not rows:
+        raise BlockError("the DEF has no ROW statements")
+    if "COMPONENTS" not in text or "END COMPONENTS" not in text:
+        raise BlockError("the DEF has no COMPONENTS section")
+    section = text.split("END COMPONENTS")[0].split("COMPONENTS", 1)[1]
+    section = section.split(";", 1)[1]
+    centres = {}
+    for name, master, options in DEF_COMPONENT.findall(section):
+        if master != tap:
+            continue
+        placed = DEF_PLACE.search(options)
+        if not placed:
+            raise BlockError(f"tap {name} has no placement in the DEF")
+        x, y = int(placed.group(1)), int(placed.group(2))
+        centres.setdefault(y, []).append(x + tap_width * scale / 2)
+    problems = []
+    reach = pitch * scale / 2
+    for name, x0, y, length in rows:
+        xs = sorted(centres.get(y, []))
+        if not xs:
+            problems.append(f"row {name} has no {tap}")
+            continue
+        edges = [xs[0] - x0] + [(b - a) / 2 for a, b in zip(xs, xs[1:])] + [x0 + length - xs[-1]]
+        worst = max(edges)
+        if worst > reach + 1e-9:
+            problems.append(f"row {name}: a point lies {worst / scale:.3f} um from the nearest tap centre, "
+                            f"more than {pitch / 2:g} um")
+    return problems
+
+
+def cell_sizes(lefs):
+    """SIZE (width, height) of each MACRO in the LEF files, in um."""
+    sizes = {}
     for lef in lefs:
         name = None
         for line in Path(lef).read_text().splitlines():
@@ -168,8 +217,13 @@ def cell_areas(lefs):
             if words[:1] == ["MACRO"]:
                 name = words[1]
             elif words[:1] == ["SIZE"] and name:
-                areas[name] = float(words[1]) * float(words[3])
-    return areas
+                sizes[name] = (float(words[1]), float(words[3]))
+    return sizes
+
+
+def cell_areas(lefs):
+    """Area of each MACRO in the LEF files, in um2."""
+    return {name: width * height for name, (width, height) in cell_sizes(lefs).items()}
 
 
 def summarise(report, views, flow_home):
@@ -213,6 +267,9 @@ def main(argv=None):
         run_flow(views, netlist, flow_home, out)
         seconds = round(time.monotonic() - start)
         summary = summarise(run_sta(views, flow_home, out), views, flow_home)
+        tap = next(cell for cell in row_cells() if cell.startswith("atslice_tap_"))
+        tap_width = cell_sizes([views / "lef" / f"{tap}.lef"])[tap][0]
+        gaps = tap_gaps((results(out) / "6_final.def").read_text(), tap, tap_width, tap_pitch())
     except BlockError as error:
         print(f"make block: {error}", file=sys.stderr)
         return 1
@@ -224,6 +281,9 @@ def main(argv=None):
     print(f"cells: {summary['ours']} ours, {summary['kit']} kit, {summary['fill']} fill; "
           f"core {summary['core_um'][0]:g} x {summary['core_um'][1]:g} um, "
           f"utilisation {100 * summary['utilisation']:.1f}%; flow {seconds} s")
+    if gaps:
+        print("make block: taps too far apart:\n" + "\n".join(gaps), file=sys.stderr)
+        return 1
     if summary["missing_row_cells"]:
         print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}", file=sys.stderr)
         return 1

@@ -95,7 +95,7 @@ agree with the direct run within 1%.
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
 writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
-found equal at commit 82c15ed (see that report for the worst arc of each).
+found equal on a clean clone at commit b3cc817 (see that report for the worst arc of each).
 Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
 10.5 to 10.7% and stay listed as misses in the test and in
 `signoff/pending`. In the AOI21 stage, B ends the NMOS stack at the output
@@ -108,9 +108,9 @@ of the other, so the B-C pairs are sized apart from the others (PMOS 1.15 um
 against 1.03 um) to bring the C arcs in line with A and B.
 
 At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
-`atslice_xor2_1` is 230 ps at tt and 346 ps at ss, against 223 ps and 332 ps
-for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 332 ps. These delays were
-read off the Liberty in `lib/` at commit 82c15ed and the kit's Liberty at that
+`atslice_xor2_1` is 230 ps at tt and 347 ps at ss, against 223 ps and 332 ps
+for `sg13g2_xor2_1`. `atslice_maj3_1` is 215 ps and 333 ps. These delays were
+read off the Liberty in `lib/` at commit b3cc817 and the kit's Liberty at that
 point, with the interpolation `atslice.balance` uses.
 
 ## Routed block

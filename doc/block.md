@@ -1,0 +1,129 @@
+# The routed block
+
+`flow/block/` places and routes our row cells beside kit cells with
+OpenROAD-flow-scripts on the ihp-sg13g2 platform. `make block` runs it
+(`atslice.block`) into `build/block/`, and signoff's `routed` check runs the
+kit's DRC and LVS on the GDS it leaves.
+
+## The design
+
+`atslice_block` is a registered 8-bit adder with a carry in, written as
+structural Verilog (`flow/block/atslice_block.v`). Kit flip-flops
+(`sg13g2_dfrbpq_1`) register A, B, the carry in, the sum and the carry out.
+Our `atslice_maj3_1` forms the carry chain, and two `atslice_xor2_1` per bit
+form the sum. Synthesis leaves these instances as they are. The flow adds the
+clock tree, input and output buffers and fill (`sg13g2_fill_1` and `_2`
+only). The clock is 5 ns at ss (`flow/block/constraint.sdc`), and ports get
+a fifth of the period.
+
+The flow optimises at ss, with the kit's slow Liberty and our
+`atslice_ss_1p08V_125C.lib`. `flow/block/sta.tcl` then reads the routed
+database into OpenSTA at ss and tt, with the parasitics that the flow's
+OpenRCX extracted using the platform's rules. It is one RC set, used at both
+corners.
+
+## Platform files that change
+
+Three of the platform's files are copied into `flow/block/` and changed
+there. `$FLOW_HOME` is not edited.
+
+- `tapcell.tcl`: our logic cells carry no taps, so `atslice_tap_1` goes into
+  every row, in columns 31 sites (14.88 um) apart. That is the largest whole
+  number of sites within `row_tap_pitch` (15 um, `rules/sg13g2.yaml`). A
+  last column sits flush with each row's right end. Every row gets the same
+  columns, and the script stops if rows differ or if the top row would have
+  VSS at its bottom edge. After the flow, `atslice.block` reads the routed
+  DEF and fails if any point of a row lies more than half of `row_tap_pitch`
+  from a tap's centre. Here the most is 7.44 um.
+- `pdn.tcl`: the platform's grid, plus two things. `VSUB` pins are joined to
+  `VSS` by a global connection. Each tap column gets a Metal2 `VSS` strap as
+  wide as the tap's `VSUB` pin, laid on the pins, with a Via1 at every `VSS`
+  rail it crosses. The strap runs between the outermost `VSS` rails. The core
+  therefore has an even number of rows, so that the top row's taps lie below
+  its top `VSS` rail. An odd count left the top row's five taps off the
+  strap: the flow's connectivity check (PSM-0069) failed on that run, and the
+  tap script now refuses it.
+- `make_tracks.tcl`: the technology LEF's pitches. See the next section.
+
+The kit's cells tie the substrate to `VSS`, so in this block `VSUB` is `VSS`.
+The quiet substrate holds only in our macro and in blocks built from our
+cells alone.
+
+## Metal2 tracks
+
+The platform's track file puts Metal2 and Metal4 at 0.42 um and Metal1,
+Metal3 and Metal5 at 0.48 um. The kit's technology LEF has the vertical
+layers (Metal2, Metal4) at 0.48 um and the horizontal ones at 0.42 um. The
+block uses the technology LEF's pitches, for three reasons:
+
+- 0.48 um is the width of a `CoreSite`, so every vertical track crosses every
+  cell at the same place. The kit's cells draw their Metal1 pins for tracks
+  at multiples of 0.48 um from the cell's origin, and so do ours.
+- 0.42 um divides the 3.78 um row into nine horizontal tracks.
+- Our slice template counts its bit pitch in 0.48 um Metal2 tracks, and the
+  macro will take its pins on that grid.
+
+Vertical capacity drops by an eighth against 0.42 um. The core's corners lie
+on both pitches and, in y, on whole rows from the die's origin. The floorplan
+snaps the core to whole rows, and a core that did not start on one lost its
+top row.
+
+## Pin access
+
+The first run stopped in pin access (DRT-0073, no access point for
+`atslice_maj3_1/A`). A Via1 needs 0.29 by 0.21 um of Metal1 (V1.c and
+V1.c1). Five of our seven signal pins were 0.16 um bars between neighbours
+0.18 um away. XOR2's X could take a via only where its own Metal2 jumper
+(OBS in the LEF) sits over it. Each signal pin now holds a Via1 landing on a
+0.48 um track, clear of the cell's own Metal2:
+
+- XOR2: A's landing hangs below its bar, between the two jumpers' NMOS
+  landings. B's stands on its bar past the end of the NAB strap. X's is on
+  its PMOS bar, below the X jumper.
+- MAJ3: the PMOS XB strap moved up 0.05 um, so the A and B pads can hold
+  landings. C's and X's landings stand above the inverter's input pad, on
+  the tracks beside C's first pad and the X bar.
+
+`tests/test_cells.py` checks that every signal pin of every cell holds such
+a landing. It failed on all seven pins of the layouts before this change.
+After the change both cells pass signoff's drc, lvs, lef and abutment checks.
+Device sizes are unchanged. After re-characterisation, every worst imbalance
+in `reports/balance.md` is the same to 0.1%, and the table-centre delays
+moved by 1 ps or less.
+
+## Figures
+
+These come from `.ci/run` on a clean clone of commit b3cc817, on all 8
+cores, with an empty HOME (`build/block/summary.json` and
+`build/block/sta.txt` of that run).
+
+| figure | value |
+| --- | --- |
+| our cells | 104: 16 `atslice_xor2_1`, 8 `atslice_maj3_1`, 80 `atslice_tap_1` |
+| kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
+| fill cells | 429 (`sg13g2_fill_1` and `_2`) |
+| core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
+| utilisation | 59.8% (cells other than fill, by LEF size, over the core) |
+| worst setup slack, ss | 2.236 ns |
+| worst hold slack, ss | 0.505 ns |
+| worst setup slack, tt | 3.298 ns |
+| worst hold slack, tt | 0.320 ns |
+| detailed routing | 0 violations |
+| flow, all 8 cores | 106 s (the `make block` stage) |
+| flow, `taskset -c 0,1` | FILL_TASKSET |
+| signoff `routed` | PASS: every row cell as now drawn, LVS 1248 devices match, KLayout DRC no violation |
+
+The worst ss register path runs from `reg_ci` through the eight MAJ3 of the
+carry chain and the bit-7 sum XOR2 to bit 7's `reg_s`. At tt the worst ends
+at `reg_co` instead. Each MAJ3 takes 0.28 to 0.29
+ns at about 12 fF. `tests/test_block.py` sums that path again, stage by stage,
+from the Liberty tables. It takes each stage's input slew and load from the
+report, interpolates bilinearly and extrapolates linearly, as OpenSTA does.
+On this run the sum is 2.5587 ns against OpenSTA's 2.5554 ns (0.13%). Taking
+the other edge at every stage gives 2.5423 ns (-0.51%), so the test's 0.3%
+bound catches it, and it would catch a factor of 2.
+
+Signoff notes that `routed` does not judge the block's timing, antennas or
+density. The flow's own antenna check found no violation. The flow adds
+metal fill (`USE_FILL`), and the block's DRC ran with it, but no density
+rule was run on the block.
