@@ -42,10 +42,11 @@ yet, it is written into that part's row of ``signoff/pending``.
        each stage's time printed.
      - Stage times are printed. Characterisation of XOR2 and MAJ3 is in CI
        (every side state with a full table, one ngspice process per cell and
-       corner). Under ``taskset -c 0,1`` on a clean clone at commit 82c15ed,
-       ``.ci/run`` took 346 s, of which characterisation took 120 s. Strikes,
-       the block and the other faults are not written yet, so the whole
-       budget is not yet tested.
+       corner), and so is the routed block. Under ``taskset -c 0,1`` on a
+       clean clone at commit 50db705, ``.ci/run`` took 462 s: characterisation
+       114 s, the block's flow 114 s, pytest 42 s and signoff 177 s. Strikes
+       and the other faults are not written yet, so the whole budget is not
+       yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK

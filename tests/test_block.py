@@ -266,3 +266,16 @@ def test_routed_block_taps_within_row_tap_pitch():
     if not final.is_file():
         pytest.fail(f"{final} is missing: run make block")
     assert block.tap_gaps(final.read_text(), "atslice_tap_1", 0.96, block.tap_pitch()) == []
+
+
+def test_utilisation_agrees_with_openroad():
+    """Our utilisation (LEF sizes of the non-fill cells over the core) against report_design_area."""
+    logs = ROOT / "build" / "block" / "logs" / "ihp-sg13g2" / block.DESIGN / "base"
+    final = logs / "6_report.log"
+    if not final.is_file():
+        pytest.fail(f"{final} is missing: run make block")
+    found = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", final.read_text())
+    assert found, f"no design area in {final}"
+    area = float(found[-1][0])
+    figures = summary()
+    assert figures["utilisation"] * figures["core_area_um2"] == pytest.approx(area, abs=1.0)

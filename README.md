@@ -152,6 +152,12 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
+On a clean clone at commit 50db705, `.ci/run` ended with `SIGNOFF PASS
+atslice: 12 passed; not applicable: lock, spec, goals`. That covers the three
+cells drawn so far and the block that uses them. The library that the plan
+asks for is not finished: `signoff/pending` still lists the cells, studies,
+checks and faults not built yet. No release is made while it holds a row.
+
 ## Requirements
 
 Python 3.11 with its venv module (`make` installs klayout, PyYAML and pytest

@@ -103,14 +103,14 @@ cores, with an empty HOME (`build/block/summary.json` and
 | kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
 | fill cells | 429 (`sg13g2_fill_1` and `_2`) |
 | core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
-| utilisation | 59.8% (cells other than fill, by LEF size, over the core) |
+| utilisation | 59.8% (cells other than fill, by LEF size, over the core; OpenROAD's `report_design_area` in the same run gives 2186 um2, 60%) |
 | worst setup slack, ss | 2.236 ns |
 | worst hold slack, ss | 0.505 ns |
 | worst setup slack, tt | 3.298 ns |
 | worst hold slack, tt | 0.320 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 106 s (the `make block` stage) |
-| flow, `taskset -c 0,1` | FILL_TASKSET |
+| flow, all 8 cores | 105 s (its `make block` stage took 106 s) |
+| flow, `taskset -c 0,1` | 113 s (its `make block` stage took 114 s; `.ci/run` on a clean clone of 50db705, whose flow files are those of b3cc817) |
 | signoff `routed` | PASS: every row cell as now drawn, LVS 1248 devices match, KLayout DRC no violation |
 
 The worst ss register path runs from `reg_ci` through the eight MAJ3 of the
