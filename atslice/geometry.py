@@ -111,19 +111,18 @@ class Canvas:
             return x // pitch * pitch
         return int(round(x / pitch)) * pitch
 
-    def landing(self, x, bottom, vertical=False, pin=True):
-        """Metal1 on which the router's Via1 lands, centred on x with its lower edge at bottom.
+    def landing(self, x, bottom, vertical=False):
+        """Metal1 of a pin on which the router's Via1 lands, centred on x with its lower edge at bottom.
 
         It is the via plus its Metal1 enclosures (V1.c on the sides, V1.c1 at the ends), with
-        the ends along x unless vertical. A pin landing is also drawn on the pin layer.
+        the ends along x unless vertical, drawn on the pin layer too.
         """
         half = self.rule("via1_size") // 2
         side = half + self.rule("metal1_via1_enclosure")
         cap = half + self.rule("metal1_via1_endcap")
         across, along = (side, 2 * cap) if vertical else (cap, 2 * side)
         box = self.box("Metal1", x - across, bottom, x + across, bottom + along)
-        if pin:
-            self.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        self.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
         return box
 
     def landing_height(self):
