@@ -72,9 +72,9 @@ top row.
 
 The first run stopped in pin access (DRT-0073, no access point for
 `atslice_maj3_1/A`). A Via1 needs 0.29 by 0.21 um of Metal1 (V1.c and
-V1.c1). Five of our seven signal pins were 0.16 um bars between neighbours
-0.18 um away. XOR2's X could take a via only where its own Metal2 jumper
-(OBS in the LEF) sits over it. Each signal pin now holds a Via1 landing on a
+V1.c1). Six of our seven signal pins had no Metal1 wider than 0.16 um, with
+neighbours 0.18 um away. XOR2's X was wide enough only where its own Metal2
+jumper (OBS in the LEF) sits over it. Each signal pin now holds a Via1 landing on a
 0.48 um track, clear of the cell's own Metal2:
 
 - XOR2: A's landing hangs below its bar, between the two jumpers' NMOS
