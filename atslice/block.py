@@ -17,6 +17,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from atslice.lef import macro_sizes
 from atslice.tables import ROOT, load_rules
 
 PLATFORM = "ihp-sg13g2"
@@ -211,13 +212,7 @@ def cell_sizes(lefs):
     """SIZE (width, height) of each MACRO in the LEF files, in um."""
     sizes = {}
     for lef in lefs:
-        name = None
-        for line in Path(lef).read_text().splitlines():
-            words = line.split()
-            if words[:1] == ["MACRO"]:
-                name = words[1]
-            elif words[:1] == ["SIZE"] and name:
-                sizes[name] = (float(words[1]), float(words[3]))
+        sizes.update(macro_sizes(lef))
     return sizes
 
 

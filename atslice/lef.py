@@ -199,3 +199,15 @@ def write_lef(gds_path, cell_name, out_path, layers, ports, site="CoreSite", row
     layout.read(str(gds_path))
     macro = macro_text(layout, cell_name, layers, ports, site=site if row else None, row=row)
     Path(out_path).write_text(HEADER + "\n" + macro + "\nEND LIBRARY\n")
+
+
+def macro_sizes(path):
+    """SIZE (width, height) in um of each MACRO in a LEF file."""
+    sizes, name = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"] and len(words) > 1:
+            name = words[1]
+        elif words[:1] == ["SIZE"] and name and len(words) >= 4 and words[2] == "BY":
+            sizes[name] = (float(words[1]), float(words[3]))
+    return sizes

@@ -9,6 +9,7 @@ from pathlib import Path
 from atslice.cdl import read_ports
 from atslice.characterise.arcs import DELAY_SHARE, SLEW_HIGH, SLEW_LOW
 from atslice.characterise.spice import load_corners
+from atslice.lef import macro_sizes
 from atslice.logic import FUNCTIONS
 from atslice.tables import ROOT
 
@@ -42,10 +43,11 @@ def lef_area(cell, folder):
     path = Path(folder) / f"{cell}.lef"
     if not path.is_file():
         raise LibertyError(f"{path}: no LEF to take the area from")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
+    sizes = macro_sizes(path)
+    if cell not in sizes:
         raise LibertyError(f"{path}: no SIZE line")
-    return float(match[1]) * float(match[2])
+    width, height = sizes[cell]
+    return width * height
 
 
 def load_result(folder, cell, corner):
