@@ -16,6 +16,10 @@ FUNCTIONS = {
     "atslice_xor2_1": CellFunction(("A", "B"), {"X": "A^B"}, "two-input exclusive OR"),
     "atslice_maj3_1": CellFunction(("A", "B", "C"), {"X": "(A&B)|(A&C)|(B&C)"},
                                    "three-input majority, the carry of a full adder"),
+    "atslice_fa_1": CellFunction(("A", "B", "CI"), {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
+                                 "full adder"),
+    "atslice_tsdly_1": CellFunction(("A",), {"X": "A"},
+                                    "delay element, X follows A after the separation delay TD"),
     "atslice_tap_1": CellFunction((), {}, "well and substrate ties, no logic"),
 }
 

@@ -189,18 +189,24 @@ def load_devices(path, where, mapping):
 
 
 def load_sizing(path=SIZING):
-    """Per cell: {'balanced': {device: Device}, 'gate_array': {...} or None}."""
+    """Per cell: {'balanced': {device: Device}, 'gate_array': {...} or None, 'stages': int or None}."""
     path = Path(path)
     data = read_yaml(path)
     cells = {}
     for cell, sets in data.items():
-        require_keys(path, cell, sets, {"balanced"}, {"gate_array"})
+        require_keys(path, cell, sets, {"balanced"}, {"gate_array", "stages"})
         balanced = load_devices(path, f"{cell}.balanced", sets["balanced"] or {})
         gate_array = None
         if "gate_array" in sets:
             gate_array = load_devices(path, f"{cell}.gate_array", sets["gate_array"])
             check_gate_array(path, cell, balanced, gate_array)
-        cells[cell] = {"balanced": balanced, "gate_array": gate_array}
+        stages = None
+        if "stages" in sets:
+            stages = sets["stages"]
+            # a chain of inverters that keeps the sense of its input
+            if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2 or stages % 2:
+                fail(path, f"{cell}.stages", f"{stages!r} is not an even stage count of 2 or more")
+        cells[cell] = {"balanced": balanced, "gate_array": gate_array, "stages": stages}
     return cells
 
 

@@ -127,7 +127,9 @@ yet, it is written into that part's row of ``signoff/pending``.
      - A pytest that each ss table's largest output transition is at most
        its largest slew index.
      - Done. XOR2 drives 0.575 ns into 40 fF at ss, so the axis ends at
-       0.6 ns; ``test_slew_axis_covers_slow_outputs`` checks every cell.
+       0.6 ns; ``test_slew_axis_covers_slow_outputs`` checks every cell. The
+       full adder and the delay element reach 0.305 and 0.318 ns at ss
+       (Liberty of commit RUNREF), inside the same axis.
    * - S1
      - A strike that holds S wrong from 0.5 to 1.5 ns, shorter than TD =
        1.3 ns, with new data at 0 and CK at 1.4 ns: DP and DN are never both
@@ -193,7 +195,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        capture time. The bench places its pulse relative to the new data's
        arrival, leading edge just before DN settles, at both polarities.
      - Temporal-separation bench, struck-cycle case.
-     - Not built yet (pending).
+     - Not built yet (pending). TD, the first term of that setup, now
+       exists: 0.640 ns at tt and 1.019 ns at ss into the estimated
+       flip-flop input (``tsdly_td`` bench, run of commit RUNREF). TSDFF's
+       capture time comes with TSDFF.
    * - T2
      - TSDFF's netlist holds no TSDLY, so a setup of TD plus width on DP
        can't be re-simulated from the cell and is not what a direct run of
@@ -203,7 +208,7 @@ yet, it is written into that part's row of ``signoff/pending``.
        is a setup constraint on the DP endpoints in the macro and block
        timing, stated in the datasheet.
      - Signoff's arcs on TSDFF; the block's timing constraints.
-     - Not built yet (pending).
+     - Not built yet (pending). TSDLY is drawn, TSDFF is not.
    * - T3
      - With S1's longer setup, a TD of 1.3 ns at tt (about 2 ns at ss by
        the kit's tt-to-ss delay ratio) gives an 8-bit path of about 6 ns
@@ -211,7 +216,13 @@ yet, it is written into that part's row of ``signoff/pending``.
      - minor
      - TD at most about 0.95 ns at tt (about 1.45 ns at ss).
      - The block's timing at ss.
-     - Not built yet (pending).
+     - TD is bounded by the spec row ``tsdly_td`` (0.6 to 0.95 ns at tt),
+       which signoff runs in CI: 0.640 ns at tt, and 1.019 ns at ss against
+       the printed row ``tsdly_td_ss`` (1.45 ns), run of commit RUNREF. The
+       block can't show it yet: TSDLY is too wide for the block's tap
+       columns (``atslice:routed`` on pending), and TSDFF, whose setup
+       adds to the path, is not drawn. The full adders' carry takes 0.27 to
+       0.30 ns a bit at ss in the block, where 2.25 ns of the 5 ns are left.
    * - T4
      - S2 with full tables for every sensitising side state needs about
        9,000 runs for CMP42 alone, 55 to 68 minutes on 2 workers.

@@ -23,9 +23,9 @@ XOR2_TT = ("10.5 to 10.7% at tt (8.2% at ss): in the AOI21 stage B ends the NMOS
            "output and the PMOS stack at the rail, and no width choice within the cell's track "
            "plan centres the slew dependence that follows")
 MISSES = {
-    ("tt", "atslice_xor2_1", "A", "!B"): XOR2_TT,
-    ("tt", "atslice_xor2_1", "A", "B"): XOR2_TT,
-    ("tt", "atslice_xor2_1", "B", "A"): XOR2_TT,
+    ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
+    ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
+    ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
 }
 
 
@@ -36,9 +36,10 @@ def cases():
             continue
         for arc in arcs(FUNCTIONS[cell]):
             for corner in CORNERS:
-                key = (corner, cell, arc.input, arc.when)
+                key = (corner, cell, arc.input, arc.output, arc.when)
                 marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if key in MISSES else []
-                found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.when}", marks=marks))
+                found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.output}-{arc.when}",
+                                          marks=marks))
     return found
 
 
@@ -48,10 +49,11 @@ def libraries():
 
 
 def find_arc(libraries, key):
-    corner, cell, related, when = key
+    corner, cell, related, output, when = key
     matches = [arc for arc in state_arcs(libraries[corner], cell)
-               if arc.related == related and arc.when == when]
-    assert len(matches) == 1, f"{cell} at {corner}: {len(matches)} Liberty groups for {related} when {when}"
+               if arc.related == related and arc.output == output and arc.when == when]
+    assert len(matches) == 1, (f"{cell} at {corner}: {len(matches)} Liberty groups for {related}->{output} "
+                               f"when {when}")
     return matches[0]
 
 

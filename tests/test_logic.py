@@ -47,3 +47,25 @@ def test_xor_arcs_carry_both_senses():
 def test_majority_arcs_need_split_sides():
     found = [(arc.input, arc.when) for arc in arcs(FUNCTIONS["atslice_maj3_1"]) if arc.input == "A"]
     assert found == [("A", "!B&C"), ("A", "B&!C")]
+
+
+def test_full_adder_tables():
+    outputs = FUNCTIONS["atslice_fa_1"].outputs
+    for a in (0, 1):
+        for b in (0, 1):
+            for ci in (0, 1):
+                assert truth(outputs["S"], A=a, B=b, CI=ci) == (a + b + ci) % 2
+                assert truth(outputs["CO"], A=a, B=b, CI=ci) == int(a + b + ci >= 2)
+
+
+def test_full_adder_arcs():
+    found = arcs(FUNCTIONS["atslice_fa_1"])
+    # every side state sensitises the sum; the carry only with its other inputs apart
+    assert sum(arc.output == "S" for arc in found) == 12
+    assert [(arc.input, arc.when) for arc in found if arc.output == "CO" and arc.input == "CI"] == \
+        [("CI", "!A&B"), ("CI", "A&!B")]
+
+
+def test_delay_element_follows_its_input():
+    assert [(arc.input, arc.output, arc.sense) for arc in arcs(FUNCTIONS["atslice_tsdly_1"])] == \
+        [("A", "X", "positive_unate")]

@@ -118,3 +118,18 @@ def test_device_width_must_be_positive(tables):
     path = rewrite(tables / "cells.yaml", lambda d: d["atslice_xor2_1"]["balanced"]["MN_NA"].update(w=0))
     with pytest.raises(TableError, match=r"atslice_xor2_1.balanced.MN_NA.w"):
         load_sizing(path)
+
+
+@pytest.mark.parametrize("stages", [None, 3, 0, "twenty", True])
+def test_stage_count_missing_or_garbled_fails(tables, stages):
+    def change(data):
+        data["atslice_xor2_1"]["stages"] = stages
+    path = rewrite(tables / "cells.yaml", change)
+    with pytest.raises(TableError, match=r"atslice_xor2_1.stages: .* is not an even stage count"):
+        load_sizing(path)
+
+
+def test_stage_count_read(tables):
+    path = rewrite(tables / "cells.yaml", lambda d: d["atslice_xor2_1"].update(stages=2))
+    assert load_sizing(path)["atslice_xor2_1"]["stages"] == 2
+    assert load_sizing(path)["atslice_maj3_1"]["stages"] is None

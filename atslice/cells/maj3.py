@@ -1,41 +1,73 @@
 """atslice_maj3_1: X = maj(A, B, C), columns INV C A A B B C with A and B bridged in poly."""
 
+from types import SimpleNamespace
+
 from atslice.geometry import OPEN, Canvas, contacted_width, gate_poly, nm, strip, to_rail, windows
 
+DEVICES = ("MN_CA1", "MN_CA2", "MN_AB1", "MN_AB2", "MN_BC1", "MN_BC2", "MN_X",
+           "MP_CA1", "MP_CA2", "MP_AB1", "MP_AB2", "MP_BC1", "MP_BC2", "MP_X")
 
-def draw(name, rules, template, devices):
-    canvas = Canvas(name, rules, template)
+
+def widths(canvas):
+    """Diffusion widths shared by both strips, left to right.
+
+    The inverter's input pad is pushed right, clear of the X bar, so the VSS
+    diffusion beside it is wider. The diffusions next to C leave room for
+    C's pads, centred on their columns.
+    """
+    poly = canvas.rule("poly_width")
+    half = canvas.rule("cont_size") // 2
+    pad = half + canvas.rule("cont_poly_enclosure")
+    poly_space = canvas.rule("poly_space")
+    end = contacted_width(canvas, end=True)
+    middle = contacted_width(canvas)
+    pad_left_gap = x_bar_right(canvas) + canvas.rule("metal1_space") + half - (end + poly // 2)
+    beside_pad = pad + poly_space - poly // 2
+    inverter_vss = max(middle, pad_left_gap + 2 * pad + poly_space - poly)
+    return [end, inverter_vss, beside_pad, middle, poly_space, middle, beside_pad, end]
+
+
+def x_bar_right(canvas):
+    """Right edge of the X bar from the left Activ edge."""
+    return contacted_width(canvas, end=True) - canvas.rule("activ_cont_poly_space") + canvas.rule("cont_size") // 2
+
+
+def span(canvas):
+    """Width from the left Activ edge to the right one."""
+    return sum(widths(canvas)) + 7 * canvas.rule("poly_width")
+
+
+def origin(canvas):
+    """Left Activ edge of the gate in a cell of its own, centred in whole sites."""
+    used = span(canvas)
+    return canvas.snap((canvas.sites_for(used) * nm(canvas.template.site_width) - used) // 2)
+
+
+def place(canvas, x0, devices, names=None):
+    """Draw the gate with its left Activ edge at x0, without pins.
+
+    names renames nets and devices of this cell to the caller's.
+    """
+    def name(key):
+        return (names or {}).get(key, key)
+
     low, high = windows(canvas)
     poly = canvas.rule("poly_width")
     half = canvas.rule("cont_size") // 2
     pad = half + canvas.rule("cont_poly_enclosure")
     m1_half = canvas.rule("metal1_width") // 2
     m1_space = canvas.rule("metal1_space")
-    poly_space = canvas.rule("poly_space")
     pitch = canvas.rule("metal1_width") + m1_space
     cap = canvas.rule("metal1_cont_endcap")
-    end = contacted_width(canvas, end=True)
-    middle = contacted_width(canvas)
-
-    # The inverter's input pad is pushed right, clear of the X bar, so the VSS
-    # diffusion beside it is wider. The diffusions next to C leave room for
-    # C's pads, centred on their columns.
-    x_bar_right = end - canvas.rule("activ_cont_poly_space") + half
-    pad_left_gap = x_bar_right + m1_space + half - (end + poly // 2)
-    beside_pad = pad + poly_space - poly // 2
-    inverter_vss = max(middle, pad_left_gap + 2 * pad + poly_space - poly)
-    widths = [end, inverter_vss, beside_pad, middle, poly_space, middle, beside_pad, end]
-    used = sum(widths) + 7 * poly
-    canvas.frame(canvas.sites_for(used))
-    x0 = canvas.snap((canvas.width - used) // 2)
     columns, x = [], x0
-    for width in widths[:-1]:
+    sizes = widths(canvas)
+    for width in sizes[:-1]:
         x += width
         columns.append(x + poly // 2)
         x += poly
 
     # gap tracks, from the NMOS up: XB strap, C, A and B pads, PMOS XB strap
-    nmos_top = canvas.row("nmos_floor") + max(nm(d.w) for key, d in devices.items() if key.startswith("MN"))
+    nmos_top = canvas.row("nmos_floor") + max(nm(devices[name(key)].w) for key in DEVICES if key.startswith("MN"))
     track_xn = nmos_top + canvas.rule("poly_cont_activ_space") + half
     track_c = track_xn + pitch
     track_ab = track_c + pitch
@@ -44,17 +76,18 @@ def draw(name, rules, template, devices):
     below_strap = track_xn - m1_half - m1_space - cap
     above_strap = track_xp + m1_half + m1_space + cap
 
-    n_window = {"VSS": (-OPEN, below_strap), "X": (low, below_strap), "XB": (low, below_strap)}
-    p_window = {"VDD": (above_strap, OPEN), "X": (above_strap, high), "XB": (above_strap, high)}
+    x_net, xb = name("X"), name("XB")
+    n_window = {"VSS": (-OPEN, below_strap), x_net: (low, below_strap), xb: (low, below_strap)}
+    p_window = {"VDD": (above_strap, OPEN), x_net: (above_strap, high), xb: (above_strap, high)}
     series = []
     for kind, rail, inner in (("n", "VSS", ("N3", "N1", "N2")), ("p", "VDD", ("P3", "P1", "P2"))):
         prefix = "MN" if kind == "n" else "MP"
         regions, _ = strip(canvas, kind, x0, [
-            ("X", True), (f"{prefix}_X", "XB"), (rail, True, widths[1]),
-            (f"{prefix}_CA1", "C"), (inner[0], False, widths[2]), (f"{prefix}_CA2", "A"),
-            ("XB", True), (f"{prefix}_AB1", "A"), (inner[1], False), (f"{prefix}_AB2", "B"),
-            (rail, True), (f"{prefix}_BC1", "B"), (inner[2], False, widths[6]),
-            (f"{prefix}_BC2", "C"), ("XB", True)], devices, n_window if kind == "n" else p_window)
+            (x_net, True), (name(f"{prefix}_X"), xb), (rail, True, sizes[1]),
+            (name(f"{prefix}_CA1"), name("C")), (name(inner[0]), False, sizes[2]), (name(f"{prefix}_CA2"), name("A")),
+            (xb, True), (name(f"{prefix}_AB1"), name("A")), (name(inner[1]), False), (name(f"{prefix}_AB2"), name("B")),
+            (rail, True), (name(f"{prefix}_BC1"), name("B")), (name(inner[2]), False, sizes[6]),
+            (name(f"{prefix}_BC2"), name("C")), (xb, True)], devices, n_window if kind == "n" else p_window)
         series.append(regions)
         for index in (1, 5):
             to_rail(canvas, regions[index], rail)
@@ -67,12 +100,10 @@ def draw(name, rules, template, devices):
 
     # X: one bar from NMOS to PMOS drain
     x_n, x_p = nmos[0], pmos[0]
-    bar = canvas.box("Metal1", x_n.bar.left, x_n.bar.bottom, x_n.bar.right, x_p.bar.top)
-    canvas.box("Metal1.pin", bar.left, bar.bottom, bar.right, bar.top)
-    canvas.label("Metal1", x_n.x, (track_c + track_ab) // 2, "X")
+    x_bar = canvas.box("Metal1", x_n.bar.left, x_n.bar.bottom, x_n.bar.right, x_p.bar.top)
 
     # XB: inverter gate, straps over both series networks, Metal2 jumper at the right end
-    inverter_pad = x0 + x_bar_right + m1_space + half
+    inverter_pad = x0 + x_bar_right(canvas) + m1_space + half
     inverter_metal = canvas.poly_contact(columns[0], track_xn, pad_x=inverter_pad, vertical=True)
     canvas.metal1(inverter_pad, track_xn, nmos[7].x, track_xn)
     canvas.metal1(pmos[3].x, track_xp, pmos[7].x, track_xp)
@@ -91,11 +122,28 @@ def draw(name, rules, template, devices):
     for column in (columns[1], columns[6]):
         canvas.poly_contact(column, track_c)
     c_track = canvas.metal1(columns[1], track_c, columns[6], track_c)
-    canvas.label("Metal1", columns[1], track_c, "C")
-    # Via1 landings for C and X, on the tracks left of C's first pad and right of the
-    # X bar, standing clear of the inverter's input pad
-    above_inverter = inverter_metal.top + m1_space
-    c_landing = canvas.landing(canvas.track(columns[1], "down"), above_inverter)
+
+    # A and B: each pair of gates bridged in poly, one pad between them
+    landing = canvas.min_area_width(canvas.rule("cont_size"))
+    pads = {}
+    for pair, net in (((columns[2], columns[3]), "A"), ((columns[4], columns[5]), "B")):
+        canvas.box("GatPoly", pair[0] - poly // 2, track_ab - pad, pair[1] + poly // 2, track_ab + pad)
+        centre = (pair[0] + pair[1]) // 2
+        pads[net] = canvas.poly_contact(centre, track_ab, landing_width=landing)
+
+    return SimpleNamespace(
+        columns=columns, nmos=nmos, pmos=pmos, right=x0 + span(canvas), x_bar=x_bar,
+        inverter_metal=inverter_metal, c_track=c_track, pads=pads,
+        tracks=SimpleNamespace(xn=track_xn, c=track_c, ab=track_ab, xp=track_xp),
+        jumper=(nmos[7].x, y_low, y_high))
+
+
+def landings(canvas, part):
+    """Via1 landings for C and X, on the tracks left of C's first pad and right of the
+    X bar, standing clear of the inverter's input pad."""
+    above_inverter = part.inverter_metal.top + canvas.rule("metal1_space")
+    c_track, bar = part.c_track, part.x_bar
+    c_landing = canvas.landing(canvas.track(part.columns[1], "down"), above_inverter)
     # carried a Metal1 width over the track's end, so the step between them stays M1.a wide
     shoulder = c_track.left + canvas.rule("metal1_width")
     if c_landing.right < shoulder:
@@ -104,14 +152,25 @@ def draw(name, rules, template, devices):
     x_landing = canvas.landing(canvas.track(bar.right, "up"), above_inverter, vertical=True)
     canvas.box("Metal1", bar.right, x_landing.bottom, x_landing.left, x_landing.top)
     canvas.box("Metal1.pin", bar.right, x_landing.bottom, x_landing.left, x_landing.top)
+    return c_landing, x_landing
 
-    # A and B: each pair of gates bridged in poly, one pad between them
-    landing = canvas.min_area_width(canvas.rule("cont_size"))
-    for pair, net in (((columns[2], columns[3]), "A"), ((columns[4], columns[5]), "B")):
-        canvas.box("GatPoly", pair[0] - poly // 2, track_ab - pad, pair[1] + poly // 2, track_ab + pad)
-        centre = (pair[0] + pair[1]) // 2
-        metal = canvas.poly_contact(centre, track_ab, landing_width=landing)
+
+def draw(name, rules, template, devices):
+    canvas = Canvas(name, rules, template)
+    canvas.frame(canvas.sites_for(span(canvas)))
+    part = place(canvas, origin(canvas), devices)
+    tracks, bar = part.tracks, part.x_bar
+
+    # X and C
+    canvas.box("Metal1.pin", bar.left, bar.bottom, bar.right, bar.top)
+    canvas.label("Metal1", part.nmos[0].x, (tracks.c + tracks.ab) // 2, "X")
+    canvas.label("Metal1", part.columns[1], tracks.c, "C")
+    landings(canvas, part)
+
+    # A and B
+    for net, metal in part.pads.items():
         canvas.box("Metal1.pin", metal.left, metal.bottom, metal.right, metal.top)
+        centre = metal.center().x
         canvas.landing(canvas.track(centre), metal.bottom)
-        canvas.label("Metal1", centre, track_ab, net)
+        canvas.label("Metal1", centre, tracks.ab, net)
     return canvas

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from atslice.characterise.arcs import measure
 from atslice.characterise.spice import SimulationError, load_corners
-from atslice.logic import FUNCTIONS
+from atslice.logic import FUNCTIONS, arcs
 
 
 def job(cell, corner, out):
@@ -46,7 +46,7 @@ def main(argv=None):
 
     # longest jobs first, so the pool ends together
     work = sorted(((cell, corners[name]) for cell in cells for name in chosen),
-                  key=lambda item: -len(FUNCTIONS[item[0]].inputs))
+                  key=lambda item: -len(arcs(FUNCTIONS[item[0]])))
     failed = False
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         futures = [pool.submit(job, cell, corner, out) for cell, corner in work]

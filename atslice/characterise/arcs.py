@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from atslice.cdl import read_ports
 from atslice.characterise.spice import header, netlist, run
-from atslice.logic import FUNCTIONS, arcs, vectors
+from atslice.logic import FUNCTIONS, arcs, evaluate, parse, vectors
 from atslice.tables import ROOT
 
 # Table axes. The slew axis reaches past the largest output slew of the ss
@@ -171,7 +171,7 @@ def measure(cell, corner, run_folder):
         expected.append(f"leak{index}")
     values = run(bench.deck(control), run_folder / "cell", expected)
     if cell_arcs:
-        result["arcs"] = tables(cell_arcs, plan, values, vdd)
+        result["arcs"] = tables(cell_arcs, plan, values, vdd, FUNCTIONS[cell])
     for index, vector in enumerate(vectors_of(cell)):
         result["leakage"].append({"vector": dict(vector), "power_pw": values[f"leak{index}"] * 1e12})
     return result
@@ -182,7 +182,19 @@ def vectors_of(cell):
     return vectors(function) if function.inputs else [()]
 
 
-def tables(cell_arcs, plan, values, vdd):
+def switching(function, arc):
+    """Outputs that change with the arc's input, each as 'rise' or 'fall' for the input's rise."""
+    found = {}
+    for output, text in function.outputs.items():
+        tree = parse(text)
+        low = evaluate(tree, {**dict(arc.state), arc.input: 0})
+        high = evaluate(tree, {**dict(arc.state), arc.input: 1})
+        if low != high:
+            found[output] = "rise" if high else "fall"
+    return found
+
+
+def tables(cell_arcs, plan, values, vdd, function):
     found = []
     shape = (len(SLEWS_NS), len(LOADS_PF))
     for arc in cell_arcs:
@@ -196,13 +208,16 @@ def tables(cell_arcs, plan, values, vdd):
         arc, entry = cell_arcs[index], found[index]
         load = LOADS_PF[j]
         leak = [values[f"{tag}_i{n}"] for n in range(3)]
+        moved = switching(function, arc)
         for number, out_edge in enumerate(edge_names(arc), 1):
             begin, finish = (t1, t2) if number == 1 else (t2, stop)
             # supplied charge less the leakage over the window, as energy
             leakage = -(leak[number - 1] + leak[number]) / 2 * (finish - begin) * 1e-9
             energy = (-values[f"{tag}_q{number}"] - leakage) * vdd * 1e12
-            if out_edge == "rise":
-                energy -= load * vdd * vdd
+            # Every loaded output that rises draws its CV2 from the supply, and where
+            # two outputs switch together each arc's table carries half of what is left.
+            rising = [output for output, edge in moved.items() if (edge == "rise") == (number == 1)]
+            energy = (energy - len(rising) * load * vdd * vdd) / len(moved)
             delay = values[f"{tag}_d{number}"] * 1e9
             slew = values[f"{tag}_s{number}"] * 1e9
             prefix = "cell_rise" if out_edge == "rise" else "cell_fall"

@@ -1,7 +1,8 @@
 // atslice_block: a registered 8-bit adder. Kit flip-flops register the
-// operands, the carry in and the sum; our MAJ3 forms the carry chain and our
-// XOR2 the half and full sums. Structural, so that every row cell of ours
-// reaches the routed block as drawn.
+// operands, the carry in and the sum. Bits 0 to 3 are our full adder; bits 4
+// to 7 are our XOR2 pair and MAJ3. Structural, so that our row cells reach
+// the routed block as drawn. TSDLY is not here: it is wider than the space
+// between two tap columns (see doc/block.md).
 module atslice_block (clk, rst_n, a, b, ci, s, co);
   input clk, rst_n;
   input [7:0] a, b;
@@ -20,10 +21,15 @@ module atslice_block (clk, rst_n, a, b, ci, s, co);
     for (i = 0; i < 8; i = i + 1) begin : adder_bit
       sg13g2_dfrbpq_1 reg_a (.CLK(clk), .RESET_B(rst_n), .D(a[i]), .Q(a_q[i]));
       sg13g2_dfrbpq_1 reg_b (.CLK(clk), .RESET_B(rst_n), .D(b[i]), .Q(b_q[i]));
+      sg13g2_dfrbpq_1 reg_s (.CLK(clk), .RESET_B(rst_n), .D(sum[i]), .Q(s[i]));
+    end
+    for (i = 0; i < 4; i = i + 1) begin : full_adder_bit
+      atslice_fa_1 add (.A(a_q[i]), .B(b_q[i]), .CI(c[i]), .S(sum[i]), .CO(c[i+1]));
+    end
+    for (i = 4; i < 8; i = i + 1) begin : split_adder_bit
       atslice_xor2_1 half (.A(a_q[i]), .B(b_q[i]), .X(p[i]));
       atslice_xor2_1 full (.A(p[i]), .B(c[i]), .X(sum[i]));
       atslice_maj3_1 carry (.A(a_q[i]), .B(b_q[i]), .C(c[i]), .X(c[i+1]));
-      sg13g2_dfrbpq_1 reg_s (.CLK(clk), .RESET_B(rst_n), .D(sum[i]), .Q(s[i]));
     end
   endgenerate
 endmodule

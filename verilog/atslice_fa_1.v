@@ -1,0 +1,38 @@
+// atslice_fa_1: full adder
+// Written by atslice.verilog; path delays are atslice_tt_1p20V_25C's table centres (slew 0.1 ns, load 20 fF).
+`timescale 1ns / 1ps
+module atslice_fa_1 (S, CO, A, B, CI);
+  output S;
+  output CO;
+  input A, B, CI;
+
+  assign S = (A ^ B) ^ CI;
+  assign CO = ((A & B) | (A & CI)) | (B & CI);
+
+  specify
+    if (B == 1'b0 && CI == 1'b0) (A => S) = (0.302, 0.298);
+    if (B == 1'b0 && CI == 1'b1) (A => S) = (0.360, 0.365);
+    if (B == 1'b1 && CI == 1'b0) (A => S) = (0.263, 0.261);
+    if (B == 1'b1 && CI == 1'b1) (A => S) = (0.321, 0.323);
+    ifnone (A => S) = (0.360, 0.365);
+    if (A == 1'b0 && CI == 1'b0) (B => S) = (0.299, 0.298);
+    if (A == 1'b0 && CI == 1'b1) (B => S) = (0.360, 0.363);
+    if (A == 1'b1 && CI == 1'b0) (B => S) = (0.257, 0.261);
+    if (A == 1'b1 && CI == 1'b1) (B => S) = (0.321, 0.317);
+    ifnone (B => S) = (0.360, 0.363);
+    if (A == 1'b0 && B == 1'b0) (CI => S) = (0.183, 0.181);
+    if (A == 1'b0 && B == 1'b1) (CI => S) = (0.207, 0.218);
+    if (A == 1'b1 && B == 1'b0) (CI => S) = (0.207, 0.218);
+    if (A == 1'b1 && B == 1'b1) (CI => S) = (0.183, 0.182);
+    ifnone (CI => S) = (0.207, 0.218);
+    if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.206, 0.216);
+    if (B == 1'b1 && CI == 1'b0) (A => CO) = (0.209, 0.218);
+    ifnone (A => CO) = (0.209, 0.218);
+    if (A == 1'b0 && CI == 1'b1) (B => CO) = (0.208, 0.215);
+    if (A == 1'b1 && CI == 1'b0) (B => CO) = (0.206, 0.202);
+    ifnone (B => CO) = (0.208, 0.215);
+    if (A == 1'b0 && B == 1'b1) (CI => CO) = (0.215, 0.219);
+    if (A == 1'b1 && B == 1'b0) (CI => CO) = (0.206, 0.209);
+    ifnone (CI => CO) = (0.215, 0.219);
+  endspecify
+endmodule

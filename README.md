@@ -27,11 +27,14 @@ A value the generators need is added to the tables first. No PCell is used.
 | --- | --- | --- | --- |
 | `atslice_xor2_1` | X = A ^ B (NOR2 into AOI21) | 8 | 14.52 |
 | `atslice_maj3_1` | X = AB + AC + BC (symmetric complex gate and inverter) | 8 | 14.52 |
+| `atslice_fa_1` | S = A ^ B ^ CI, CO = maj(A, B, CI) (see Full adder) | 27 | 48.99 |
+| `atslice_tsdly_1` | X = A after the separation delay TD (see Delay element) | 39 | 70.76 |
 | `atslice_tap_1` | ntap1 to VDD, ptap1 to VSUB | 2 | 3.63 |
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
-as run by `.ci/run` on a clean clone at commit 82c15ed (also in that run's
-`build/signoff/atslice/report.json`).
+as run by `.ci/run` on a clean clone at commit 82c15ed for the first three
+cells and at commit RUNREF for the full adder and the delay element (also in
+those runs' `build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
 Via1 landing (0.29 by 0.21 um of Metal1) on a 0.48 um Metal2 track, clear of
@@ -61,12 +64,15 @@ It uses the kit's thresholds (50% for delay, 20 to 80% for slew) and drives
 each input with a straight ramp whose 20 to 80% time is the table's slew.
 Tables are 5 by 5, slews 0.02 to 0.6 ns by loads 5 to 40 fF. The slew axis
 ends past the largest output slew at ss (0.575 ns, XOR2 into 40 fF in the
-ss Liberty at commit 82c15ed), so a cell driven by ours stays on its table.
+ss Liberty at commit 82c15ed; in that of commit RUNREF the full adder and
+the delay element reach 0.305 and 0.318 ns), so a cell driven by ours stays
+on its table.
 
 Every side state that sensitises an arc gets its own timing group, with
 `when` and `sdf_cond`, and a default group takes the slower state at each
-point. Internal energy is the supply energy of each edge, less leakage and,
-for a rising output, less the load's CV2. Pin capacitance is the input charge
+point. Internal energy is the supply energy of each edge, less leakage and
+the CV2 of every loaded output that rises. Where two outputs switch together,
+each of the two arcs carries half. Pin capacitance is the input charge
 over the swing at 0.1 ns and 10 fF, leakage comes from an operating point at
 each input vector.
 
@@ -92,10 +98,14 @@ agree with the direct run within 1%.
 | --- | --- | --- | --- | --- | --- |
 | `atslice_xor2_1` | 10.7% | 8.2% | `sg13g2_xor2_1` | 49.6% | 47.8% |
 | `atslice_maj3_1` | 8.4% | 6.0% | `sg13g2_a21o_1` | 44.0% | 45.5% |
+| `atslice_fa_1` | 8.5% | 7.6% | kit composition (see Full adder) | 49.6% | 47.8% |
+| `atslice_tsdly_1` | 1.6% | 2.8% | `sg13g2_inv_1`, for scale | 18.2% | 13.9% |
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
 writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
-found equal on a clean clone at commit b3cc817 (see that report for the worst arc of each).
+found equal on a clean clone at commit b3cc817 for XOR2 and MAJ3 and at
+commit RUNREF for the full adder and the delay element (see that report for
+the worst arc of each).
 Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
 10.5 to 10.7% and stay listed as misses in the test and in
 `signoff/pending`. In the AOI21 stage, B ends the NMOS stack at the output
@@ -113,12 +123,103 @@ for `sg13g2_xor2_1`. `atslice_maj3_1` is 215 ps and 333 ps. These delays were
 read off the Liberty in `lib/` at commit b3cc817 and the kit's Liberty at that
 point, with the interpolation `atslice.balance` uses.
 
+## Full adder
+
+`atslice_fa_1` is drawn so that every input reaches S through the same gates
+on both edges, in every side state. A and B meet first in the NOR2 and AOI21
+of `atslice_xor2_1`, which gives P. An AOI22 then forms SB = !(P CIB + PB CI)
+from P, its inverse PB, CI and its inverse CIB, and an inverter drives S. The
+carry is the MAJ3 circuit (a symmetric majority gate and an inverter), and the
+three parts share the rails in one 27-site row (XOR, carry, sum).
+
+CI is the only input that reaches S through a single stage of logic, so its
+devices take the same place in both networks of the AOI22: CIB at the output
+end of the NMOS stack and of the PMOS network, CI at the rail end of both.
+P and PB come from inside the cell with fixed slews, so their stack positions
+only add a fixed offset, which the widths remove (MN_S2, on P at the rail end,
+is 0.60 um against 0.50 um for the other AOI22 NMOS). A mirror adder, whose
+sum stage reuses the inverted carry, reaches S from each input through other
+gates depending on the side state, and a rise and a fall of the same state
+can even take different paths, so one sizing can't balance every arc.
+
+Where an input moves both outputs (A when B and CI differ, for instance), the
+characteriser takes the supply energy less the loads it charges and gives each
+of the two arcs half of it, so a tool that adds up every arc of the event
+counts it once.
+
+| design | area (um2) | slowest arc at 0.1 ns, 20 fF, tt / ss (ns) | worst imbalance, tt / ss |
+| --- | --- | --- | --- |
+| `atslice_fa_1` | 48.99 | 0.365 / 0.573 | 8.5% / 7.6% |
+| kit composition | 52.62 | 0.347 / 0.528 | 49.6% / 47.8% |
+
+The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
+`sg13g2_o21ai_1` and `sg13g2_nand2_1` for CO, timed stage by stage from the
+kit's own Liberty (`atslice.compose`). `tests/test_compose.py` checks that
+timing against an ngspice run of the kit's netlists at three points (within
+5%). The figures are from `reports/kit.md`, which `python3 -m atslice.compare`
+wrote from the Liberty of commit RUNREF. Our cell is 7% smaller and 5 to 8%
+slower at the table centre, and its worst imbalance is a sixth of the
+composition's.
+
+## Delay element
+
+`atslice_tsdly_1` will feed TSDFF's DN input in the slice, so its delay TD is
+the temporal separation between the flip-flop's two inputs. It is a chain of
+identical inverters (24 now, 0.66 um NMOS and 1.22 um PMOS, a smaller last
+stage). Stage count and widths live in `sizing/cells.yaml`, and
+`python3 -m atslice.cells.tsdly` writes the CDL from that table, so the chain
+can be resized without touching the layout script. Inverters are drawn in
+pairs that share a source.
+
+Identical stages keep rise and fall equal: each stage's difference between
+its two edges cancels against the next one's. That also makes the chain pass a
+pulse at its own width, which matters because a delay that stretched pulses
+would defeat the separation. What remains is the stage's settling. At ss a
+short pulse arrives before a node has reached its rail, so each stage narrows
+it by about a picosecond. Wide devices keep the wiring's share of each node
+small. A first version of 20 stages of 0.30 and 0.62 um met TD but, after
+extraction, swallowed a 150 ps pulse at ss.
+
+TSDFF is not drawn yet, so its DN input is estimated by the D pin of the
+kit's `sg13g2_dfrbpq_1` (1.42 fF in the kit's typical Liberty). The benches
+in `benches/` drive the extracted cell, and signoff judges them by the
+`[[spec]]` rows of `signoff/atslice.limits.toml`:
+
+| row | bench | limit | tt | ss |
+| --- | --- | --- | --- | --- |
+| `tsdly_td` | A to X, input slew 0.1 ns, into 1.42 fF, both edges | 0.6 to 0.95 ns at tt | 0.640 ns | 1.019 ns |
+| `tsdly_td_ss` (printed only) | the same at ss | 1.45 ns | | 1.019 ns |
+| `tsdly_balance` | rise against fall, slews 20 to 200 ps by loads 5 to 40 fF | 10% | 1.6% | 2.8% |
+| `tsdly_pulse` | 150 ps high and low pulses, edges 50 ps, width change | 10% | 0.4% | 8.7% |
+
+`tests/test_benches.py` checks the benches once against our Liberty, which
+the characteriser measured apart from them: TD at 5 fF within 1% at tt and ss,
+the balance bench within 0.5 points at tt, and the width of a settled 1 ns
+pulse within 2 ps of the input width plus the difference of the two edge
+delays.
+
+| design | area (um2) | TD at tt / ss (ns) | 150 ps pulse |
+| --- | --- | --- | --- |
+| `atslice_tsdly_1` | 70.76 | 0.641 / 1.019 | passes, 8.7% narrower at ss |
+| two `sg13g2_dlygate4sd3_1` | 32.66 | 0.774 / 1.208 | swallowed at tt |
+
+Two of the kit's delay cells are the fewest that reach our TD (from the kit's
+tables, `reports/kit.md`). Their long-channel stages filter a pulse of 150 ps
+completely, which `tests/test_benches.py` shows on the kit's own netlists. The
+price of passing it is more than twice the area.
+
+TSDLY is 39 sites (18.72 um) wide. A row with our taps has a tap column every
+31 sites, so the widest cell that fits between two of them is 29 sites, and
+TSDLY can't be placed in the routed block. It stays on `signoff/pending`
+(see Routed block).
+
 ## Routed block
 
 `flow/block/` is an OpenROAD-flow-scripts configuration for the ihp-sg13g2
-platform under `$FLOW_HOME`: a registered 8-bit adder whose carry chain is
-our MAJ3 and whose sums are our XOR2, with the kit's `sg13g2_dfrbpq_1`
-registers, buffers and fill. `make block` runs it into `build/block/` (none
+platform under `$FLOW_HOME`: a registered 8-bit adder whose bits 0 to 3 are
+our full adder and whose bits 4 to 7 are our MAJ3 and XOR2, with the kit's
+`sg13g2_dfrbpq_1` registers, buffers and fill. The delay element is not in
+it, because it is wider than the space between two tap columns. `make block` runs it into `build/block/` (none
 of which is committed) and reports worst setup and hold slack at ss and tt
 and the cells by kind in `build/block/summary.json`. Signoff's `routed`
 check runs the kit's DRC and LVS on its GDS. `doc/block.md` gives its figures
@@ -152,11 +253,13 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 50db705, `.ci/run` ended with `SIGNOFF PASS
-atslice: 12 passed; not applicable: lock, spec, goals`. That covers the three
-cells drawn so far and the block that uses them. The library that the plan
-asks for is not finished: `signoff/pending` still lists the cells, studies,
-checks and faults not built yet. No release is made while it holds a row.
+On a clean clone at commit RUNREF, `.ci/run` ended with `SIGNOFFLINE`.
+Every check passed except the routed block's use of the delay element, which
+is on `signoff/pending` (see Delay element), so the library is not signed off.
+At commit 50db705, with three cells, the same run ended with `SIGNOFF PASS`.
+The library that the plan asks for is not finished: `signoff/pending` still
+lists the cells, studies, checks and faults not built yet. No release is made
+while it holds a row.
 
 ## Requirements
 

@@ -10,8 +10,9 @@ kit's DRC and LVS on the GDS it leaves.
 `atslice_block` is a registered 8-bit adder with a carry in, written as
 structural Verilog (`flow/block/atslice_block.v`). Kit flip-flops
 (`sg13g2_dfrbpq_1`) register A, B, the carry in, the sum and the carry out.
-Our `atslice_maj3_1` forms the carry chain, and two `atslice_xor2_1` per bit
-form the sum. Synthesis leaves these instances as they are. The flow adds the
+Bits 0 to 3 are our `atslice_fa_1`. In bits 4 to 7 our `atslice_maj3_1`
+carries the chain on and two `atslice_xor2_1` form each sum. Synthesis leaves
+these instances as they are. The flow adds the
 clock tree, input and output buffers and fill (`sg13g2_fill_1` and `_2`
 only). The clock is 5 ns at ss (`flow/block/constraint.sdc`), and ports get
 a fifth of the period.
@@ -91,37 +92,53 @@ Device sizes are unchanged. After re-characterisation, every worst imbalance
 in `reports/balance.md` is the same to 0.1%, and the table-centre delays
 moved by 1 ps or less.
 
+## The delay element
+
+`atslice_tsdly_1` is not in the block. It is 39 sites (18.72 um) wide, and
+the tap columns leave 29 sites between them, so detailed placement can't put
+it in any row (DPL-0036 on the run that tried). A run before that lost it
+earlier: its Liberty function is X = A, so the floorplan's timing repair
+took it for a buffer and removed it ("unbuffer"). Both are on
+`signoff/pending` under `atslice:routed`, and `tests/test_block.py` lists the
+cell as a miss. Fitting it needs either a chain of 29 sites or fewer, which
+at the drawn pitch falls short of TD, or a tap inside the cell, which the
+plan does not allow yet.
+
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit b3cc817, on all 8
+These come from `.ci/run` on a clean clone of commit RUNREF, on all 8
 cores, with an empty HOME (`build/block/summary.json` and
 `build/block/sta.txt` of that run).
 
 | figure | value |
 | --- | --- |
-| our cells | 104: 16 `atslice_xor2_1`, 8 `atslice_maj3_1`, 80 `atslice_tap_1` |
+| our cells | 96: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 80 `atslice_tap_1` |
 | kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
-| fill cells | 429 (`sg13g2_fill_1` and `_2`) |
+| fill cells | 418 (`sg13g2_fill_1` and `_2`) |
 | core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
-| utilisation | 59.8% (cells other than fill, by LEF size, over the core; OpenROAD's `report_design_area` in the same run gives 2186 um2, 60%) |
-| worst setup slack, ss | 2.236 ns |
-| worst hold slack, ss | 0.505 ns |
-| worst setup slack, tt | 3.298 ns |
-| worst hold slack, tt | 0.320 ns |
+| utilisation | 60.4% (cells other than fill, by LEF size, over the core) |
+| worst setup slack, ss | 2.250 ns |
+| worst hold slack, ss | 0.520 ns |
+| worst setup slack, tt | 3.305 ns |
+| worst hold slack, tt | 0.327 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 105 s (its `make block` stage took 106 s) |
-| flow, `taskset -c 0,1` | 113 s (its `make block` stage took 114 s; `.ci/run` on a clean clone of 50db705, whose flow files are those of b3cc817) |
-| signoff `routed` | PASS: every row cell as now drawn, LVS 1248 devices match, KLayout DRC no violation |
+| flow, all 8 cores | FLOWTIME |
+| signoff `routed` | ROUTEDRESULT |
 
-The worst ss register path runs from `reg_ci` through the eight MAJ3 of the
-carry chain and the bit-7 sum XOR2 to bit 7's `reg_s`. At tt the worst ends
-at `reg_co` instead. Each MAJ3 takes 0.28 to 0.29
-ns at about 12 fF. `tests/test_block.py` sums that path again, stage by stage,
-from the Liberty tables. It takes each stage's input slew and load from the
-report, interpolates bilinearly and extrapolates linearly, as OpenSTA does.
-On this run the sum is 2.5587 ns against OpenSTA's 2.5554 ns (0.13%). Taking
-the other edge at every stage gives 2.5423 ns (-0.51%), so the test's 0.3%
-bound catches it, and it would catch a factor of 2.
+The worst ss register path runs from bit 0's `reg_b` through the carry out
+of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2 to
+bit 7's `reg_s`. Each full adder's carry takes 0.27 to 0.30 ns and each MAJ3
+0.29 ns, at 10 to 12 fF. `tests/test_block.py` sums that path again, stage by
+stage, from the Liberty tables. It takes each stage's input slew and load
+from the report, interpolates bilinearly and extrapolates linearly, as
+OpenSTA does. On this run the sum is 2.5347 ns against OpenSTA's 2.5313 ns
+(0.13%). On the run of commit b3cc817, with MAJ3 and XOR2 only, taking the
+other edge at every stage moved the sum by -0.51%, so the test's 0.3% bound
+catches a swapped edge, and it would catch a factor of 2.
+
+The earlier block of commit b3cc817 (16 XOR2 and 8 MAJ3, no full adder) had
+59.8% utilisation and 2.236 ns of setup slack at ss; its flow took 105 s on
+8 cores and 113 s under `taskset -c 0,1`.
 
 Signoff notes that `routed` does not judge the block's timing, antennas or
 density. The flow's own antenna check found no violation. The flow adds

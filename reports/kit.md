@@ -1,0 +1,23 @@
+# Beside the kit
+
+Written by atslice.compare from the Liberty in lib/, the kit's own Liberty and a run of benches/tsdly_delay.sp on the extracted TSDLY.
+
+## Full adder
+
+Delays are the slowest arc at slew 0.1 ns and load 20 fF. Imbalance is the worst over slews 0.02 to 0.2 ns and loads 5 to 40 fF. The kit composition is two sg13g2_xor2_1 for S and sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 for CO, timed stage by stage from the kit's tables.
+
+| design | area (um2) | corner | slowest delay (ns) | worst imbalance | worst arc |
+| --- | --- | --- | --- | --- | --- |
+| atslice_fa_1 | 48.99 | tt | 0.365 | 8.5% | A->CO when !B&CI |
+| kit composition | 52.62 | tt | 0.347 | 49.6% | CI->S when !A&!B |
+| atslice_fa_1 | 48.99 | ss | 0.573 | 7.6% | CI->S when !A&B |
+| kit composition | 52.62 | ss | 0.528 | 47.8% | CI->S when !A&!B |
+
+## Delay element
+
+TD is the slower edge from A to X at slew 0.1 ns into 1.42 fF, the D pin of the kit's sg13g2_dfrbpq_1. The kit chain is the fewest sg13g2_dlygate4sd3_1 in series that reach our TD.
+
+| corner | atslice_tsdly_1 TD (ns) | its area (um2) | kit chain | chain delay (ns) | chain area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.641 | 70.76 | 2 | 0.774 | 32.66 |
+| ss | 1.019 | 70.76 | 2 | 1.208 | 32.66 |
