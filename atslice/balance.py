@@ -221,6 +221,18 @@ KIT_LIBRARIES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_inv_1")
 
 
+def kit_library(corner_name):
+    """The kit's own Liberty at one of our corners."""
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    return read(folder / KIT_LIBRARIES[corner_name])
+
+
+def box_grid():
+    """Our table's slews and loads that lie inside the box."""
+    return ([slew for slew in SLEWS_NS if in_box(slew, BOX_LOADS_PF[0])],
+            [load for load in LOADS_PF if in_box(BOX_SLEWS_NS[0], load)])
+
+
 def report(ours, kit, cells, grid):
     """Markdown rows: each cell's worst arc per corner, ours at table points, the kit's interpolated."""
     lines = ["| cell | arc | corner | rise (ns) | fall (ns) | slew (ns) | load (pF) | imbalance |",
@@ -249,11 +261,9 @@ def main(argv=None):
 
     corners = load_corners()
     ours = {name: read(Path(args.lib) / f"{library_name(corner)}.lib") for name, corner in corners.items()}
-    kit_folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    kit = {name: read(kit_folder / KIT_LIBRARIES[name]) for name in corners}
+    kit = {name: kit_library(name) for name in corners}
     cells = [cell for cell in sorted(FUNCTIONS) if FUNCTIONS[cell].outputs and not EXEMPT.search(cell)]
-    grid = ([slew for slew in SLEWS_NS if in_box(slew, BOX_LOADS_PF[0])],
-            [load for load in LOADS_PF if in_box(BOX_SLEWS_NS[0], load)])
+    grid = box_grid()
     text = ["# Rise and fall balance", "",
             f"Written by atslice.balance from the Liberty in {args.lib}/ and the kit's own Liberty.",
             f"Each row is the worst arc of a cell over slews {BOX_SLEWS_NS[0]} to {BOX_SLEWS_NS[1]} ns and "

@@ -1,13 +1,11 @@
 """Our full adder and delay element beside the kit cells that do the same job."""
 
 import argparse
-import os
 from pathlib import Path
 
-from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, KIT_LIBRARIES, in_box, interpolate, state_arcs,
+from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, box_grid, interpolate, kit_library, state_arcs,
                              worst_on_grid)
 from atslice.benches import run_bench
-from atslice.characterise.arcs import LOADS_PF, SLEWS_NS
 from atslice.characterise.spice import load_corners, netlist
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, slowest, worst
 from atslice.liberty import LibertyError, library_name, read
@@ -64,13 +62,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners = load_corners()
-    kit_folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    grid = ([slew for slew in SLEWS_NS if in_box(slew, BOX_LOADS_PF[0])],
-            [load for load in LOADS_PF if in_box(BOX_SLEWS_NS[0], load)])
+    grid = box_grid()
     adder, delay = {}, {}
     for name, corner in corners.items():
         library = read(Path(args.lib) / f"{library_name(corner)}.lib")
-        kit = read(kit_folder / KIT_LIBRARIES[name])
+        kit = kit_library(name)
         adder[name] = (ours(library, "atslice_fa_1", grid), slowest(kit, FULL_ADDER, *CENTRE),
                        worst(kit, FULL_ADDER, *grid))
         bench = run_bench(ROOT / "benches" / "tsdly_delay.sp", corner, [netlist("atslice_tsdly_1")],

@@ -154,6 +154,10 @@ class Canvas:
 
     # row frame
 
+    def centred(self, used):
+        """Left edge of `used` nm of devices centred in the fewest whole sites that hold them."""
+        return self.snap((self.sites_for(used) * nm(self.template.site_width) - used) // 2)
+
     def sites_for(self, used):
         """Fewest sites that hold `used` nm of devices with half an Activ space at each side."""
         site = nm(self.template.site_width)

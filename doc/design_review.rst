@@ -44,9 +44,14 @@ yet, it is written into that part's row of ``signoff/pending``.
        (every side state with a full table, one ngspice process per cell and
        corner), and so is the routed block. Under ``taskset -c 0,1`` on a
        clean clone at commit 50db705, ``.ci/run`` took 462 s: characterisation
-       114 s, the block's flow 114 s, pytest 42 s and signoff 177 s. Strikes
-       and the other faults are not written yet, so the whole budget is not
-       yet tested.
+       114 s, the block's flow 114 s, pytest 42 s and signoff 177 s. With
+       the full adder and the delay element, on a clean clone of commit
+       ea92206 on all 8 cores, it took 1327 s: characterisation 684 s (the
+       full adder's ss job alone 683 s), the block 148 s, pytest 203 s and
+       signoff 276 s. That commit was not run under ``taskset -c 0,1``;
+       its characterisation is 1621 CPU-s, so about 14 minutes on 2
+       workers. Strikes and the other faults are not written yet, so the
+       whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -129,7 +134,7 @@ yet, it is written into that part's row of ``signoff/pending``.
      - Done. XOR2 drives 0.575 ns into 40 fF at ss, so the axis ends at
        0.6 ns; ``test_slew_axis_covers_slow_outputs`` checks every cell. The
        full adder and the delay element reach 0.305 and 0.318 ns at ss
-       (Liberty of commit RUNREF), inside the same axis.
+       (Liberty of commit ea92206), inside the same axis.
    * - S1
      - A strike that holds S wrong from 0.5 to 1.5 ns, shorter than TD =
        1.3 ns, with new data at 0 and CK at 1.4 ns: DP and DN are never both
@@ -197,7 +202,7 @@ yet, it is written into that part's row of ``signoff/pending``.
      - Temporal-separation bench, struck-cycle case.
      - Not built yet (pending). TD, the first term of that setup, now
        exists: 0.640 ns at tt and 1.019 ns at ss into the estimated
-       flip-flop input (``tsdly_td`` bench, run of commit RUNREF). TSDFF's
+       flip-flop input (``tsdly_td`` bench, run of commit ea92206). TSDFF's
        capture time comes with TSDFF.
    * - T2
      - TSDFF's netlist holds no TSDLY, so a setup of TD plus width on DP
@@ -218,7 +223,7 @@ yet, it is written into that part's row of ``signoff/pending``.
      - The block's timing at ss.
      - TD is bounded by the spec row ``tsdly_td`` (0.6 to 0.95 ns at tt),
        which signoff runs in CI: 0.640 ns at tt, and 1.019 ns at ss against
-       the printed row ``tsdly_td_ss`` (1.45 ns), run of commit RUNREF. The
+       the printed row ``tsdly_td_ss`` (1.45 ns), run of commit ea92206. The
        block can't show it yet: TSDLY is too wide for the block's tap
        columns (``atslice:routed`` on pending), and TSDFF, whose setup
        adds to the path, is not drawn. The full adders' carry takes 0.27 to

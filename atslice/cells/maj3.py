@@ -39,8 +39,7 @@ def span(canvas):
 
 def origin(canvas):
     """Left Activ edge of the gate in a cell of its own, centred in whole sites."""
-    used = span(canvas)
-    return canvas.snap((canvas.sites_for(used) * nm(canvas.template.site_width) - used) // 2)
+    return canvas.centred(span(canvas))
 
 
 def place(canvas, x0, devices, names=None):

@@ -33,7 +33,7 @@ A value the generators need is added to the tables first. No PCell is used.
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
 as run by `.ci/run` on a clean clone at commit 82c15ed for the first three
-cells and at commit RUNREF for the full adder and the delay element (also in
+cells and at commit ea92206 for the full adder and the delay element (also in
 those runs' `build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
@@ -64,7 +64,7 @@ It uses the kit's thresholds (50% for delay, 20 to 80% for slew) and drives
 each input with a straight ramp whose 20 to 80% time is the table's slew.
 Tables are 5 by 5, slews 0.02 to 0.6 ns by loads 5 to 40 fF. The slew axis
 ends past the largest output slew at ss (0.575 ns, XOR2 into 40 fF in the
-ss Liberty at commit 82c15ed; in that of commit RUNREF the full adder and
+ss Liberty at commit 82c15ed; in that of commit ea92206 the full adder and
 the delay element reach 0.305 and 0.318 ns), so a cell driven by ours stays
 on its table.
 
@@ -83,6 +83,17 @@ land in `build/char`, `python3 -m atslice.liberty` writes
 `build/lib/atslice_tt_1p20V_25C.lib` and `build/lib/atslice_ss_1p08V_125C.lib`
 from them, and `python3 -m atslice.verilog` writes the specify blocks from the
 tt Liberty's table centres (slew 0.1 ns, load 20 fF).
+
+| cell | arcs | tt (s) | ss (s) |
+| --- | --- | --- | --- |
+| `atslice_fa_1` | 18 | 549 | 683 |
+| `atslice_maj3_1` | 6 | 71 | 89 |
+| `atslice_xor2_1` | 4 | 43 | 51 |
+| `atslice_tsdly_1` | 1 | 58 | 76 |
+
+These are the characteriser's own times for each job in `.ci/run` on a clean
+clone of commit ea92206, all 8 cores, where the stage took 684 s. The full
+adder's ss job sets the stage's length.
 
 ## Balance
 
@@ -104,7 +115,7 @@ agree with the direct run within 1%.
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
 writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
 found equal on a clean clone at commit b3cc817 for XOR2 and MAJ3 and at
-commit RUNREF for the full adder and the delay element (see that report for
+commit ea92206 for the full adder and the delay element (see that report for
 the worst arc of each).
 Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
 10.5 to 10.7% and stay listed as misses in the test and in
@@ -157,9 +168,9 @@ The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
 kit's own Liberty (`atslice.compose`). `tests/test_compose.py` checks that
 timing against an ngspice run of the kit's netlists at three points (within
 5%). The figures are from `reports/kit.md`, which `python3 -m atslice.compare`
-wrote from the Liberty of commit RUNREF. Our cell is 7% smaller and 5 to 8%
-slower at the table centre, and its worst imbalance is a sixth of the
-composition's.
+wrote from the Liberty of commit ea92206. Our cell is 7% smaller, and at the
+table centre 5% slower at tt and 9% at ss. Its worst imbalance is a sixth of
+the composition's.
 
 ## Delay element
 
@@ -244,7 +255,9 @@ blocks built from our cells alone.
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 files after a deliberate change. Signoff's `rebuilt` check compares them on
-every run.
+every run. The reports in `reports/` are written by `python3 -m
+atslice.balance` and `python3 -m atslice.compare` from the committed Liberty,
+and TSDLY's CDL by `python3 -m atslice.cells.tsdly` from the sizing table.
 
 The library is signed off by the `signoff` command installed on the machine,
 configured in `signoff/atslice.toml` and `signoff/atslice.limits.toml`. Only a
@@ -253,7 +266,7 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit RUNREF, `.ci/run` ended with `SIGNOFFLINE`.
+On a clean clone at commit ea92206, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 12 passed; open: routed; not applicable: lock, goals`.
 Every check passed except the routed block's use of the delay element, which
 is on `signoff/pending` (see Delay element), so the library is not signed off.
 At commit 50db705, with three cells, the same run ended with `SIGNOFF PASS`.

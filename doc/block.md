@@ -106,7 +106,7 @@ plan does not allow yet.
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit RUNREF, on all 8
+These come from `.ci/run` on a clean clone of commit ea92206, on all 8
 cores, with an empty HOME (`build/block/summary.json` and
 `build/block/sta.txt` of that run).
 
@@ -122,8 +122,8 @@ cores, with an empty HOME (`build/block/summary.json` and
 | worst setup slack, tt | 3.305 ns |
 | worst hold slack, tt | 0.327 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | FLOWTIME |
-| signoff `routed` | ROUTEDRESULT |
+| flow, all 8 cores | 147 s (its `make block` stage took 148 s) |
+| signoff `routed` | OPEN: LVS 1264 devices match and KLayout DRC finds no violation, but the block has no `atslice_tsdly_1` (on `signoff/pending`) |
 
 The worst ss register path runs from bit 0's `reg_b` through the carry out
 of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2 to
