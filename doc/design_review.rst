@@ -49,8 +49,8 @@ yet, it is written into that part's row of ``signoff/pending``.
        ea92206 on all 8 cores, it took 1327 s: characterisation 684 s (the
        full adder's ss job alone 683 s), the block 148 s, pytest 203 s and
        signoff 276 s. That commit was not run under ``taskset -c 0,1``;
-       its characterisation is 1621 CPU-s, so about 14 minutes on 2
-       workers. Strikes and the other faults are not written yet, so the
+       its characterisation is 1621 CPU-s, so at least 14 minutes on 2
+       workers (an estimate, not a run). Strikes and the other faults are not written yet, so the
        whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
