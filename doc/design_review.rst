@@ -300,3 +300,61 @@ input C at the output end of one pair and the rail end of the other, and
 with the B-C pairs sized apart from the others (PMOS 1.15 um against
 1.03 um) every MAJ3 arc is within 8.4% at tt and 6.0% at ss
 (``reports/balance.md``).
+
+A change that was reviewed and not taken
+----------------------------------------
+
+TSDLY came out 39 sites wide, and the block's tap columns leave 29 sites
+between them. We proposed that a row cell wider than that holds the tap of
+``atslice_tap_1`` inside itself, on a tap column in place of that column's
+tap cell. One reviewer read only the request and the plan with this change,
+and reasoned and computed by hand. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - U1
+     - A tap-reach check that takes each tap from a cell's ``VSUB`` pin
+       passes a cell whose pin is drawn away from its tap, or whose tap lost
+       its contacts.
+     - serious
+     - A ``VSUB`` pin must stand on a contacted ptap1 with a contacted ntap1
+       in the same sites, checked on every drawn cell.
+     - ``test_row_cell_fits_between_tap_columns``,
+       ``test_vsub_pin_without_a_tap_under_it_fails``.
+     - The check is in place for every cell; the change itself was not
+       taken.
+   * - U2
+     - Other cells may pass 29 sites (the compressor, perhaps TSDFF), and a
+       wide cell without a tap fits no row.
+     - serious
+     - Every row cell is checked against the gap.
+     - ``test_row_cell_fits_between_tap_columns`` over every cell, and
+       ``test_tapless_cell_just_past_the_gap_fails`` at 29 and 30 sites.
+     - Done. TSDLY is its listed miss.
+   * - U3
+     - One tap serves at most 58 sites; two need the part between them to be
+       exactly a column pitch.
+     - minor
+     - A cell script refuses a size it can't serve.
+     - A test of the script's refusal, with the change.
+     - Not taken.
+   * - U4
+     - The slice's row 0 (two taps, FA, TSDLY) needs more than the 54-track
+       bit pitch.
+     - minor
+     - The slice's loader refuses a pitch its rows don't fit.
+     - The loader's test, when the slice is built.
+     - Pending (``plan:cell:atslice_slice_fa``).
+
+The change was not taken. A TSDLY drawn that way (45 sites) was clean in
+signoff's cell checks and was placed on a tap column, but detailed placement
+refused it under the column's Metal2 VSS strap (``doc/block.md``).
+

@@ -163,3 +163,70 @@ def test_via1_landing_keeps_clear_of_other_metal2(inputs):
     near = db.Region(db.Box(1100, 0, 1300, 3000))
     assert landings(inputs[0], inputs[1], pin, db.Region(), 1920)
     assert not landings(inputs[0], inputs[1], pin, near, 1920)
+
+
+# --- tap reach: a row cell fits between two tap columns or holds a tap of its own ---
+
+def gap_sites(rules, template):
+    """Sites between two tap columns: columns a whole number of sites within row_tap_pitch."""
+    site = nm(template.site_width)
+    return nm(rules["row_tap_pitch"]) // site - template.row["tap_sites"]
+
+
+def held_taps(canvas):
+    """x spans (nm) of the taps a cell holds: a VSUB pin over a contacted ptap1, with a contacted ntap1 above."""
+    activ, contacts = region(canvas, "Activ"), region(canvas, "Cont")
+    ptap = (activ & region(canvas, "pSD")) - region(canvas, "NWell")
+    ntap = (activ & region(canvas, "NWell")) - region(canvas, "pSD")
+    spans = []
+    labels = canvas.cell.shapes(canvas.layer_index["Metal2.text"])
+    for text in (shape.text for shape in labels.each()):
+        if text.string != "VSUB":
+            continue
+        pin = region(canvas, "Metal2.pin").interacting(db.Region(db.Box(text.x, text.y, text.x + 1, text.y + 1)))
+        under = ptap.interacting(pin).interacting(contacts)
+        assert not under.is_empty(), f"{canvas.name}: VSUB pin with no contacted ptap1 under it"
+        site = nm(canvas.template.site_width)
+        left = under.bbox().center().x // site * site
+        span = db.Region(db.Box(left, 0, left + canvas.template.row["tap_sites"] * site, canvas.height * 2))
+        assert not (ntap & span).interacting(contacts).is_empty(), f"{canvas.name}: tap with no ntap1"
+        spans.append((left, left + canvas.template.row["tap_sites"] * site))
+    return sorted(spans)
+
+
+def parts_beside_taps(width, spans):
+    """Widths (nm) of the parts of a cell that no held tap covers."""
+    edges = [0] + [x for span in spans for x in span] + [width]
+    return [right - left for left, right in zip(edges[::2], edges[1::2])]
+
+
+# Listed miss: it stays on signoff/pending under atslice:routed until it is met.
+TOO_WIDE = {"atslice_tsdly_1": "39 sites with no tap of its own; a chain that fits 29 sites falls short of TD"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=[pytest.mark.xfail(reason=TOO_WIDE[name], strict=True)] if name in TOO_WIDE else [])
+    for name in sorted(CELLS)])
+def test_row_cell_fits_between_tap_columns(inputs, name):
+    canvas = draw(name, *inputs)
+    site = nm(inputs[1].site_width)
+    limit = gap_sites(*inputs[:2]) * site
+    parts = parts_beside_taps(canvas.width, held_taps(canvas))
+    assert all(part <= limit for part in parts), (f"{name}: parts of {[part // site for part in parts]} sites "
+                                                  f"beside its taps, more than {limit // site}")
+
+
+@pytest.mark.parametrize("sites,fits", [(29, True), (30, False)])
+def test_tapless_cell_just_past_the_gap_fails(inputs, sites, fits):
+    site = nm(inputs[1].site_width)
+    assert gap_sites(*inputs[:2]) == 29
+    parts = parts_beside_taps(sites * site, [])
+    assert (max(parts) <= 29 * site) == fits
+
+
+def test_vsub_pin_without_a_tap_under_it_fails(inputs):
+    canvas = Canvas("case", inputs[0], inputs[1])
+    canvas.frame(4)
+    canvas.pin("Metal2", db.Box(860, 400, 1060, 1280), "VSUB")
+    with pytest.raises(AssertionError, match="no contacted ptap1"):
+        held_taps(canvas)

@@ -221,8 +221,10 @@ price of passing it is more than twice the area.
 
 TSDLY is 39 sites (18.72 um) wide. A row with our taps has a tap column every
 31 sites, so the widest cell that fits between two of them is 29 sites, and
-TSDLY can't be placed in the routed block. It stays on `signoff/pending`
-(see Routed block).
+TSDLY can't be placed in the routed block. `tests/test_cells.py` checks every
+cell against that gap and lists TSDLY as a miss, and it stays on
+`signoff/pending` (see `doc/block.md` for a version with a tap of its own
+that was tried).
 
 ## Routed block
 

@@ -104,6 +104,22 @@ cell as a miss. Fitting it needs either a chain of 29 sites or fewer, which
 at the drawn pitch falls short of TD, or a tap inside the cell, which the
 plan does not allow yet.
 
+We tried the second way outside the plan. A TSDLY of 45 sites with the tap of
+`atslice_tap_1` between its two middle pairs (parts of 22 and 21 sites, every
+transistor at least 1.0 um from the tap) was clean in signoff's drc, lvs,
+abutment and lef checks. `tapcell.tcl` placed it first, with its tap on a
+column in place of that column's tap cell, and a `set_dont_touch` kept it
+through timing repair. Detailed placement then refused it (DPL-0010, blocked
+layers), because the Metal2 VSS strap that `pdn.tcl` lays over the column
+runs across a cell with signal pins. A strap that spares the cell would leave
+its VSUB pin off the grid; the flow's final power check (PSM-0069) rejected
+taps left off a strap in an earlier run, and this was not tried. None of that
+is committed. The change to the plan was reviewed once
+by a reader of the request and the changed plan, who also found that other
+wide cells (the compressor, perhaps TSDFF) will meet the same limit, that one
+tap serves at most 58 sites, and that the slice's row 0 no longer fits the
+template's bit pitch.
+
 ## Figures
 
 These come from `.ci/run` on a clean clone of commit ea92206, on all 8
