@@ -48,9 +48,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        the full adder and the delay element, on a clean clone of commit
        ea92206 on all 8 cores, it took 1327 s: characterisation 684 s (the
        full adder's ss job alone 683 s), the block 148 s, pytest 203 s and
-       signoff 276 s. That commit was not run under ``taskset -c 0,1``;
-       its characterisation is 1621 CPU-s, so at least 14 minutes on 2
-       workers (an estimate, not a run). Strikes and the other faults are not written yet, so the
+       signoff 276 s. Under ``taskset -c 0,1`` on a clean clone of commit
+       e90506e, whose cells and block are those of ea92206, it took 1698 s:
+       characterisation 656 s, the block 108 s, pytest 313 s and signoff
+       607 s. Strikes and the other faults are not written yet, so the
        whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
