@@ -233,6 +233,20 @@ def box_grid():
             [load for load in LOADS_PF if in_box(BOX_SLEWS_NS[0], load)])
 
 
+def worst_arc(library, cell, grid):
+    """(arc, slew, load, imbalance) of a cell's worst state arc on the grid; the first wins a tie."""
+    worst = None
+    for arc in state_arcs(library, cell):
+        slew, load, share = worst_on_grid(arc, *grid)
+        if worst is None or share > worst[3]:
+            worst = (arc, slew, load, share)
+    return worst
+
+
+def arc_label(arc):
+    return f"{arc.related}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
+
+
 def report(ours, kit, cells, grid):
     """Markdown rows: each cell's worst arc per corner, ours at table points, the kit's interpolated."""
     lines = ["| cell | arc | corner | rise (ns) | fall (ns) | slew (ns) | load (pF) | imbalance |",
@@ -240,15 +254,9 @@ def report(ours, kit, cells, grid):
     for cell in cells:
         for corner in ours:
             library = kit[corner] if cell.startswith("sg13g2_") else ours[corner]
-            worst = None
-            for arc in state_arcs(library, cell):
-                slew, load, share = worst_on_grid(arc, *grid)
-                if worst is None or share > worst[3]:
-                    worst = (arc, slew, load, share)
-            arc, slew, load, share = worst
+            arc, slew, load, share = worst_arc(library, cell, grid)
             rise, fall = interpolate(arc, arc.rise, slew, load), interpolate(arc, arc.fall, slew, load)
-            label = f"{arc.related}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
-            lines.append(f"| {cell} | {label} | {corner} | {rise:.4f} | {fall:.4f} | {slew:g} | {load:g} "
+            lines.append(f"| {cell} | {arc_label(arc)} | {corner} | {rise:.4f} | {fall:.4f} | {slew:g} | {load:g} "
                          f"| {share:.1f}% |")
     return lines
 

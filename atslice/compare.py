@@ -3,8 +3,8 @@
 import argparse
 from pathlib import Path
 
-from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, box_grid, interpolate, kit_library, state_arcs,
-                             worst_on_grid)
+from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, arc_label, box_grid, interpolate, kit_library,
+                             state_arcs, worst_arc)
 from atslice.benches import run_bench
 from atslice.characterise.spice import load_corners, netlist
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, slowest, worst
@@ -26,15 +26,10 @@ def cell_area(library, cell):
 
 def ours(library, cell, grid):
     """(slowest delay at the centre, worst imbalance and its arc) from our Liberty."""
-    arcs = state_arcs(library, cell)
     centre = max(max(interpolate(arc, arc.rise, *CENTRE), interpolate(arc, arc.fall, *CENTRE))
-                 for arc in arcs)
-    found = None
-    for arc in arcs:
-        share = worst_on_grid(arc, *grid)[2]
-        if found is None or share > found[0]:
-            found = (share, f"{arc.related}->{arc.output}" + (f" when {arc.when}" if arc.when else ""))
-    return centre, found
+                 for arc in state_arcs(library, cell))
+    arc, _, _, share = worst_arc(library, cell, grid)
+    return centre, (share, arc_label(arc))
 
 
 def chain(count):

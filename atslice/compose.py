@@ -51,7 +51,6 @@ FULL_ADDER = Composition(("A", "B", "CI"), ("S", "CO"), {
     "oai": Instance(*O21AI, "N2", {"A1": "A", "A2": "B", "B1": "CI"}),
     "nand_co": Instance(*NAND2, "CO", {"A": "N1", "B": "N2"}),
 })
-COMPOSITIONS = {"atslice_fa_1": FULL_ADDER}
 
 
 def path(composition, start, output, state):
