@@ -1,10 +1,4 @@
-"""Build flow/block with OpenROAD-flow-scripts, then report its timing and cells.
-
-`make block` runs this from the project's root. It checks that every view the flow
-reads exists, runs the flow into build/block, then runs flow/block/sta.tcl on the
-routed block: worst setup and hold slack at ss and tt, with the flow's parasitics,
-and the cells by master. The figures go to build/block/summary.json.
-"""
+"""Build flow/block with OpenROAD-flow-scripts, then report its timing, cells and tap reach."""
 
 import argparse
 import json
@@ -17,8 +11,10 @@ import time
 import tomllib
 from pathlib import Path
 
+from atslice import taps
+from atslice.geometry import nm
 from atslice.lef import macro_sizes
-from atslice.tables import ROOT, load_rules
+from atslice.tables import ROOT, load_rules, load_sizing, load_template
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "atslice_block"
@@ -61,7 +57,7 @@ def inputs(views, netlist, flow_home):
     kit = flow_home / "platforms" / PLATFORM
     found += [("Liberty", kit / "lib" / name) for name in KIT_LIBS.values()]
     found += [("flow Makefile", flow_home / "Makefile")]
-    for name in ("config.mk", "constraint.sdc", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl", "sta.tcl"):
+    for name in ("config.mk", "constraint.sdc", "tapcell.tcl", "pdn.tcl", "vsub.tcl", "keep.tcl", "make_tracks.tcl", "sta.tcl"):
         found.append(("flow file", FLOW / name))
     return found
 
@@ -73,15 +69,30 @@ def check_inputs(views, netlist, flow_home):
         raise BlockError("\n".join(missing))
 
 
-def tap_pitch():
-    return load_rules().hardening["row_tap_pitch"]
+def tap_plan():
+    """The drawn tap's ties, the interior and end pitches (sites) that hold the reach, and the VSUB join."""
+    rules, template, sizing = load_rules(), load_template(), load_sizing()
+    tap_ties, tap_width = taps.ties(rules, template, sizing)
+    interior, end = taps.plan(template, tap_ties, tap_width, rules["tap_reach"], nm(rules.grid))
+    join = taps.vss_join(rules, template, sizing)
+    return tap_ties, (interior, end), join
+
+
+def check_taps(text, views, tap_ties):
+    """Tap reach of every tapless cell of ours in the routed DEF, and the rows' empty sites."""
+    rules, template = load_rules(), load_template()
+    measured = set(row_cells()) - {taps.TAP}
+    sizes = cell_sizes([views / "lef" / f"{cell}.lef" for cell in row_cells()])
+    reach = taps.check_def(text, sizes, measured, tap_ties, template, rules["tap_reach"], nm(rules.grid))
+    _rows, instances = taps.read_def(text)
+    return reach, sum(1 for inst in instances if inst.master == taps.TAP)
 
 
 def results(out):
     return out / "results" / PLATFORM / DESIGN / "base"
 
 
-def run_flow(views, netlist, flow_home, out):
+def run_flow(views, netlist, flow_home, out, pitches, join):
     # the flow rebuilds only what is older than its inputs, and our views are not among them
     for name in ("results", "logs", "objects", "reports"):
         shutil.rmtree(out / name, ignore_errors=True)
@@ -94,7 +105,10 @@ def run_flow(views, netlist, flow_home, out):
         "ATSLICE_VIEWS": views,
         "ATSLICE_NETLIST": netlist,
         "ATSLICE_CELLS": " ".join(row_cells()),
-        "ATSLICE_ROW_TAP_PITCH": f"{tap_pitch():g}",
+        "ATSLICE_TAP_PITCH": pitches[0],
+        "ATSLICE_END_TAP_PITCH": pitches[1],
+        "ATSLICE_VSUB_JOIN": " ".join(f"{layer} {box.left} {box.bottom} {box.right} {box.top}"
+                                      for layer, box in join.items()),
         "WORK_HOME": out,
     }
     command = ["make", "-f", str(flow_home / "Makefile")] + [f"{key}={value}" for key, value in variables.items()]
@@ -159,55 +173,6 @@ def parse_report(text):
     return slack, cells, core
 
 
-DEF_UNITS = re.compile(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;")
-DEF_ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1"
-                     r"\s+STEP\s+(\d+)\s+0\s*;", re.M)
-DEF_COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)((?:\s+\+\s+[^;]*?)?)\s*;")
-DEF_PLACE = re.compile(r"\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
-
-
-def tap_gaps(text, tap, tap_width, pitch):
-    """Check that every point of every row lies within pitch/2 (um) of a tap's centre.
-
-    Reads a DEF: its ROW statements and the placed tap cells. Returns the problems found,
-    one line each; a DEF with no rows, no components or a placement it can't read fails.
-    """
-    units = DEF_UNITS.search(text)
-    if not units:
-        raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
-    scale = int(units.group(1))
-    rows = [(name, int(x), int(y), int(count) * int(step)) for name, _site, x, y, _orient, count, step
-            in DEF_ROW.findall(text)]
-    if not rows:
-        raise BlockError("the DEF has no ROW statements")
-    if "COMPONENTS" not in text or "END COMPONENTS" not in text:
-        raise BlockError("the DEF has no COMPONENTS section")
-    section = text.split("END COMPONENTS")[0].split("COMPONENTS", 1)[1]
-    section = section.split(";", 1)[1]
-    centres = {}
-    for name, master, options in DEF_COMPONENT.findall(section):
-        if master != tap:
-            continue
-        placed = DEF_PLACE.search(options)
-        if not placed:
-            raise BlockError(f"tap {name} has no placement in the DEF")
-        x, y = int(placed.group(1)), int(placed.group(2))
-        centres.setdefault(y, []).append(x + tap_width * scale / 2)
-    problems = []
-    reach = pitch * scale / 2
-    for name, x0, y, length in rows:
-        xs = sorted(centres.get(y, []))
-        if not xs:
-            problems.append(f"row {name} has no {tap}")
-            continue
-        edges = [xs[0] - x0] + [(b - a) / 2 for a, b in zip(xs, xs[1:])] + [x0 + length - xs[-1]]
-        worst = max(edges)
-        if worst > reach + 1e-9:
-            problems.append(f"row {name}: a point lies {worst / scale:.3f} um from the nearest tap centre, "
-                            f"more than {pitch / 2:g} um")
-    return problems
-
-
 def cell_sizes(lefs):
     """SIZE (width, height) of each MACRO in the LEF files, in um."""
     sizes = {}
@@ -258,17 +223,22 @@ def main(argv=None):
         if not os.environ.get("FLOW_HOME"):
             raise BlockError("FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder")
         check_inputs(views, netlist, flow_home)
+        tap_ties, (interior, end), join = tap_plan()
         start = time.monotonic()
-        run_flow(views, netlist, flow_home, out)
+        run_flow(views, netlist, flow_home, out, (interior, end), join)
         seconds = round(time.monotonic() - start)
         summary = summarise(run_sta(views, flow_home, out), views, flow_home)
-        tap = next(cell for cell in row_cells() if cell.startswith("atslice_tap_"))
-        tap_width = cell_sizes([views / "lef" / f"{tap}.lef"])[tap][0]
-        gaps = tap_gaps((results(out) / "6_final.def").read_text(), tap, tap_width, tap_pitch())
-    except BlockError as error:
+        reach, tap_count = check_taps(taps.read_def_file(results(out) / "6_final.def"), views, tap_ties)
+    except (BlockError, taps.TapError) as error:
         print(f"make block: {error}", file=sys.stderr)
         return 1
     summary["flow_seconds"] = seconds
+    summary["taps"] = {
+        "count": tap_count,
+        "pitch_sites": {"interior": interior, "end": end},
+        "worst_reach_um": {"nmos": round(reach.worst_nm["n"] / 1000, 3), "pmos": round(reach.worst_nm["p"] / 1000, 3)},
+        "worst_at": {"nmos": reach.where["n"], "pmos": reach.where["p"]},
+    }
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for corner in CORNERS:
         print(f"{corner}: worst setup slack {summary['slack_ns'][corner]['setup']:.3f} ns, "
@@ -276,13 +246,17 @@ def main(argv=None):
     print(f"cells: {summary['ours']} ours, {summary['kit']} kit, {summary['fill']} fill; "
           f"core {summary['core_um'][0]:g} x {summary['core_um'][1]:g} um, "
           f"utilisation {100 * summary['utilisation']:.1f}%; flow {seconds} s")
-    if gaps:
-        print("make block: taps too far apart:\n" + "\n".join(gaps), file=sys.stderr)
-        return 1
-    # judged by tests/test_block.py and signoff's routed check, where a missing cell is a listed miss
+    print(f"taps: {tap_count}, columns every {interior} sites (every {end} in the end rows); "
+          f"worst reach {summary['taps']['worst_reach_um']['nmos']:.3f} um NMOS, "
+          f"{summary['taps']['worst_reach_um']['pmos']:.3f} um PMOS")
+    failed = False
+    if reach.problems:
+        print("make block: devices out of tap reach:\n" + "\n".join(reach.problems), file=sys.stderr)
+        failed = True
     if summary["missing_row_cells"]:
-        print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}")
-    return 0
+        print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ KIT_RULE_UNITS = {
 }
 HARDENING_UNITS = {
     "sensitive_pair_spacing": LENGTH, "guard_ring.width": LENGTH,
-    "guard_ring.tap_pitch": LENGTH, "row_tap_pitch": LENGTH,
+    "guard_ring.tap_pitch": LENGTH, "tap_reach": LENGTH,
     "quiet_tap_separation": LENGTH,
 }
 LAYER_NAMES = {

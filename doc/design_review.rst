@@ -338,8 +338,10 @@ and reasoned and computed by hand. Its findings:
      - serious
      - Every row cell is checked against the gap.
      - ``test_row_cell_fits_between_tap_columns`` over every cell, and
-       ``test_tapless_cell_just_past_the_gap_fails`` at 29 and 30 sites.
-     - Done. TSDLY is its listed miss.
+       ``test_tapless_cell_just_past_the_gap_fails`` at the gap and one site
+       past it.
+     - Done. Since the second plan change (below) the gap of an interior
+       row is 60 sites, and every cell fits it.
    * - U3
      - One tap serves at most 58 sites; two need the part between them to be
        exactly a column pitch.
@@ -358,4 +360,66 @@ and reasoned and computed by hand. Its findings:
 The change was not taken. A TSDLY drawn that way (45 sites) was clean in
 signoff's cell checks and was placed on a tap column, but detailed placement
 refused it under the column's Metal2 VSS strap (``doc/block.md``).
+
+The second plan change
+----------------------
+
+The tap rule became a reach in the plane (``tap_reach``, 7.5 um) with the tap
+columns of alternate rows offset by half their pitch, so that TSDLY fits
+between two taps, and the characterisation was to be cut into more, shorter
+jobs. The change as first proposed also made TSDLY a long-channel chain that
+might swallow short pulses. One reviewer read only the request and the
+changed plan, and worked cases through it with kit-cell netlists at tt and
+ss. Its finding:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - V1
+     - At ss, with two kit long-channel delay cells as TSDLY (TD about
+       1.1 ns), S rises with less than 0.8 ns of setup slack and a strike
+       pulls it low 0.3 ns later for 0.5 ns. The delay swallows the 0.3 ns
+       correct segment, so DN rises 1.89 ns after S, and for about 1.1 ns
+       DP = 1 while DN = 0. The master keeps the old bit, and a clock edge
+       in that gap stores it although S met setup.
+     - serious
+     - The long-channel TSDLY is withdrawn. TSDLY keeps passing a 150 ps
+       pulse within 10% at tt and ss, and a pulse of TD plus one step. It
+       stays 39 sites wide and is placed by the tap reach. Study 6 gains a
+       case with a data edge at zero setup slack followed by a pulse of the
+       old level, which bounds the exposure after a data edge to the capture
+       time plus 150 ps.
+     - The ``tsdly_pulse`` spec row at tt and ss. The new study 6 case when
+       the slice is built.
+     - TSDLY is unchanged and its ``tsdly_pulse`` row passes (0.4% at tt,
+       8.7% at ss on the run of commit ea92206). The study 6 case is
+       pending (``plan:study:temporal_separation``).
+
+The reviewer also checked these parts of the change and found them sound.
+With tap columns staggered between alternate rows at about 28 um in-row
+pitch, the farthest NMOS point lay 6.9 to 7.1 um from a ptap1 and the
+farthest PMOS point 7.0 um from an ntap1, so cells of 55 sites fit. A row kept
+at 15 um holds the reach only if the tap's ntap1 is at least about 0.35 um
+wide along the rail (0.30 um leaves 7.52 um). In the slice the rings carry
+the reach if the ring's NWell joins the rows' NWell at the sides. A 10 ps
+maximum internal step moved ``inv_1`` delays by 0.35 to 0.53 ps, but a direct
+run compared with the Liberty at 1% must use the characteriser's own step
+control. One ngspice start with the kit's models took 0.15 to 0.3 s.
+
+Our own figures for the reach come from ``atslice.taps``, which measures
+every point of every NMOS and PMOS device band, on the 5 nm grid, to the
+nearest contacted ptap1 or ntap1 of the drawn ``atslice_tap_1``. Our tap's
+ntap1 runs 0.96 um along the rail, so an end row holds the reach at a tap
+every 31 sites (worst 7.30 um NMOS, 7.13 um PMOS), and the staggered rows
+between hold it at a tap every 62 sites (worst 7.42 um NMOS). That leaves
+60 sites between two taps of an interior row and 29 in an end row.
+``tests/test_taps.py`` checks the figures and the cases of the check, and the
+routed block is measured again on its DEF (``doc/block.md``).
 

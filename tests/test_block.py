@@ -1,4 +1,4 @@
-"""The routed block: its input check, its report reader, its slack and a hand sum of its worst path."""
+"""The routed block: its input check, its report reader, its slack, its taps and a hand sum of its worst path."""
 
 import json
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from atslice import block
+from atslice import block, taps
 from atslice.liberty import axes, read, values_of
 from atslice.tables import ROOT
 
@@ -115,17 +115,7 @@ def summary():
     return json.loads(SUMMARY.read_text())
 
 
-# Listed miss: a row cell that the block can't hold yet. It stays on
-# signoff/pending under atslice:routed until it is met.
-NOT_PLACED = {
-    "atslice_tsdly_1": ("39 sites (18.72 um) wide, more than the 29 sites between two tap columns "
-                        "that row_tap_pitch allows, so detailed placement can't put it in a row"),
-}
-
-
-@pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=[pytest.mark.xfail(reason=NOT_PLACED[cell], strict=True)] if cell in NOT_PLACED else [])
-    for cell in block.row_cells()])
+@pytest.mark.parametrize("cell", block.row_cells())
 def test_block_holds_every_row_cell(cell):
     found = summary()
     assert cell not in found["missing_row_cells"]
@@ -220,62 +210,27 @@ def test_ss_setup_path_agrees_with_a_sum_of_table_delays():
     assert by_table == pytest.approx(reported, rel=0.003)
 
 
-# --- taps in the placed rows ---
+# --- taps in the routed block ---
 
-def tap_def(rows, taps, tap="atslice_tap_1"):
-    """A DEF with rows of 126 CoreSites at (0, y) and taps at (x, y), in nm."""
-    lines = ["VERSION 5.8 ;", "UNITS DISTANCE MICRONS 1000 ;"]
-    lines += [f"ROW ROW_{k} CoreSite 0 {y} N DO 126 BY 1 STEP 480 0 ;" for k, y in enumerate(rows)]
-    lines += [f"COMPONENTS {len(taps) + 1} ;", "    - other sg13g2_inv_1 + PLACED ( 960 0 ) N ;"]
-    lines += [f"    - TAP_{k} {tap} + FIXED ( {x} {y} ) N ;" for k, (x, y) in enumerate(taps)]
-    lines += ["END COMPONENTS", "END DESIGN"]
-    return "\n".join(lines) + "\n"
-
-
-def gaps_for(xs, pitch=15.0):
-    return block.tap_gaps(tap_def([0], [(x, 0) for x in xs]), "atslice_tap_1", 0.96, pitch)
-
-
-def test_taps_every_pitch_pass():
-    # centres at 0.48 and 15.48 um (15 um apart), 30.48, ..., and one ending flush at 60.48 um
-    assert gaps_for([0, 15000, 30000, 45000, 59520]) == []
-
-
-@pytest.mark.parametrize("xs", [[0, 15010, 30010, 45010, 59520], [0, 14990, 30000, 45010, 59520]])
-def test_taps_just_too_far_apart_fail(xs):
-    problems = gaps_for(xs)
-    assert len(problems) == 1 and "7.505 um" in problems[0]
-
-
-@pytest.mark.parametrize("xs", [[7030, 22000, 37000, 52000, 59520], [0, 15000, 30000, 45000, 52490]])
-def test_row_end_just_too_far_from_a_tap_fails(xs):
-    # the first centre 7.51 um from the row's start, or the last 7.51 um from its end
-    problems = gaps_for(xs)
-    assert len(problems) == 1 and "7.510 um" in problems[0]
-
-
-def test_row_without_taps_fails():
-    text = tap_def([0, 3780], [(x, 0) for x in (0, 15000, 30000, 45000, 59520)])
-    assert block.tap_gaps(text, "atslice_tap_1", 0.96, 15.0) == ["row ROW_1 has no atslice_tap_1"]
-
-
-@pytest.mark.parametrize("spoil,message", [
-    (lambda t: t.replace("UNITS DISTANCE MICRONS 1000 ;", ""), "UNITS"),
-    (lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("ROW")), "ROW"),
-    (lambda t: t.replace("COMPONENTS", "PARTS"), "COMPONENTS"),
-    (lambda t: t.replace("+ FIXED ( 0 0 ) N", "+ SOURCE DIST"), "no placement"),
-])
-def test_garbled_def_fails(spoil, message):
-    text = spoil(tap_def([0], [(x, 0) for x in (0, 15000, 30000, 45000, 59520)]))
-    with pytest.raises(block.BlockError, match=message):
-        block.tap_gaps(text, "atslice_tap_1", 0.96, 15.0)
-
-
-def test_routed_block_taps_within_row_tap_pitch():
+def routed_def():
     final = block.results(ROOT / "build" / "block") / "6_final.def"
     if not final.is_file():
         pytest.fail(f"{final} is missing: run make block")
-    assert block.tap_gaps(final.read_text(), "atslice_tap_1", 0.96, block.tap_pitch()) == []
+    return final.read_text()
+
+
+def test_routed_block_within_tap_reach():
+    tap_ties, _pitches, _join = block.tap_plan()
+    reach, count = block.check_taps(routed_def(), ROOT / "build", tap_ties)
+    assert reach.problems == []
+    assert count == summary()["taps"]["count"]
+
+
+def test_routed_rows_are_filled():
+    # one NWell runs along each VDD rail only where every site holds a cell
+    sizes = block.cell_sizes([ROOT / "build" / "lef" / f"{cell}.lef" for cell in block.row_cells()]
+                             + [KIT_LIB.parent / "lef" / "sg13g2_stdcell.lef"])
+    assert taps.empty_sites(routed_def(), sizes) == []
 
 
 def test_utilisation_agrees_with_openroad():

@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from atslice import taps
 from atslice.cells import CELLS, draw
 from atslice.geometry import Canvas, contact_column, strip
 from atslice.geometry import nm
@@ -167,10 +168,13 @@ def test_via1_landing_keeps_clear_of_other_metal2(inputs):
 
 # --- tap reach: a row cell fits between two tap columns or holds a tap of its own ---
 
-def gap_sites(rules, template):
-    """Sites between two tap columns: columns a whole number of sites within row_tap_pitch."""
-    site = nm(template.site_width)
-    return nm(rules["row_tap_pitch"]) // site - template.row["tap_sites"]
+@pytest.fixture(scope="module")
+def gap_sites(inputs):
+    """Sites between two taps of an interior row of the block, at the pitch that holds tap_reach."""
+    rules, template, sizing = inputs
+    tap_ties, tap_width = taps.ties(rules, template, sizing)
+    interior, _end = taps.plan(template, tap_ties, tap_width, rules["tap_reach"], nm(rules.grid))
+    return interior - template.row["tap_sites"]
 
 
 def held_taps(canvas):
@@ -200,28 +204,22 @@ def parts_beside_taps(width, spans):
     return [right - left for left, right in zip(edges[::2], edges[1::2])]
 
 
-# Listed miss: it stays on signoff/pending under atslice:routed until it is met.
-TOO_WIDE = {"atslice_tsdly_1": "39 sites with no tap of its own; a chain that fits 29 sites falls short of TD"}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=[pytest.mark.xfail(reason=TOO_WIDE[name], strict=True)] if name in TOO_WIDE else [])
-    for name in sorted(CELLS)])
-def test_row_cell_fits_between_tap_columns(inputs, name):
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_row_cell_fits_between_tap_columns(inputs, gap_sites, name):
     canvas = draw(name, *inputs)
     site = nm(inputs[1].site_width)
-    limit = gap_sites(*inputs[:2]) * site
+    limit = gap_sites * site
     parts = parts_beside_taps(canvas.width, held_taps(canvas))
     assert all(part <= limit for part in parts), (f"{name}: parts of {[part // site for part in parts]} sites "
                                                   f"beside its taps, more than {limit // site}")
 
 
-@pytest.mark.parametrize("sites,fits", [(29, True), (30, False)])
-def test_tapless_cell_just_past_the_gap_fails(inputs, sites, fits):
+@pytest.mark.parametrize("extra,fits", [(0, True), (1, False)])
+def test_tapless_cell_just_past_the_gap_fails(inputs, gap_sites, extra, fits):
     site = nm(inputs[1].site_width)
-    assert gap_sites(*inputs[:2]) == 29
-    parts = parts_beside_taps(sites * site, [])
-    assert (max(parts) <= 29 * site) == fits
+    assert gap_sites == 60
+    parts = parts_beside_taps((gap_sites + extra) * site, [])
+    assert (max(parts) <= gap_sites * site) == fits
 
 
 def test_vsub_pin_without_a_tap_under_it_fails(inputs):

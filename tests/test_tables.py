@@ -71,8 +71,8 @@ def test_unknown_kit_fails(tables):
 
 
 def test_hardening_rule_needs_reason(tables):
-    path = rewrite(tables / "sg13g2.yaml", lambda d: d["hardening"]["row_tap_pitch"].pop("reason"))
-    with pytest.raises(TableError, match="hardening.row_tap_pitch: has no reason"):
+    path = rewrite(tables / "sg13g2.yaml", lambda d: d["hardening"]["tap_reach"].pop("reason"))
+    with pytest.raises(TableError, match="hardening.tap_reach: has no reason"):
         load_rules(path)
 
 

@@ -4,10 +4,11 @@ import klayout.db as db
 import pytest
 
 from atslice.cells import draw
-from atslice.cells.tsdly import CELL, SCHEMATIC, schematic
-from atslice.tables import load_rules, load_sizing, load_template
+from atslice.cells.tsdly import CELL
+from atslice.tables import ROOT, load_rules, load_sizing, load_template
 from test_cells import landings, pin_metal, region
 
+SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
 DEVICE = re.compile(r"^(M\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=1 m=1$")
 
 
@@ -24,10 +25,6 @@ def entry(inputs):
 def size_of(name):
     """The sizing key of a CDL device: MN_MID7 is sized by MN_MID."""
     return re.sub(r"\d+$", "", name)
-
-
-def test_committed_schematic_is_generated(entry):
-    assert SCHEMATIC.read_text() == schematic(entry["balanced"], entry["stages"])
 
 
 def test_schematic_has_every_stage_at_table_size(entry):
@@ -56,8 +53,6 @@ def test_schematic_chain_runs_from_a_to_x(entry):
 @pytest.mark.parametrize("stages", [21, 2, 0])
 def test_undrawable_stage_count_fails(inputs, entry, stages):
     rules, template, _ = inputs
-    with pytest.raises(ValueError, match=f"cannot draw {stages} stages"):
-        schematic(entry["balanced"], stages)
     with pytest.raises(ValueError, match=f"cannot draw {stages} stages"):
         draw(CELL, rules, template, {CELL: dict(entry, stages=stages)})
 

@@ -1,8 +1,8 @@
 // atslice_block: a registered 8-bit adder. Kit flip-flops register the
 // operands, the carry in and the sum. Bits 0 to 3 are our full adder; bits 4
 // to 7 are our XOR2 pair and MAJ3. Structural, so that our row cells reach
-// the routed block as drawn. TSDLY is not here: it is wider than the space
-// between two tap columns (see doc/block.md).
+// the routed block as drawn. Bit 7's sum reaches its register through TSDLY,
+// where the slice will feed TSDFF's DN input.
 module atslice_block (clk, rst_n, a, b, ci, s, co);
   input clk, rst_n;
   input [7:0] a, b;
@@ -11,16 +11,21 @@ module atslice_block (clk, rst_n, a, b, ci, s, co);
   output co;
 
   wire [7:0] a_q, b_q, p, sum;
+  wire sum_late;
   wire [8:0] c;
 
   sg13g2_dfrbpq_1 reg_ci (.CLK(clk), .RESET_B(rst_n), .D(ci), .Q(c[0]));
   sg13g2_dfrbpq_1 reg_co (.CLK(clk), .RESET_B(rst_n), .D(c[8]), .Q(co));
+  atslice_tsdly_1 delay_s7 (.A(sum[7]), .X(sum_late));
+  sg13g2_dfrbpq_1 reg_s7 (.CLK(clk), .RESET_B(rst_n), .D(sum_late), .Q(s[7]));
 
   genvar i;
   generate
     for (i = 0; i < 8; i = i + 1) begin : adder_bit
       sg13g2_dfrbpq_1 reg_a (.CLK(clk), .RESET_B(rst_n), .D(a[i]), .Q(a_q[i]));
       sg13g2_dfrbpq_1 reg_b (.CLK(clk), .RESET_B(rst_n), .D(b[i]), .Q(b_q[i]));
+    end
+    for (i = 0; i < 7; i = i + 1) begin : sum_bit
       sg13g2_dfrbpq_1 reg_s (.CLK(clk), .RESET_B(rst_n), .D(sum[i]), .Q(s[i]));
     end
     for (i = 0; i < 4; i = i + 1) begin : full_adder_bit

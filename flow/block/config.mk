@@ -1,8 +1,9 @@
 # atslice_block: our row cells placed and routed beside kit cells on ihp-sg13g2.
 # Run by `make block` from the project's root (atslice.block), which sets
 # ATSLICE_ROOT, ATSLICE_NETLIST, ATSLICE_CELLS (our row cells),
-# ATSLICE_VIEWS (the built LEF, Liberty and GDS) and ATSLICE_ROW_TAP_PITCH
-# (row_tap_pitch of rules/sg13g2.yaml).
+# ATSLICE_VIEWS (the built LEF, Liberty and GDS), ATSLICE_TAP_PITCH and
+# ATSLICE_END_TAP_PITCH (tap columns, in sites) and ATSLICE_VSUB_JOIN (the
+# tap's VSUB-to-VSS wire).
 
 export DESIGN_NAME = atslice_block
 export DESIGN_NICKNAME = atslice_block
@@ -21,16 +22,16 @@ export ADDITIONAL_TYP_LIBS = $(ATSLICE_VIEWS)/lib/atslice_tt_1p20V_25C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # The core's corners lie on both track pitches (0.48 and 0.42 um) and, in y, on
-# whole rows from the die's origin, where the floorplan snaps them. 126 sites by 16
-# rows: an even count puts VSS at the top row's top edge, so the Metal2 strap that
-# pdn.tcl lays between the outermost VSS rails covers every tap's VSUB pin. The
-# platform's power ring needs about 17 um between core and die.
+# whole rows from the die's origin, where the floorplan snaps them: 126 sites by
+# 16 rows. The platform's power ring needs about 17 um between core and die.
 export DIE_AREA = 0 0 100.8 98.28
 export CORE_AREA = 20.16 18.9 80.64 79.38
 
-# platform files that change for our cells, copied here
+# platform files that change for our cells, copied here, and our own steps
+export PRE_FLOORPLAN_TCL = $(ATSLICE_ROOT)/flow/block/keep.tcl
 export TAPCELL_TCL = $(ATSLICE_ROOT)/flow/block/tapcell.tcl
 export PDN_TCL = $(ATSLICE_ROOT)/flow/block/pdn.tcl
+export POST_PDN_TCL = $(ATSLICE_ROOT)/flow/block/vsub.tcl
 export MAKE_TRACKS = $(ATSLICE_ROOT)/flow/block/make_tracks.tcl
 
 # fill cells only; the platform's list also has decap cells, which this block

@@ -39,9 +39,11 @@ Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
 Via1 landing (0.29 by 0.21 um of Metal1) on a 0.48 um Metal2 track, clear of
 the cell's own Metal2, so the router can reach it. The NMOS body of a logic cell
-is the body-only port `VSUB`, and a row needs an `atslice_tap_1` at least
-every `row_tap_pitch`. The rest of the cell set, the slice and the 8-bit macro
-are listed in `signoff/pending` until they are built.
+is the body-only port `VSUB`, so the cells around it need taps: every NMOS and
+PMOS device must lie within `tap_reach` (7.5 um, measured in the plane) of a
+ptap1 or of an ntap1 in its own NWell (see Routed block). The rest of the cell
+set, the slice and the 8-bit macro are listed in `signoff/pending` until they
+are built.
 
 Each cell has a layout script (`atslice/cells/`), a CDL schematic written from
 the circuit (`cells/`), a LEF written from the GDS (`lef/`), Liberty at tt and
@@ -177,10 +179,10 @@ the composition's.
 `atslice_tsdly_1` will feed TSDFF's DN input in the slice, so its delay TD is
 the temporal separation between the flip-flop's two inputs. It is a chain of
 identical inverters (24 now, 0.66 um NMOS and 1.22 um PMOS, a smaller last
-stage). Stage count and widths live in `sizing/cells.yaml`, and
-`python3 -m atslice.cells.tsdly` writes the CDL from that table, so the chain
-can be resized without touching the layout script. Inverters are drawn in
-pairs that share a source.
+stage). Stage count and widths live in `sizing/cells.yaml`, from which the
+layout script draws the chain. The CDL is written by hand from the circuit,
+like every other cell's, and `tests/test_tsdly.py` checks it against the
+table. Inverters are drawn in pairs that share a source.
 
 Identical stages keep rise and fall equal: each stage's difference between
 its two edges cancels against the next one's. That also makes the chain pass a
@@ -219,31 +221,42 @@ tables, `reports/kit.md`). Their long-channel stages filter a pulse of 150 ps
 completely, which `tests/test_benches.py` shows on the kit's own netlists. The
 price of passing it is more than twice the area.
 
-TSDLY is 39 sites (18.72 um) wide. A row with our taps has a tap column every
-31 sites, so the widest cell that fits between two of them is 29 sites, and
-TSDLY can't be placed in the routed block. `tests/test_cells.py` checks every
-cell against that gap and lists TSDLY as a miss, and it stays on
-`signoff/pending` (see `doc/block.md` for a version with a tap of its own
-that was tried).
+TSDLY is 39 sites (18.72 um) wide. It fits between two taps of the routed
+block's inner rows, which leave 60 sites, but not in its first and last rows,
+which leave 29 (see Routed block).
 
 ## Routed block
 
 `flow/block/` is an OpenROAD-flow-scripts configuration for the ihp-sg13g2
 platform under `$FLOW_HOME`: a registered 8-bit adder whose bits 0 to 3 are
 our full adder and whose bits 4 to 7 are our MAJ3 and XOR2, with the kit's
-`sg13g2_dfrbpq_1` registers, buffers and fill. The delay element is not in
-it, because it is wider than the space between two tap columns. `make block` runs it into `build/block/` (none
-of which is committed) and reports worst setup and hold slack at ss and tt
-and the cells by kind in `build/block/summary.json`. Signoff's `routed`
-check runs the kit's DRC and LVS on its GDS. `doc/block.md` gives its figures
-and the run that made them.
+`sg13g2_dfrbpq_1` registers, buffers and fill. Bit 7's sum reaches its
+register through the delay element, where the slice will feed TSDFF's DN
+input. `make block` runs it into `build/block/` (none of which is committed)
+and reports worst setup and hold slack at ss and tt, the cells by kind and
+the tap reach in `build/block/summary.json`. Signoff's `routed` check runs the
+kit's DRC and LVS on its GDS. `doc/block.md` gives its figures and the run
+that made them.
 
-The block changes three platform files, copied into `flow/block/`:
-`tapcell.tcl` places `atslice_tap_1` in every row, in columns at most
-`row_tap_pitch` apart, because our logic cells carry no taps; `pdn.tcl`
-joins every `VSUB` pin to `VSS`, with a Metal2 strap over each tap column;
-`make_tracks.tcl` uses the technology LEF's 0.48 um Metal2 pitch in place of
-the platform's 0.42 um (see `doc/block.md`).
+Our logic cells carry no taps, so the block holds columns of `atslice_tap_1`.
+Two rows that share a rail share that rail's taps, so the columns of
+alternate rows are offset by half their pitch. `atslice.taps` finds the
+widest pitches that keep every device band within `tap_reach` of a tie of
+its kind: a tap every 62 sites in the inner rows and every 31 in the first
+and last rows, whose outer rail has no neighbour. A cell of up to 60 sites
+then fits between two taps of an inner row. After the flow, `atslice.block`
+measures the reach again on the routed DEF, from every point of the device
+bands of each of our placed cells to the nearest ptap1 and the nearest ntap1
+on the same `VDD` rail.
+
+The block changes three platform files, copied into `flow/block/`, and adds
+two steps of its own. `tapcell.tcl` places the staggered columns, `pdn.tcl`
+puts every `VSUB` pin on `VSS`, and `make_tracks.tcl` uses the technology
+LEF's 0.48 um Metal2 pitch in place of the platform's 0.42 um. `vsub.tcl`
+joins each tap's `VSUB` pin to its `VSS` rail with a Via1 and a short Metal2
+wire inside the tap, and `keep.tcl` stops the flow's repair steps from
+removing the delay element, whose Liberty function is a buffer (see
+`doc/block.md`).
 
 The kit's cells tie the substrate to `VSS`, so in a block that mixes them
 with ours `VSUB` is `VSS`. The quiet substrate holds only in our macro and in
@@ -258,8 +271,7 @@ blocks built from our cells alone.
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 files after a deliberate change. Signoff's `rebuilt` check compares them on
 every run. The reports in `reports/` are written by `python3 -m
-atslice.balance` and `python3 -m atslice.compare` from the committed Liberty,
-and TSDLY's CDL by `python3 -m atslice.cells.tsdly` from the sizing table.
+atslice.balance` and `python3 -m atslice.compare` from the committed Liberty.
 
 The library is signed off by the `signoff` command installed on the machine,
 configured in `signoff/atslice.toml` and `signoff/atslice.limits.toml`. Only a
@@ -278,8 +290,8 @@ while it holds a row.
 
 ## Requirements
 
-Python 3.11 with its venv module (`make` installs klayout, PyYAML and pytest
-into `build/venv` from `pyproject.toml`, and uses what the system already
+Python 3.11 with its venv module (`make` installs klayout, NumPy, PyYAML and
+pytest into `build/venv` from `pyproject.toml`, and uses what the system already
 has), GNU make, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
 Yosys, and the machine's `signoff` with the tools it drives (KLayout, Magic,
 Netgen, ngspice) and the ihp-sg13g2 kit under `$PDK_ROOT`. Every package the request names is

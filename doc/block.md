@@ -23,28 +23,74 @@ database into OpenSTA at ss and tt, with the parasitics that the flow's
 OpenRCX extracted using the platform's rules. It is one RC set, used at both
 corners.
 
+## Taps
+
+Our logic cells carry no taps, so the block holds columns of `atslice_tap_1`.
+The rule is a distance: every NMOS device must lie within `tap_reach`
+(7.5 um, `rules/sg13g2.yaml`) of a ptap1, and every PMOS device within it of
+an ntap1 in its own NWell, measured in the plane. Two rows that share a rail
+share that rail's taps, because the ntap1 sits under the shared `VDD` rail and
+the ptap1 of either row lies 1.0 um from the near edge of the other row's NMOS
+band across the shared `VSS` rail. So the
+columns of alternate rows are offset by half their pitch, and along each
+shared rail the taps of the two rows alternate.
+
+`atslice.taps` sets the pitches. It takes the ties of the drawn tap (a ptap1
+of 0.30 by 0.64 um in the NMOS band, and an ntap1 of 0.96 by 0.30 um centred
+on the `VDD` rail) and the template's device bands, builds rows flipped in
+turn with taps placed by the same rule as `tapcell.tcl`, and measures the
+distance from every point of every band, on the 5 nm grid, to the nearest tie
+of its kind. An ntap1 counts for a PMOS band only on the same `VDD` rail. The
+widest pitches that hold the reach are:
+
+| rows | tap every | sites between two taps | worst reach in the model |
+| --- | --- | --- | --- |
+| first and last (one rail without a neighbour) | 31 sites (14.88 um) | 29 | 7.30 um NMOS, 7.13 um PMOS |
+| the rows between, staggered | 62 sites (29.76 um) | 60 | 7.42 um NMOS |
+
+Every row also takes a tap flush with its right end, unless the row across
+its `VSS` rail already has one there. Two taps facing each other across a
+`VSS` rail put their `VSUB` vias 0.1 um apart, under V1.b (0.22 um), and the
+first routed run with the stagger failed the kit's DRC there. The rule wants
+an even row count, so that the top row has `VSS` on its top edge, and the tap
+script refuses an odd one.
+
+After the flow, `atslice.block` reads the routed DEF and measures the reach
+again for every placed cell of ours other than the tap, from its device bands
+to the ties of the placed taps. Kit cells hold their own ties and are not
+measured. `tests/test_block.py` also checks that every site of every row
+holds a cell, so that one NWell runs along each `VDD` rail, which the
+same-rail rule takes for granted (the kit's fill cells carry the row's NWell).
+
+The plan's review of this rule, and the figures it checked, are in
+`doc/design_review.rst` ("The second plan change").
+
 ## Platform files that change
 
 Three of the platform's files are copied into `flow/block/` and changed
-there. `$FLOW_HOME` is not edited.
+there, and two steps of our own are added. `$FLOW_HOME` is not edited.
 
-- `tapcell.tcl`: our logic cells carry no taps, so `atslice_tap_1` goes into
-  every row, in columns 31 sites (14.88 um) apart. That is the largest whole
-  number of sites within `row_tap_pitch` (15 um, `rules/sg13g2.yaml`). A
-  last column sits flush with each row's right end. Every row gets the same
-  columns, and the script stops if rows differ or if the top row would have
-  VSS at its bottom edge. After the flow, `atslice.block` reads the routed
-  DEF and fails if any point of a row lies more than half of `row_tap_pitch`
-  from a tap's centre. Here the most is 7.44 um.
-- `pdn.tcl`: the platform's grid, plus two things. `VSUB` pins are joined to
-  `VSS` by a global connection. Each tap column gets a Metal2 `VSS` strap as
-  wide as the tap's `VSUB` pin, laid on the pins, with a Via1 at every `VSS`
-  rail it crosses. The strap runs between the outermost `VSS` rails. The core
-  therefore has an even number of rows, so that the top row's taps lie below
-  its top `VSS` rail. An odd count left the top row's five taps off the
-  strap: the flow's connectivity check (PSM-0069) failed on that run, and the
-  tap script now refuses it.
-- `make_tracks.tcl`: the technology LEF's pitches. See the next section.
+- `tapcell.tcl` places the tap columns as above, from the two pitches that
+  `atslice.block` passes in.
+- `pdn.tcl` is the platform's grid with every `VSUB` pin on the `VSS` net.
+- `vsub.tcl` (after the grid) joins each tap's `VSUB` pin to its `VSS` rail: a
+  Via1 on the rail's inner half and a Metal2 wire up the pin, all inside the
+  tap's outline, as a special wire of `VSS`. It replaces the Metal2 strap that
+  ran over each tap column before the stagger. With staggered columns such a
+  strap would cross other cells' Metal2 and pins. A via centred on the rail
+  reaches 0.145 um into the row across it, and detailed placement then
+  refused `atslice_tsdly_1` beside it (DPL-0010, blocked layers), so the via
+  stands on the tap's side of the rail. The flow's final power check
+  (PSM-0069) needs the `VSUB` pin itself on a special wire, which the Metal2
+  wire gives.
+- `keep.tcl` (before the floorplan) marks our cells as not to be touched. The
+  delay element's Liberty function is X = A, so the floorplan's timing repair
+  took it for a buffer and removed it on an earlier run. `global_connect`
+  skips an instance that is not to be touched, so the script joins the supply
+  pins first. A run without that failed signoff's LVS, with the supply pins of
+  our cells (the first named were those of the MAJ3 in bits 4 and 5) off `VDD`
+  and `VSS` in the netlist that LVS compares against.
+- `make_tracks.tcl` uses the technology LEF's pitches. See the next section.
 
 The kit's cells tie the substrate to `VSS`, so in this block `VSUB` is `VSS`.
 The quiet substrate holds only in our macro and in blocks built from our
@@ -94,31 +140,13 @@ moved by 1 ps or less.
 
 ## The delay element
 
-`atslice_tsdly_1` is not in the block. It is 39 sites (18.72 um) wide, and
-the tap columns leave 29 sites between them, so detailed placement can't put
-it in any row (DPL-0036 on the run that tried). A run before that lost it
-earlier: its Liberty function is X = A, so the floorplan's timing repair
-took it for a buffer and removed it ("unbuffer"). Both are on
-`signoff/pending` under `atslice:routed`, and `tests/test_block.py` lists the
-cell as a miss. Fitting it needs either a chain of 29 sites or fewer, which
-at the drawn pitch falls short of TD, or a tap inside the cell, which the
-plan does not allow yet.
-
-We tried the second way outside the plan. A TSDLY of 45 sites with the tap of
-`atslice_tap_1` between its two middle pairs (parts of 22 and 21 sites, every
-transistor at least 1.0 um from the tap) was clean in signoff's drc, lvs,
-abutment and lef checks. `tapcell.tcl` placed it first, with its tap on a
-column in place of that column's tap cell, and a `set_dont_touch` kept it
-through timing repair. Detailed placement then refused it (DPL-0010, blocked
-layers), because the Metal2 VSS strap that `pdn.tcl` lays over the column
-runs across a cell with signal pins. A strap that spares the cell would leave
-its VSUB pin off the grid; the flow's final power check (PSM-0069) rejected
-taps left off a strap in an earlier run, and this was not tried. None of that
-is committed. The change to the plan was reviewed once
-by a reader of the request and the changed plan, who also found that other
-wide cells (the compressor, perhaps TSDFF) will meet the same limit, that one
-tap serves at most 58 sites, and that the slice's row 0 no longer fits the
-template's bit pitch.
+`atslice_tsdly_1` sits in front of bit 7's sum register, where the slice
+will feed TSDFF's DN input. At 39 sites it fits between two taps of an inner
+row (60 sites), not in the first or last row (29 sites), and detailed
+placement puts it in an inner row. Before the stagger every row had a tap
+every 31 sites, and the cell could not be placed at all (DPL-0036). A TSDLY
+with a tap of its own (45 sites) was tried then and not taken. Its review is
+in `doc/design_review.rst` ("A change that was reviewed and not taken").
 
 ## Figures
 
