@@ -112,13 +112,13 @@ def vdd_rail(orient, y, height):
 def farthest(band, near, grid):
     """Largest distance (nm) from a point of the band to the nearest box, and where it lies.
 
-    The band is sampled on the manufacturing grid, so the figure is short of the exact
-    one by at most 0.71 grid steps.
+    The band is sampled on the manufacturing grid and at its edges, so the figure is
+    short of the exact one by at most 0.71 grid steps.
     """
     if not near:
         return None, (band.left, band.bottom)
-    xs = numpy.arange(band.left, band.right + 1, grid, dtype=float)
-    ys = numpy.arange(band.bottom, band.top + 1, grid, dtype=float)
+    xs = numpy.union1d(numpy.arange(band.left, band.right, grid, dtype=float), [band.right])
+    ys = numpy.union1d(numpy.arange(band.bottom, band.top, grid, dtype=float), [band.top])
     least = None
     for box in near:
         dx = numpy.maximum(numpy.maximum(box.left - xs, xs - box.right), 0.0)

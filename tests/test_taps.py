@@ -228,3 +228,11 @@ def test_vss_join_stays_inside_the_tap_and_meets_rail_and_pin(template):
     assert metal1.bottom < rail_top and cut.bottom < rail_top
     vsub_pin = db.Box(380, 400, 580, 1280)
     assert metal2.contains(vsub_pin.p1) and metal2.top == vsub_pin.top
+
+
+def test_band_edge_off_the_grid_is_sampled():
+    # a band ending 3 nm past a grid line: its far corner still counts
+    ties = [shape("n", 0, 520, 300, 1160)]
+    reach = taps.judge([shape("n", 300, 480, 7803, 1440)], ties, LIMIT_UM, GRID_NM)
+    assert reach.worst_nm["n"] == pytest.approx(math.hypot(7503, 280), abs=0.01)
+    assert len(reach.problems) == 1
