@@ -92,6 +92,21 @@ def results(out):
     return out / "results" / PLATFORM / DESIGN / "base"
 
 
+def logs(out):
+    return out / "logs" / PLATFORM / DESIGN / "base"
+
+
+ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+
+
+def route_violations(text):
+    """Violations left after the detailed router's last iteration, from its log."""
+    found = ROUTE_VIOLATIONS.findall(text)
+    if not found:
+        raise BlockError("the detailed router's log reports no violation count")
+    return int(found[-1])
+
+
 def run_flow(views, netlist, flow_home, out, pitches, join):
     # the flow rebuilds only what is older than its inputs, and our views are not among them
     for name in ("results", "logs", "objects", "reports"):
@@ -229,10 +244,15 @@ def main(argv=None):
         seconds = round(time.monotonic() - start)
         summary = summarise(run_sta(views, flow_home, out), views, flow_home)
         reach, tap_count = check_taps(taps.read_def_file(results(out) / "6_final.def"), views, tap_ties)
+        route_log = logs(out) / "5_2_route.log"
+        if not route_log.is_file():
+            raise BlockError(f"the flow left no {route_log}")
+        violations = route_violations(route_log.read_text())
     except (BlockError, taps.TapError) as error:
         print(f"make block: {error}", file=sys.stderr)
         return 1
     summary["flow_seconds"] = seconds
+    summary["route_violations"] = violations
     summary["taps"] = {
         "count": tap_count,
         "pitch_sites": {"interior": interior, "end": end},
@@ -252,6 +272,9 @@ def main(argv=None):
     failed = False
     if reach.problems:
         print("make block: devices out of tap reach:\n" + "\n".join(reach.problems), file=sys.stderr)
+        failed = True
+    if violations:
+        print(f"make block: the detailed router left {violations} violations", file=sys.stderr)
         failed = True
     if summary["missing_row_cells"]:
         print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}", file=sys.stderr)

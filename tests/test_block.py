@@ -99,6 +99,26 @@ def test_empty_report_fails():
         block.parse_report("")
 
 
+ROUTE_LOG = """\
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 11.
+[INFO DRT-0195] Start 17th optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+"""
+
+
+def test_route_violations_are_the_last_count():
+    assert block.route_violations(ROUTE_LOG) == 0
+    assert block.route_violations(ROUTE_LOG.replace("= 0.", "= 3.")) == 3
+
+
+@pytest.mark.parametrize("text", ["", ROUTE_LOG.replace("DRT-0199", "DRT-0198"),
+                                  ROUTE_LOG.replace("= 11.", "= many.").replace("= 0.", "= none.")])
+def test_route_log_without_a_count_fails(text):
+    with pytest.raises(block.BlockError, match="no violation count"):
+        block.route_violations(text)
+
+
 def test_cell_areas_from_lef(tmp_path):
     lef = tmp_path / "a.lef"
     lef.write_text("MACRO one\n  SIZE 0.96 BY 3.78 ;\nEND one\nMACRO two\n  SIZE 3.84 BY 3.78 ;\nEND two\n")
@@ -120,6 +140,10 @@ def test_block_holds_every_row_cell(cell):
     found = summary()
     assert cell not in found["missing_row_cells"]
     assert found["cells"].get(cell, 0) >= 1
+
+
+def test_routed_without_violations():
+    assert summary()["route_violations"] == 0
 
 
 @pytest.mark.parametrize("corner", block.CORNERS)
@@ -235,8 +259,7 @@ def test_routed_rows_are_filled():
 
 def test_utilisation_agrees_with_openroad():
     """Our utilisation (LEF sizes of the non-fill cells over the core) against report_design_area."""
-    logs = ROOT / "build" / "block" / "logs" / "ihp-sg13g2" / block.DESIGN / "base"
-    final = logs / "6_report.log"
+    final = block.logs(ROOT / "build" / "block") / "6_report.log"
     if not final.is_file():
         pytest.fail(f"{final} is missing: run make block")
     found = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", final.read_text())
