@@ -280,10 +280,10 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit ea92206, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 12 passed; open: routed; not applicable: lock, goals`.
-Every check passed except the routed block's use of the delay element, which
-is on `signoff/pending` (see Delay element), so the library is not signed off.
-At commit 50db705, with three cells, the same run ended with `SIGNOFF PASS`.
+On a clean clone at commit 68b6e6e, `.ci/run` ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`,
+with the delay element placed and routed in the block. At commit ea92206 the
+same run ended `SIGNOFF OPEN`, open only on `routed`, because the block could
+not hold the delay element.
 The library that the plan asks for is not finished: `signoff/pending` still
 lists the cells, studies, checks and faults not built yet. No release is made
 while it holds a row.

@@ -150,39 +150,45 @@ in `doc/design_review.rst` ("A change that was reviewed and not taken").
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit ea92206, on all 8
-cores, with an empty HOME (`build/block/summary.json` and
-`build/block/sta.txt` of that run).
+These come from `.ci/run` on a clean clone of commit 68b6e6e, on all 8
+cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`
+and the flow's logs of that run).
 
 | figure | value |
 | --- | --- |
-| our cells | 96: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 80 `atslice_tap_1` |
+| our cells | 62: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 1 `atslice_tsdly_1`, 45 `atslice_tap_1` |
 | kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
-| fill cells | 418 (`sg13g2_fill_1` and `_2`) |
+| fill cells | 432 (`sg13g2_fill_1` and `_2`) |
 | core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
-| utilisation | 60.4% (cells other than fill, by LEF size, over the core) |
-| worst setup slack, ss | 2.250 ns |
-| worst hold slack, ss | 0.520 ns |
-| worst setup slack, tt | 3.305 ns |
-| worst hold slack, tt | 0.327 ns |
+| utilisation | 58.8% (cells other than fill, by LEF size, over the core) |
+| taps | 45: 5 in each end row, 3 in each even inner row, 2 in each odd inner row |
+| worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at `atslice_tsdly_1`), against 7.5 um |
+| worst setup slack, ss | 1.228 ns |
+| worst hold slack, ss | 0.522 ns |
+| worst setup slack, tt | 2.677 ns |
+| worst hold slack, tt | 0.328 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 147 s (its `make block` stage took 148 s) |
-| signoff `routed` | OPEN: LVS 1264 devices match and KLayout DRC finds no violation, but the block has no `atslice_tsdly_1` (on `signoff/pending`) |
+| flow, all 8 cores | 94 s (its `make block` stage took 103 s) |
+| signoff `routed` | PASS: LVS 1312 devices match, and KLayout DRC finds no violation |
 
-The worst ss register path runs from bit 0's `reg_b` through the carry out
-of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2 to
-bit 7's `reg_s`. Each full adder's carry takes 0.27 to 0.30 ns and each MAJ3
-0.29 ns, at 10 to 12 fF. `tests/test_block.py` sums that path again, stage by
-stage, from the Liberty tables. It takes each stage's input slew and load
-from the report, interpolates bilinearly and extrapolates linearly, as
-OpenSTA does. On this run the sum is 2.5347 ns against OpenSTA's 2.5313 ns
-(0.13%). On the run of commit b3cc817, with MAJ3 and XOR2 only, taking the
-other edge at every stage moved the sum by -0.51%, so the test's 0.3% bound
-catches a swapped edge, and it would catch a factor of 2.
+Before the stagger, the block of commit b78af23 held 80 taps, a column every
+31 sites in every row, and no delay element. We ran that commit's flow on
+the views built from this commit's cells (which are the same) and measured
+its routed DEF with `atslice.taps`: the worst reach was 7.295 um NMOS and
+7.135 um PMOS. The stagger takes 35 taps out, and the worst NMOS reach grows
+by 0.13 um, still inside 7.5 um.
 
-The earlier block of commit b3cc817 (16 XOR2 and 8 MAJ3, no full adder) had
-59.8% utilisation and 2.236 ns of setup slack at ss; its flow took 105 s on
-8 cores and 113 s under `taskset -c 0,1`.
+The worst ss register path runs from the carry-in register through the carry
+out of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2,
+then through `atslice_tsdly_1` to bit 7's register. Each full adder's carry
+takes 0.27 to 0.30 ns and each MAJ3 0.30 ns, at 10 to 14 fF. The delay element
+adds 1.018 ns, which is what the slack lost against the run of commit ea92206
+(2.250 ns), to within 4 ps. `tests/test_block.py` sums that path again, stage by stage, from
+the Liberty tables. It takes each stage's input slew and load from the
+report, interpolates bilinearly and extrapolates linearly, as OpenSTA does,
+and must agree within 0.3%. On the run of commit b3cc817, with MAJ3 and XOR2
+only, taking the other edge at every stage moved the sum by -0.51%, so the
+bound catches a swapped edge, and it would catch a factor of 2.
 
 Signoff notes that `routed` does not judge the block's timing, antennas or
 density. The flow's own antenna check found no violation. The flow adds
