@@ -280,7 +280,7 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 68b6e6e, `.ci/run` ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`,
+On a clean clone at commit 8316dbf, `.ci/run` ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`,
 with the delay element placed and routed in the block. At commit ea92206 the
 same run ended `SIGNOFF OPEN`, open only on `routed`, because the block could
 not hold the delay element.

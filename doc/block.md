@@ -150,7 +150,7 @@ in `doc/design_review.rst` ("A change that was reviewed and not taken").
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 68b6e6e, on all 8
+These come from `.ci/run` on a clean clone of commit 8316dbf, on all 8
 cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`
 and the flow's logs of that run).
 
