@@ -12,6 +12,7 @@ TEMPLATE = ROOT / "templates" / "slice.yaml"
 
 LENGTH = "um"
 AREA = "um2"
+TIME = "ps"
 
 # keys each file must hold, with the unit every value takes
 KIT_RULE_UNITS = {
@@ -41,7 +42,7 @@ KIT_RULE_UNITS = {
 HARDENING_UNITS = {
     "sensitive_pair_spacing": LENGTH, "guard_ring.width": LENGTH,
     "guard_ring.tap_pitch": LENGTH, "tap_reach": LENGTH,
-    "quiet_tap_separation": LENGTH,
+    "quiet_tap_separation": LENGTH, "strike.tau_rise": TIME, "strike.tau_fall": TIME,
 }
 LAYER_NAMES = {
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text",

@@ -1,4 +1,4 @@
-"""Verilog models: the function from atslice.logic, path delays from the tt Liberty."""
+"""Verilog models: the function from atslice.logic or a model in cells/, path delays from the tt Liberty."""
 
 import argparse
 from pathlib import Path
@@ -6,8 +6,12 @@ from pathlib import Path
 from atslice.characterise.spice import load_corners
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
 from atslice.logic import FUNCTIONS, parse, verilog
+from atslice.tables import ROOT
 
 TYPICAL = "tt"
+
+# Cells whose function is a hand-written model beside their CDL: the flip-flop's two states
+SEQUENTIAL = {"atslice_tsdff_1": ROOT / "cells" / "atslice_tsdff_1.v"}
 
 # Specify delays are the tables' centre point, so they lie inside every table's range.
 CENTRE = (2, 2)
@@ -67,6 +71,19 @@ def module_text(cell, library, cell_group):
     return "\n".join(lines + ["endmodule", ""])
 
 
+def model_text(cell, source, library, groups):
+    """A hand-written model from cells/, with the writer's line after its first comment."""
+    lines = Path(source).read_text().splitlines()
+    if not lines or not lines[0].startswith(f"// {cell}:"):
+        raise LibertyError(f"{source}: the model does not begin with its '// {cell}:' line")
+    if "endmodule" not in lines:
+        raise LibertyError(f"{source}: no endmodule")
+    if cell in groups:
+        raise LibertyError(f"{cell}: the tt Liberty has timing for it, which its model does not take yet")
+    note = f"// Written by atslice.verilog from cells/{cell}.v; no path delays, because {library.args[0]} has no {cell}."
+    return "\n".join([lines[0], note, *lines[1:]]) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.verilog")
     parser.add_argument("cells", nargs="*")
@@ -80,7 +97,10 @@ def main(argv=None):
     groups = {group.args[0]: group for group in library.find("cell")}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells or sorted(FUNCTIONS):
+    for cell in args.cells or sorted(FUNCTIONS) + sorted(SEQUENTIAL):
+        if cell in SEQUENTIAL:
+            (out / f"{cell}.v").write_text(model_text(cell, SEQUENTIAL[cell], library, groups))
+            continue
         if cell not in groups:
             raise LibertyError(f"{path}: no cell {cell}")
         (out / f"{cell}.v").write_text(module_text(cell, library, groups[cell]))

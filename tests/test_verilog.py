@@ -2,7 +2,8 @@ import pytest
 
 from atslice.characterise.spice import Corner
 from atslice.liberty import LibertyError, library_text, read
-from atslice.verilog import module_text
+from atslice.tables import ROOT
+from atslice.verilog import model_text, module_text
 from test_liberty import xor_result
 
 
@@ -43,3 +44,30 @@ def test_tables_without_a_centre_fail(tmp_path):
     library, cell = written(tmp_path, xor_result())
     with pytest.raises(LibertyError, match="no centre point"):
         module_text("atslice_xor2_1", library, cell)
+
+
+# --- hand-written models ---
+
+def test_model_gets_the_writer_line_after_its_title(tmp_path):
+    library, _ = written(tmp_path, three_by_three())
+    text = model_text("atslice_tsdff_1", ROOT / "cells" / "atslice_tsdff_1.v", library, {})
+    lines = text.splitlines()
+    assert lines[0].startswith("// atslice_tsdff_1:")
+    assert lines[1].startswith("// Written by atslice.verilog from cells/atslice_tsdff_1.v")
+    assert "endmodule" in lines
+
+
+@pytest.mark.parametrize("text,message", [("module x;\nendmodule\n", "does not begin"),
+                                          ("// atslice_tsdff_1: flop\nmodule x;\n", "no endmodule")])
+def test_garbled_model_fails(tmp_path, text, message):
+    library, _ = written(tmp_path, three_by_three())
+    source = tmp_path / "model.v"
+    source.write_text(text)
+    with pytest.raises(LibertyError, match=message):
+        model_text("atslice_tsdff_1", source, library, {})
+
+
+def test_model_of_a_cell_with_timing_fails_until_it_takes_the_timing(tmp_path):
+    library, cell = written(tmp_path, three_by_three())
+    with pytest.raises(LibertyError, match="does not take yet"):
+        model_text("atslice_tsdff_1", ROOT / "cells" / "atslice_tsdff_1.v", library, {"atslice_tsdff_1": cell})
