@@ -31,7 +31,7 @@ def test_missing_subckt_fails(tmp_path):
         read_ports(path, "cell")
 
 
-@pytest.mark.parametrize("cell", ["atslice_xor2_1", "atslice_maj3_1", "atslice_fa_1"])
+@pytest.mark.parametrize("cell", ["atslice_xor2_1", "atslice_maj3_1", "atslice_fa_1", "atslice_tsdff_1"])
 def test_schematic_sizes_match_sizing_table(cell):
     devices = load_sizing()[cell]["balanced"]
     seen = {}
