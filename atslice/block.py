@@ -34,9 +34,15 @@ class BlockError(Exception):
 
 
 def row_cells(config=CONFIG):
-    """Our row cells, as the signoff configuration lists them."""
+    """Our row cells that have a layout, as the signoff configuration lists them.
+
+    A cell whose [[cell]] entry sets layout = "" is not drawn yet, and its items stay
+    on signoff/pending, so the block leaves it out.
+    """
     with open(config, "rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+        data = tomllib.load(handle)
+    undrawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout") == ""}
+    return [cell for cell in data["library"]["cells"] if cell not in undrawn]
 
 
 def our_libs(views):

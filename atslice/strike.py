@@ -65,6 +65,19 @@ def directions(path=SCHEMATIC, cell=CELL):
     return found
 
 
+def schematic_netlist(folder, path=SCHEMATIC):
+    """The CDL as ngspice takes it: the kit's MOS models are subcircuits, so M becomes XM."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("M"):
+            line = "X" + line.replace(" m=1", "")
+        lines.append(line)
+    out = Path(folder) / f"{CELL}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def cases(senses):
     missing = [node for node in STORAGE if node not in senses]
     if missing:
@@ -158,13 +171,13 @@ def study(corner, cell_netlist, taus, out, workers):
         return list(pool.map(one, enumerate(all_cases)))
 
 
-def report(results, corner, taus):
+def report(results, corner, taus, source_label):
     flipped = [(case, charge) for case, charge in results if charge is not None]
     lines = [
         f"# {CELL}: first strike look",
         "",
-        f"Written by `python3 -m atslice.strike` from its runs at {corner.name} on the extracted netlist "
-        f"(`build/extracted/{CELL}.spice`). Each storage node takes a double-exponential current "
+        f"Written by `python3 -m atslice.strike` from its runs at {corner.name} on {source_label}. "
+        "Each storage node takes a double-exponential current "
         f"(tau_r {taus[0]:g} ps, tau_f {taus[1]:g} ps) of {CHARGE_FC:g} fC in each direction its drains allow, "
         "with the flip-flop holding 0 and 1 and the strike in either phase of CK. A case is upset when Q reads "
         "wrong at the end of the struck phase or after the next rising edge of CK, and then its charge is "
@@ -185,6 +198,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.strike")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlist", default=None, help="extracted netlist (default: build/extracted)")
+    parser.add_argument("--schematic", action="store_true", help="run on the CDL, for a cell not drawn yet")
     parser.add_argument("--out", default="build/strike")
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--workers", type=int, default=3)
@@ -193,12 +207,17 @@ def main(argv=None):
         corner = load_corners()[args.corner]
         rules = load_rules()
         taus = (rules["strike.tau_rise"], rules["strike.tau_fall"])
-        cell_netlist = Path(args.netlist) if args.netlist else netlist(CELL)
+        if args.schematic:
+            cell_netlist, label = schematic_netlist(Path(args.out)), f"the schematic (`cells/{CELL}.cdl`)"
+        elif args.netlist:
+            cell_netlist, label = Path(args.netlist), f"`{args.netlist}`"
+        else:
+            cell_netlist, label = netlist(CELL), f"the extracted netlist (`build/extracted/{CELL}.spice`)"
         results = study(corner, cell_netlist, taus, args.out, args.workers)
     except (SimulationError, KeyError) as error:
         print(f"atslice.strike: {error}", file=sys.stderr)
         return 1
-    Path(args.report).write_text(report(results, corner, taus))
+    Path(args.report).write_text(report(results, corner, taus, label))
     for case, charge in results:
         if charge is not None:
             print(f"{case.label}: upset from {charge:.1f} fC")

@@ -63,7 +63,11 @@ yet, it is written into that part's row of ``signoff/pending``.
        reason if OpenSTA or Yosys can't read the exact form.
      - ``signoff run --only logic,liberty`` on TSDFF at tt and ss; a pytest
        replaying 10, 00, 01, CK rising; the hold-on-disagree bench.
-     - TSDFF is not drawn yet (pending).
+     - The Verilog model holds the master as a second state, and
+       ``tests/test_tsdff_function.py`` replays the sequence on it and on the
+       schematic at tt and ss, storing 0 in both. The hold-on-disagree bench
+       passes on the schematic at the nominal points only (W1). No layout
+       and no Liberty yet (pending).
    * - R3
      - Gate-array sizing as widest NMOS and widest PMOS per type leaves inv,
        nand3 and nor3 equal to their balanced cells, so the carry-through
@@ -98,7 +102,9 @@ yet, it is written into that part's row of ``signoff/pending``.
      - At tt and ss, both polarities: short pulse ignored at every offset,
        long pulse latched. Under the DN-tied fault the short pulse is
        latched.
-     - Not built yet (pending).
+     - The capture time is measured (``tsdff_capture``), on the schematic:
+       1.05 to 1.09 ns at tt and 2.4 to 2.8 ns at ss, far above the 100 ps
+       expected (W2). Slice not built yet (pending).
    * - R6
      - One guard-ring contact removed from a row at the kit's minimum pitch
        leaves a gap under any sensible pitch rule, and abutted rings mask a
@@ -422,4 +428,51 @@ between hold it at a tap every 62 sites (worst 7.42 um NMOS). That leaves
 60 sites between two taps of an interior row and 29 in an end row.
 ``tests/test_taps.py`` checks the figures and the cases of the check, and the
 routed block is measured again on its DEF (``doc/block.md``).
+
+Faults the flip-flop showed
+---------------------------
+
+Drawing TSDFF's circuit from the text of "SEU-Tolerant Circuit Design" and
+simulating its schematic at tt and ss (``doc/tsdff.md``) showed two faults of
+the plan. Neither has a fix yet, and no changed plan has been reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - W1
+     - The master is written 1, then DP = 0 and DN = 1 for 2.5 ns, and CK
+       rises. Each section follows its own input, so only the floating QM
+       keeps the bit, and the keepers' race at the closing edge decides what
+       is stored. With the paper's ratios this case and R2's sequence can't
+       both pass; with the master's P5 and N5 balanced against P3 and N3
+       both pass at the nominal points, but at ss 17 of 20 mismatch samples
+       fail a hold case. A pulse shorter than TD makes this split at the
+       sampling edge for one polarity.
+     - blocker
+     - None yet. The master needs a copy of its bit that survives the slave
+       opening, or another latch. An inverter on QM driving P2_M and N2_M
+       failed on the schematic, because charge sharing with the slave drags
+       QM to about 0.55 V.
+     - ``tsdff_hold`` and ``tsdff_sequence`` rows, and a mismatch run of
+       them (``signoff sim ... --samples 20``).
+     - Open (``plan:cell:atslice_tsdff_1``).
+   * - W2
+     - R5 expected TSDFF to capture with both inputs wrong in about 100 ps at
+       ss. On the schematic the capture time is 2.4 to 2.8 ns at ss, and
+       CK to Q 2.0 ns, because every gate of the latch sees a level one
+       threshold short of a rail. Study 6's step and the setup margin on S
+       then take TD plus about 2.8 ns, which the 5 ns block clock does not
+       hold.
+     - serious
+     - None yet. It comes with the circuit that fixes W1.
+     - ``tsdff_capture`` (printed row) and ``tsdff_function`` on the
+       schematic.
+     - Open (``plan:cell:atslice_tsdff_1``).
 

@@ -267,3 +267,10 @@ def test_utilisation_agrees_with_openroad():
     area = float(found[-1][0])
     figures = summary()
     assert figures["utilisation"] * figures["core_area_um2"] == pytest.approx(area, abs=1.0)
+
+
+def test_row_cells_leave_out_a_cell_not_drawn(tmp_path):
+    config = tmp_path / "cells.toml"
+    config.write_text('[library]\ncells = ["one", "two", "three"]\n\n[[cell]]\nname = "two"\nlayout = ""\n\n'
+                      '[[cell]]\nname = "three"\nports = "A"\n')
+    assert block.row_cells(config) == ["one", "three"]

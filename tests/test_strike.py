@@ -93,3 +93,15 @@ def test_bisection_takes_a_fixed_count_of_runs():
     calls = []
     strike.critical_charge(lambda charge: calls.append(charge) or charge > 10, 100.0)
     assert len(calls) == strike.BISECTION_STEPS
+
+
+def test_schematic_netlist_calls_the_kit_subcircuits(tmp_path):
+    text = strike.schematic_netlist(tmp_path).read_text()
+    devices = [line for line in text.splitlines() if line.startswith(("M", "X"))]
+    assert devices and all(line.startswith("XM") and " m=1" not in line for line in devices)
+    assert f".SUBCKT {strike.CELL} DP DN CK Q QN VDD VSS VSUB" in text
+
+
+def test_schematic_netlist_without_a_cdl_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        strike.schematic_netlist(tmp_path, tmp_path / "none.cdl")

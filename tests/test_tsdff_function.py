@@ -1,12 +1,17 @@
-"""The flip-flop's two states, on its Verilog model in Icarus."""
+"""The flip-flop's two states, on its Verilog model in Icarus and on its transistors in ngspice."""
 
 import shutil
 import subprocess
 
 import pytest
 
+from atslice.benches import run_bench
+from atslice.strike import schematic_netlist
+from atslice.characterise.spice import load_corners
 from atslice.tables import ROOT
 
+CELL = "atslice_tsdff_1"
+CORNERS = load_corners()
 MODEL = ROOT / "cells" / "atslice_tsdff_1.v"
 BENCH = ROOT / "tests" / "cases" / "tsdff_sequence_tb.v"
 
@@ -50,3 +55,16 @@ def test_split_inputs_keep_the_last_agreed_value(simulator, pairs, expected):
 def test_short_or_odd_sequence_is_refused(simulator, pairs):
     with pytest.raises(pytest.fail.Exception, match="printed no Q"):
         stored(simulator, pairs)
+
+
+# --- the same sequence on the transistors of the schematic ---
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_design_review_r2_sequence_stores_zero_in_ngspice(corner):
+    # The cell is not drawn yet, so this runs on its schematic; the layout's turn comes with it.
+    folder = ROOT / "build" / "tests" / "tsdff_r2" / corner
+    figures = run_bench(ROOT / "tests" / "cases" / "tsdff_r2_sequence.sp", CORNERS[corner],
+                        [schematic_netlist(folder)], folder / "run", ["q_set", "q_stored"])
+    vdd = CORNERS[corner].vdd
+    assert figures["q_set"][0] > 0.9 * vdd
+    assert figures["q_stored"][0] < 0.1 * vdd

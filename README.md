@@ -225,6 +225,18 @@ TSDLY is 39 sites (18.72 um) wide. It fits between two taps of the routed
 block's inner rows, which leave 60 sites, but not in its first and last rows,
 which leave 29 (see Routed block).
 
+## Flip-flop
+
+`atslice_tsdff_1`, the paper's dual-rail flip-flop, has a schematic rebuilt
+from the text of "SEU-Tolerant Circuit Design", a Verilog model that holds the
+master's last agreed bit as a second state, and five benches. It has no
+layout yet. On the schematic it passes every bench at the nominal tt and ss
+points, but it keeps split inputs only by a narrow race at the closing edge,
+which mismatch breaks, its capture time is 2.4 to 2.8 ns at ss against the
+plan's 100 ps, and a strike of 11 to 23 fC on the holding latch's QP or QN
+flips it. `doc/tsdff.md` gives the circuit, the sizes and the runs, and the
+faults stand as W1 and W2 in `doc/design_review.rst` until the plan changes.
+
 ## Routed block
 
 `flow/block/` is an OpenROAD-flow-scripts configuration for the ihp-sg13g2
