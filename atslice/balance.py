@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atslice.cdl import read_ports
-from atslice.characterise.arcs import LOADS_PF, SLEWS_NS
+from atslice.characterise.arcs import INSIDE_FACTOR, LOADS_PF, SLEWS_NS, Timing, step_ns, wave
+from atslice.characterise.pool import cut, devices, run_all, workers
 from atslice.characterise.spice import header, load_corners, netlist, run
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
 from atslice.logic import FUNCTIONS
@@ -24,8 +25,11 @@ AGREEMENT_PCT = 1.0
 # Gate-array cells are unbalanced by design and the tap has no logic.
 EXEMPT = re.compile(r"_ga_\d+$|^atslice_tap_")
 
-DIRECT_STEP_PS = 1
-DIRECT_EDGE_NS = 4.0
+# A direct run's window reaches past the Liberty's delay by this many output
+# slews, and then by DIRECT_MARGIN, and its outputs must have settled by then.
+DIRECT_TAIL = 2.8
+DIRECT_MARGIN = 1.3
+SETTLED_SHARE = 0.01
 TOLERANCE = 1e-9
 
 
@@ -65,6 +69,8 @@ class StateArc:
     loads: list
     rise: list
     fall: list
+    rise_slew: list = None
+    fall_slew: list = None
 
     @property
     def name(self):
@@ -107,8 +113,11 @@ def state_arcs(library, cell):
                     if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
                         raise LibertyError(f"{cell}: {related}->{pin.args[0]} table is not "
                                            f"{len(slews)} by {len(loads)}")
+                slew_tables = [values_of(tables[kind]) if kind in tables else None
+                               for kind in ("rise_transition", "fall_transition")]
                 found.append(StateArc(cell, related, pin.args[0], timing.attributes.get("when", ""),
-                                      timing.attributes.get("timing_sense", ""), slews, loads, rise, fall))
+                                      timing.attributes.get("timing_sense", ""), slews, loads, rise, fall,
+                                      *slew_tables))
     return found
 
 
@@ -138,51 +147,104 @@ def side_state(when):
     return state
 
 
-def direct_deck(arc, corner, slew, load):
-    """A plain transient of one point, measured with .meas, apart from the characteriser."""
-    ports = read_ports(ROOT / "cells" / f"{arc.cell}.cdl", arc.cell)
-    state = side_state(arc.when)
+def direct_timing(arc, i, j):
+    """The rise and then the fall of the related input at one table point, with the characteriser's
+    step control. Windows and the step limit come from the arc's own delay and transition tables,
+    in place of the characteriser's probe."""
+    if arc.rise_slew is None or arc.fall_slew is None:
+        raise BalanceError(f"{arc.name}: no transition tables to size the direct run by")
     if arc.sense not in ("positive_unate", "negative_unate"):
         raise BalanceError(f"{arc.name}: sense {arc.sense!r} has no single output edge per input edge")
-    vdd = corner.vdd
+    order = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    tables = {"rise": (arc.rise, arc.rise_slew), "fall": (arc.fall, arc.fall_slew)}
+    windows = [DIRECT_MARGIN * (tables[edge][0][i][j] + DIRECT_TAIL * tables[edge][1][i][j]) for edge in order]
+    fastest = min(min(min(line) for line in arc.rise_slew), min(min(line) for line in arc.fall_slew))
+    step = step_ns(min(arc.rise_slew[i][j], arc.fall_slew[i][j], INSIDE_FACTOR * fastest))
+    return Timing(arc.slews[i] / 0.6, tuple(windows), step), order
 
-    # full-swing ramp whose 20-80% time is the slew
-    ramp = slew / 0.6
-    start, back = 0.1, 0.1 + ramp + DIRECT_EDGE_NS
-    stop = back + ramp + DIRECT_EDGE_NS
-    lines = [f"* direct balance run: {arc.name} at {corner.name}, slew {slew} ns, load {load} pF",
-             header(corner).rstrip(), f".include {netlist(arc.cell)}",
-             f"xdut {' '.join(pin.lower() for pin in ports)} {arc.cell}",
-             f"vsupply vdd 0 {vdd:g}", "vground vss 0 0"]
+
+def direct_control(arc, corner, i, j, tag, ports):
+    """Control lines of one point: a rise and a fall of the related input, measured with meas."""
+    state = side_state(arc.when)
+    vdd, middle = corner.vdd, corner.vdd / 2
+    times, order = direct_timing(arc, i, j)
+    out, pin = arc.output.lower(), arc.related.lower()
+    lines = [f"alter @vin_{pin}[pwl] = [ {wave(times, 0, vdd)} ]"]
+    for other, direction in ports.items():
+        if direction == "input" and other != arc.related:
+            if other not in state:
+                raise BalanceError(f"{arc.name}: input {other} has no level in when")
+            lines.append(f"alter @vin_{other.lower()}[pwl] = [ 0 {vdd * state[other]:g} 1 {vdd * state[other]:g} ]")
+        elif direction == "output":
+            lines.append(f"alter cload_{other.lower()} = {arc.loads[j]:g}p")
+    lines.append(f"tran {times.step:.6g}n {times.stop:.6g}n 0 {times.step:.6g}n")
+    for in_edge, out_edge, begin, finish in zip(("rise", "fall"), order, times.starts, times.ends):
+        lines += [f"meas tran {tag}_{out_edge} trig v({pin}) val={middle:g} td={begin:.6g}n {in_edge}=1 "
+                  f"targ v({out}) val={middle:g} td={begin:.6g}n {out_edge}=1",
+                  f"meas tran {tag}_end{out_edge} find v({out}) at={finish:.6g}n"]
+    names = [f"{tag}_{edge}" for edge in order] + [f"{tag}_end{edge}" for edge in order]
+    return lines, names
+
+
+def direct_deck(cell, corner, control):
+    """A deck of plain transients of one cell, written apart from the characteriser's."""
+    ports = read_ports(ROOT / "cells" / f"{cell}.cdl", cell)
+    lines = [f"* direct balance runs: {cell} at {corner.name}", header(corner).rstrip(),
+             f".include {netlist(cell)}", f"xdut {' '.join(pin.lower() for pin in ports)} {cell}",
+             f"vsupply vdd 0 {corner.vdd:g}", "vground vss 0 0"]
     if "VSUB" in ports:
         lines.append("vbody vsub 0 0")
-    for pin, direction in ports.items():
-        if direction != "input":
-            continue
-        if pin == arc.related:
-            lines.append(f"vdrive {pin.lower()} 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n {vdd:g} "
-                         f"{back:.6g}n {vdd:g} {back + ramp:.6g}n 0)")
-        elif pin in state:
-            lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {vdd * state[pin]:g}")
-        else:
-            raise BalanceError(f"{arc.name}: input {pin} has no level in when")
-    for pin, direction in ports.items():
-        if direction == "output":
-            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {load:g}p")
-    out, pin, middle = arc.output.lower(), arc.related.lower(), vdd / 2
-    rising_in = "rise" if arc.sense == "positive_unate" else "fall"
-    falling_in = "fall" if arc.sense == "positive_unate" else "rise"
-    lines += [f".tran {DIRECT_STEP_PS}p {stop:.6g}n",
-              f".meas tran rise_delay trig v({pin}) val={middle:g} {rising_in}=1 targ v({out}) val={middle:g} rise=1",
-              f".meas tran fall_delay trig v({pin}) val={middle:g} {falling_in}=1 targ v({out}) val={middle:g} fall=1",
-              ".end", ""]
-    return "\n".join(lines)
+    lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin, kind in ports.items() if kind == "input"]
+    lines += [f"cload_{pin.lower()} {pin.lower()} 0 1f" for pin, kind in ports.items() if kind == "output"]
+    saved = " ".join(pin.lower() for pin, kind in ports.items() if kind in ("input", "output"))
+    return "\n".join(lines + [".control", "option noopiter", f"save {saved}", *control, ".endc", ".end", ""])
+
+
+def direct_group(cell, corner, points, folder):
+    """(rise, fall) in ns for each (key, arc, i, j) of one cell at one corner, in one ngspice run."""
+    ports = read_ports(ROOT / "cells" / f"{cell}.cdl", cell)
+    control, expected, plan = [], [], []
+    for number, (key, arc, i, j) in enumerate(points):
+        lines, names = direct_control(arc, corner, i, j, f"p{number}", ports)
+        control += lines
+        expected += names
+        plan.append((key, arc, i, j, f"p{number}"))
+    values = run(direct_deck(cell, corner, control), folder, expected)
+    found = {}
+    for key, arc, i, j, tag in plan:
+        for edge, final in (("rise", 1), ("fall", 0)):
+            if abs(values[f"{tag}_end{edge}"] - corner.vdd * final) > SETTLED_SHARE * corner.vdd:
+                raise BalanceError(f"{arc.name} at {corner.name}, slew {arc.slews[i]} ns, load {arc.loads[j]} pF: "
+                                   f"{arc.output} has not settled in the direct run's window after its {edge}")
+        found[key] = (values[f"{tag}_rise"] * 1e9, values[f"{tag}_fall"] * 1e9)
+    return found
+
+
+def direct_runs(points, folder, count=None):
+    """{key: (rise, fall)} for (key, arc, corner, i, j) points, on the worker pool and cut as the characteriser cuts."""
+    groups = {}
+    for key, arc, corner, i, j in points:
+        groups.setdefault((arc.cell, corner.name), (corner, []))[1].append((key, arc, i, j))
+    weights = {cell: devices(netlist(cell)) for cell, _ in groups}
+    total = sum(weights[cell] * len(items) for (cell, _), (_, items) in groups.items())
+    count = count or workers()
+    tasks = []
+    for (cell, name), (corner, items) in sorted(groups.items()):
+        for number, chosen in enumerate(cut(items, lambda _: weights[cell], total, count)):
+            run_folder = Path(folder) / f"{cell}.{name}.{number}"
+            tasks.append((weights[cell] * len(chosen),
+                          lambda cell=cell, corner=corner, chosen=chosen, run_folder=run_folder:
+                          direct_group(cell, corner, chosen, run_folder)))
+    found = {}
+    for part in run_all(tasks, count):
+        found.update(part)
+    return found
 
 
 def direct_delays(arc, corner, slew, load, folder):
-    """(rise, fall) in ns from a direct run."""
-    values = run(direct_deck(arc, corner, slew, load), folder, ["rise_delay", "fall_delay"])
-    return values["rise_delay"] * 1e9, values["fall_delay"] * 1e9
+    """(rise, fall) in ns from a direct run at one table point of the arc."""
+    i, j = arc.slews.index(slew), arc.loads.index(load)
+    return direct_runs([("point", arc, corner, i, j)], folder, 1)["point"]
 
 
 def interpolate(arc, table, slew, load):

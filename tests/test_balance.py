@@ -1,12 +1,8 @@
 """Balance invariant on the Liberty just built, with direct ngspice runs at each worst point."""
 
-import os
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import pytest
 
-from atslice.balance import (AGREEMENT_PCT, EXEMPT, LIMIT_PCT, agrees, balanced, direct_delays,
+from atslice.balance import (AGREEMENT_PCT, EXEMPT, LIMIT_PCT, agrees, balanced, direct_runs,
                              imbalance_pct, state_arcs, worst_point)
 from atslice.characterise.spice import load_corners
 from atslice.liberty import library_name, read, values_of
@@ -58,18 +54,20 @@ def find_arc(libraries, key):
 
 
 @pytest.fixture(scope="module")
-def direct(libraries):
-    """Direct runs of every state arc at its worst point, all at once on the worker pool."""
-    keys = [case.values[0] for case in cases()]
-
-    def one(key):
+def direct(request, libraries):
+    """Direct runs at the worst point of each state arc that a selected test asks for, at once on the pool."""
+    keys = []
+    for item in request.session.items:
+        params = getattr(getattr(item, "callspec", None), "params", {})
+        if "direct" in getattr(item, "fixturenames", ()) and "key" in params and params["key"] not in keys:
+            keys.append(params["key"])
+    points = []
+    for key in keys:
         arc = find_arc(libraries, key)
         i, j, _ = worst_point(arc)
-        folder = RUNS / "-".join(part.replace("&", "_").replace("!", "n") or "none" for part in key)
-        return key, (arc, i, j, direct_delays(arc, CORNERS[key[0]], arc.slews[i], arc.loads[j], folder))
-
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return dict(pool.map(one, keys))
+        points.append((key, arc, CORNERS[key[0]], i, j))
+    found = direct_runs(points, RUNS)
+    return {key: (arc, i, j, found[key]) for key, arc, _, i, j in points}
 
 
 @pytest.mark.parametrize("key", cases())

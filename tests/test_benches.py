@@ -4,6 +4,7 @@ import pytest
 
 from atslice.balance import imbalance_pct
 from atslice.benches import figures, run_bench, with_params
+from atslice.characterise.pool import run_all
 from atslice.characterise.spice import SimulationError, load_corners, netlist, pdk_root
 from atslice.liberty import axes, library_name, read, values_of
 from atslice.tables import ROOT
@@ -63,19 +64,38 @@ def test_missing_netlist_fails(tmp_path):
 
 # TSDLY figures against the characteriser's Liberty (a second simulation)
 
+# bench runs by name: deck, corner, printed figures, .param values and the share of the pool's work
+RUNS_WANTED = {
+    "delay.tt": ("tsdly_delay.sp", "tt", ["td_ns"], {"cload": "5f"}, 1),
+    "delay.ss": ("tsdly_delay.sp", "ss", ["td_ns"], {"cload": "5f"}, 1),
+    "balance.tt": ("tsdly_balance.sp", "tt", ["imbalance_pct"], {}, 9),
+    "pulse.tt": ("tsdly_pulse.sp", "tt", ["width_ps"], {"cload": "5f", "width": "1n"}, 2),
+}
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Every bench run of the checks below, at once on the worker pool."""
+    def one(name):
+        deck, corner, names, params, _ = RUNS_WANTED[name]
+        return run_bench(BENCHES / deck, CORNERS[corner], [netlist(DELAY)], RUNS / name, names, params)
+
+    names = list(RUNS_WANTED)
+    found = run_all([(RUNS_WANTED[name][-1], lambda name=name: one(name)) for name in names])
+    return dict(zip(names, found))
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_delay_bench_agrees_with_liberty(corner):
-    found = run_bench(BENCHES / "tsdly_delay.sp", CORNERS[corner], [netlist(DELAY)],
-                      RUNS / f"delay.{corner}", ["td_ns"], {"cload": "5f"})
+def test_delay_bench_agrees_with_liberty(runs, corner):
+    found = runs[f"delay.{corner}"]
     rise = table(corner, DELAY, "A", "X", "cell_rise")[(0.1, 0.005)]
     fall = table(corner, DELAY, "A", "X", "cell_fall")[(0.1, 0.005)]
     assert found["td_ns"] == pytest.approx([rise, fall], rel=0.01)
 
 
 @pytest.mark.parametrize("corner", ["tt"])
-def test_balance_bench_agrees_with_liberty(corner):
-    found = run_bench(BENCHES / "tsdly_balance.sp", CORNERS[corner], [netlist(DELAY)],
-                      RUNS / f"balance.{corner}", ["imbalance_pct"])
+def test_balance_bench_agrees_with_liberty(runs, corner):
+    found = runs[f"balance.{corner}"]
     rise = table(corner, DELAY, "A", "X", "cell_rise")
     fall = table(corner, DELAY, "A", "X", "cell_fall")
     # the bench's order: slews 0.02, 0.1, 0.2, each with loads 5, 20, 40 fF
@@ -85,11 +105,10 @@ def test_balance_bench_agrees_with_liberty(corner):
 
 
 @pytest.mark.parametrize("corner", ["tt"])
-def test_wide_pulse_width_is_input_plus_edge_difference(corner):
+def test_wide_pulse_width_is_input_plus_edge_difference(runs, corner):
     # A pulse long enough to settle leaves wider by the fall delay less the rise
     # delay (high pulse) or the other way round (low pulse).
-    found = run_bench(BENCHES / "tsdly_pulse.sp", CORNERS[corner], [netlist(DELAY)],
-                      RUNS / f"pulse.{corner}", ["width_ps"], {"cload": "5f", "width": "1n"})
+    found = runs[f"pulse.{corner}"]
     rise = table(corner, DELAY, "A", "X", "cell_rise")[(0.05, 0.005)] * 1000
     fall = table(corner, DELAY, "A", "X", "cell_fall")[(0.05, 0.005)] * 1000
     assert found["width_ps"] == pytest.approx([1000 + fall - rise, 1000 + rise - fall], abs=2)

@@ -94,14 +94,16 @@ def test_full_adder_outputs_that_move_together():
 
 @pytest.mark.parametrize("state,share", [({"B": 0, "CI": 1}, 2), ({"B": 0, "CI": 0}, 1)])
 def test_energy_is_shared_by_outputs_that_switch(state, share):
-    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS, tables
+    from atslice.characterise.arcs import LOADS_PF, tables, timing
     from atslice.logic import FUNCTIONS, Arc
     arc = Arc("A", "S", tuple(state.items()), "negative_unate" if state["CI"] else "positive_unate")
     vdd, load = 1.2, LOADS_PF[0]
     # 1 pC from the supply on each edge, no leakage
     values = {"t_d1": 1e-10, "t_d2": 1e-10, "t_s1": 1e-10, "t_s2": 1e-10, "t_q1": -1e-12, "t_q2": -1e-12,
               "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0}
-    entry = tables([arc], [(0, 0, 0, "t", (0.05, 1.0, 2.0))], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
+    times = timing(0.06, (0.9, 0.95), 0.005)
+    assert times.starts == pytest.approx((0.05, 1.0)) and times.ends == pytest.approx((1.0, 2.0))
+    entry = tables([arc], [(0, 0, 0, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
     rising_outputs_on_input_rise = 1
     expected = (1.2 - rising_outputs_on_input_rise * load * vdd * vdd) / share
     edge = "fall" if state["CI"] else "rise"

@@ -1,27 +1,101 @@
-"""Characterise cells at every corner into build/char, one ngspice process per cell and corner."""
+"""Characterise cells at every corner into build/char on one worker pool."""
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from atslice.characterise.arcs import measure
-from atslice.characterise.spice import SimulationError, load_corners
-from atslice.logic import FUNCTIONS, arcs
+from atslice.characterise import pool
+from atslice.characterise.arcs import (LOADS_PF, SLEWS_NS, arcs_of, bench_of, measure_arcs, probe,
+                                       result_of)
+from atslice.characterise.spice import SimulationError, Usage, load_corners, netlist
+from atslice.logic import FUNCTIONS
+
+POINTS = len(SLEWS_NS) * len(LOADS_PF)
 
 
-def job(cell, corner, out):
-    start = time.monotonic()
-    folder = out / "run" / f"{cell}.{corner.name}"
-    shutil.rmtree(folder, ignore_errors=True)
-    result = measure(cell, corner, folder)
-    result["seconds"] = round(time.monotonic() - start, 1)
-    (out / f"{cell}.{corner.name}.json").write_text(json.dumps(result, indent=1) + "\n")
-    return cell, corner.name, result["seconds"]
+class Cell:
+    """One cell at one corner: its probe, its jobs and what they found."""
+
+    def __init__(self, name, corner, out):
+        self.name, self.corner = name, corner
+        self.bench = bench_of(name, corner)
+        self.arcs = list(enumerate(arcs_of(name)))
+        self.folder = out / "run" / f"{name}.{corner.name}"
+        self.weight = pool.devices(netlist(name)) if self.arcs else 0
+        self.estimates = {}
+        self.found = {}
+        self.leakage = None
+        self.jobs = []
+        self.probe_usage = Usage()
+
+    @property
+    def cost(self):
+        return self.weight * len(self.arcs) * POINTS
+
+    def run_probe(self):
+        if self.arcs:
+            self.estimates, self.probe_usage = probe(self.bench, self.arcs, self.folder / "probe")
+        return self
+
+    def run_job(self, number, chosen):
+        start = time.monotonic()
+        found, leaks, usage = measure_arcs(self.bench, chosen, self.estimates, self.folder / f"job{number}",
+                                           leakage=number == 0)
+        return number, chosen, found, leaks, usage, time.monotonic() - start
+
+    def result(self):
+        result = result_of(self.name, self.corner, [self.found[index] for index, _ in self.arcs], self.leakage)
+        usage = Usage().add(self.probe_usage)
+        for job in self.jobs:
+            usage.add(Usage(job["cpu_s"], job["wall_s"], 1, job["transients"]))
+        result["probe"] = {"transients": self.probe_usage.transients, "cpu_s": round(self.probe_usage.cpu_s, 2)}
+        result["jobs"] = self.jobs
+        result["usage"] = {"processes": usage.processes, "transients": usage.transients,
+                           "cpu_s": round(usage.cpu_s, 2)}
+        return result
+
+
+def characterise(cells, corners, out, workers):
+    """Probe every cell and corner, then run its arcs in jobs cut to the pool; returns [Cell]."""
+    work = [Cell(name, corner, out) for name in cells for corner in corners]
+    for cell in work:
+        shutil.rmtree(cell.folder, ignore_errors=True)
+    total = sum(cell.cost for cell in work)
+    failures = []
+    with ThreadPoolExecutor(max_workers=workers) as executor:
+        # probes first, costliest first; each one's jobs follow as soon as it is done
+        waiting = {executor.submit(cell.run_probe): ("probe", cell)
+                   for cell in sorted(work, key=lambda cell: -cell.cost)}
+        while waiting:
+            done, _ = wait(waiting, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, cell = waiting.pop(future)
+                try:
+                    outcome = future.result()
+                except SimulationError as error:
+                    failures.append(str(error))
+                    continue
+                if kind == "probe":
+                    groups = pool.cut(cell.arcs, lambda _: cell.weight * POINTS, total, workers) or [[]]
+                    for number, chosen in enumerate(groups):
+                        waiting[executor.submit(cell.run_job, number, chosen)] = ("job", cell)
+                    continue
+                number, chosen, found, leaks, usage, wall = outcome
+                cell.found.update(found)
+                if number == 0:
+                    cell.leakage = leaks
+                cell.jobs.append({"job": number, "arcs": [index for index, _ in chosen],
+                                  "transients": usage.transients, "cpu_s": round(usage.cpu_s, 2),
+                                  "wall_s": round(wall, 2)})
+    if failures:
+        raise SimulationError("\n".join(failures))
+    for cell in work:
+        cell.jobs.sort(key=lambda job: job["job"])
+    return work
 
 
 def main(argv=None):
@@ -29,7 +103,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a function)")
     parser.add_argument("--corners", nargs="*", help="corner names (default: all)")
     parser.add_argument("--out", default="build/char")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--workers", type=int, default=pool.workers())
     args = parser.parse_args(argv)
 
     corners = load_corners()
@@ -44,21 +118,24 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    # longest jobs first, so the pool ends together
-    work = sorted(((cell, corners[name]) for cell in cells for name in chosen),
-                  key=lambda item: -len(arcs(FUNCTIONS[item[0]])))
-    failed = False
-    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        futures = [pool.submit(job, cell, corner, out) for cell, corner in work]
-        for future in futures:
-            try:
-                cell, corner, seconds = future.result()
-                print(f"{cell} {corner}: {seconds} s")
-            except SimulationError as error:
-                print(f"error: {error}", file=sys.stderr)
-                failed = True
-    if failed:
+    start = time.monotonic()
+    try:
+        work = characterise(cells, [corners[name] for name in chosen], out, max(1, args.workers))
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    wall = time.monotonic() - start
+
+    stage = Usage()
+    for cell in work:
+        result = cell.result()
+        (out / f"{cell.name}.{cell.corner.name}.json").write_text(json.dumps(result, indent=1) + "\n")
+        usage = result["usage"]
+        stage.add(Usage(usage["cpu_s"], 0, usage["processes"], usage["transients"]))
+        print(f"{cell.name} {cell.corner.name}: {len(cell.jobs)} jobs, {usage['transients']} transients, "
+              f"{usage['cpu_s']:.1f} CPU s")
+    print(f"characterisation: {stage.processes} ngspice runs, {stage.transients} transients, "
+          f"{stage.cpu_s:.1f} CPU s, {wall:.1f} s on {args.workers} workers")
 
 
 if __name__ == "__main__":

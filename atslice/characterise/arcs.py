@@ -1,9 +1,9 @@
 """Delay, slew, energy, pin capacitance and leakage of one cell at one corner."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from atslice.cdl import read_ports
-from atslice.characterise.spice import header, netlist, run
+from atslice.characterise.spice import SimulationError, Usage, header, netlist, run_counted
 from atslice.logic import FUNCTIONS, arcs, evaluate, parse, vectors
 from atslice.tables import ROOT
 
@@ -19,17 +19,43 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # Pin capacitance is taken from the arc runs at this table point.
 CAPACITANCE_POINT = (2, 1)
 
-STEP_NS = 0.005
 LEAD_NS = 0.05
-PROBE_WINDOW_NS = 5.0
+
+# settling: an output within 1% of its rail has settled
 SETTLE_SHARE = 0.99
-# each transient edge gets this many times the slowest probed settling time
-SETTLE_MARGIN = 1.5
+PROBE_WINDOW_NS = 3.0
+PROBE_STEP_NS = 0.025
+# each edge's window, from the input's 50% crossing, against its estimated settling time
+WINDOW_MARGIN = 1.3
+
+# Step control. ngspice takes no step shorter than the limit unless a
+# breakpoint asks for one, because the kit's OSDI models give no truncation
+# error. The limit of a point follows its estimated output slew, and the input
+# edges carry extra breakpoints that resolve the fast stages behind them. The
+# reference run of the tests checks this against a 1 ps step.
+STEP_SHARE = 1 / 14
+STEP_MIN_NS = 0.005
+STEP_MAX_NS = 0.025
+RAMP_PIECES = 4
+BREAK_FIRST_NS = 0.005
+BREAK_LAST_NS = 0.16
+INSIDE_FACTOR = 3.0
 
 
 def ramp_ns(slew):
     """Full-swing length of the straight ramp whose 20-80% time is the slew."""
     return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def step_ns(output_slew):
+    """Largest internal step for a point whose output slew is about output_slew (ns)."""
+    if not output_slew > 0:
+        raise SimulationError(f"output slew {output_slew} ns is not positive")
+    return min(STEP_MAX_NS, max(STEP_MIN_NS, round(output_slew * STEP_SHARE, 4)))
+
+
+def tran_line(step, stop):
+    return f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n"
 
 
 @dataclass
@@ -46,6 +72,12 @@ class Bench:
     def outputs(self):
         return [pin for pin, direction in self.ports.items() if direction == "output"]
 
+    def saved(self):
+        """Only the vectors that are measured: pins, the supply current and the input currents."""
+        voltages = " ".join(pin.lower() for pin in self.inputs + self.outputs)
+        currents = " ".join(f"v{pin.lower()}#branch" for pin in self.inputs)
+        return f"save {voltages} vvdd#branch {currents}"
+
     def deck(self, control):
         vdd = self.corner.vdd
         nodes = " ".join(pin.lower() for pin in self.ports)
@@ -60,7 +92,9 @@ class Bench:
             lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
         for pin in self.outputs:
             lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
-        lines += [".control", *control, ".endc", ".end", ""]
+        # Gmin stepping finds every operating point of these cells, and trying plain
+        # Newton first only costs iterations at each of the many transients.
+        lines += [".control", "option noopiter", self.saved(), *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
 
@@ -77,104 +111,285 @@ def edge_names(arc):
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
-def stimulus(bench, arc, slew, load, settle):
-    """Control lines that raise the input, let it settle, drop it and let it settle."""
+def arc_name(arc):
+    return f"{arc.input}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
+
+
+@dataclass
+class Timing:
+    """A point's rise of the input from its DC operating point, then its fall, in ns.
+
+    Each window runs from the edge's 50% crossing and never ends inside the ramp.
+    Note that some nodes of our cells float after an edge and drift for nanoseconds,
+    so the delay of the second edge depends on the first window by a few tenths of
+    a percent per doubling.
+    """
+    ramp: float
+    windows: tuple
+    step: float
+
+    @property
+    def starts(self):
+        first = LEAD_NS
+        return first, max(first + self.ramp / 2 + self.windows[0], first + self.ramp)
+
+    @property
+    def ends(self):
+        second = self.starts[1]
+        return second, max(second + self.ramp / 2 + self.windows[1], second + self.ramp)
+
+    @property
+    def stop(self):
+        return self.ends[1] + self.step
+
+
+def timing(slew, windows, step):
+    return Timing(ramp_ns(slew), tuple(windows), step)
+
+
+def corners(start, ramp, low, high, until):
+    """PWL corners of one edge: the ramp in RAMP_PIECES straight pieces, then the held level
+    with corners at doubling offsets. Each corner is a breakpoint, after which ngspice takes
+    a short step, so the edge and the stages it drives are resolved finely while the step
+    limit stays long."""
+    found = [(start + ramp * k / RAMP_PIECES, low + (high - low) * k / RAMP_PIECES)
+             for k in range(RAMP_PIECES + 1)]
+    offset = BREAK_FIRST_NS
+    while start + ramp + offset < until - BREAK_FIRST_NS and offset <= BREAK_LAST_NS:
+        found.append((start + ramp + offset, high))
+        offset *= 2
+    return found
+
+
+def wave(times, low, high):
+    """The input's PWL list: rise at the first start, fall at the second."""
+    (rise, fall), (first_end, second_end) = times.starts, times.ends
+    points = [(0, low)] + corners(rise, times.ramp, low, high, first_end) + corners(fall, times.ramp, high, low, second_end)
+    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+
+
+def stimulus(bench, arc, load, times):
+    """Control lines that hold the side inputs, raise the arc's input and drop it again."""
     vdd = bench.corner.vdd
-    ramp = ramp_ns(slew)
-    t1 = LEAD_NS
-    t2 = t1 + ramp + settle
-    stop = t2 + ramp + settle
-    pin = arc.input.lower()
-    lines = [f"alter @v{pin}[pwl] = [ 0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:g} "
-             f"{t2:.6g}n {vdd:g} {t2 + ramp:.6g}n 0 ]"]
+    lines = [f"alter @v{arc.input.lower()}[pwl] = [ {wave(times, 0, vdd)} ]"]
     for side, value in arc.state:
         lines.append(f"alter @v{side.lower()}[pwl] = {constant(level(value, vdd))}")
     for output in bench.outputs:
         lines.append(f"alter cload_{output.lower()} = {load:g}p")
-    lines.append(f"tran {STEP_NS:g}n {stop:.6g}n")
-    return lines, (t1, t2, stop)
+    lines.append(tran_line(times.step, times.stop))
+    return lines
 
 
-def transient(bench, arc, tag, slew, load, settle):
-    """One arc point: delay, slew, supply charge and input charge of both edges."""
+def final_levels(bench, arc):
+    """{output: level} after the input's rise, then after its fall."""
+    function = FUNCTIONS[bench.cell]
+    found = []
+    for value in (1, 0):
+        pins = {**dict(arc.state), arc.input: value}
+        found.append({output: evaluate(parse(text), pins) for output, text in function.outputs.items()})
+    return found
+
+
+def check_settled(bench, arc, tag, values, where):
+    """Refuse a point whose outputs are not within SETTLE_SHARE of their rails when a window ends."""
     vdd = bench.corner.vdd
-    lines, (t1, t2, stop) = stimulus(bench, arc, slew, load, settle)
+    for number, (levels, edge) in enumerate(zip(final_levels(bench, arc), ("rise", "fall")), 1):
+        for output, value in levels.items():
+            if abs(values[f"{tag}_v{number}{output.lower()}"] - level(value, vdd)) > (1 - SETTLE_SHARE) * vdd:
+                raise SimulationError(f"{bench.cell} {bench.corner.name}: {arc_name(arc)} at {where}: "
+                                      f"{output} has not settled inside the window after the input's {edge}")
+
+
+def transient(bench, arc, tag, load, times):
+    """One arc point: delay, slew, supply charge and input charge of both edges, and the levels at each end."""
+    vdd = bench.corner.vdd
     pin, out = arc.input.lower(), arc.output.lower()
     middle = DELAY_SHARE * vdd
-    for number, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), edge_names(arc)), 1):
+    lines, names = stimulus(bench, arc, load, times), []
+    for number, begin, finish, in_edge, out_edge in zip((1, 2), times.starts, times.ends, ("rise", "fall"),
+                                                        edge_names(arc)):
         start, end = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
-        begin, finish = (t1, t2) if number == 1 else (t2, stop)
+        # count crossings from the edge on, past any glitch of the other edge
+        after = f"td={begin:.6g}n"
         lines += [
-            f"meas tran {tag}_d{number} trig v({pin}) val={middle:g} {in_edge}=1 "
-            f"targ v({out}) val={middle:g} {out_edge}=1",
-            f"meas tran {tag}_s{number} trig v({out}) val={start:g} {out_edge}=1 "
-            f"targ v({out}) val={end:g} {out_edge}=1",
+            f"meas tran {tag}_d{number} trig v({pin}) val={middle:g} {after} {in_edge}=1 "
+            f"targ v({out}) val={middle:g} {after} {out_edge}=1",
+            f"meas tran {tag}_s{number} trig v({out}) val={start:g} {after} {out_edge}=1 "
+            f"targ v({out}) val={end:g} {after} {out_edge}=1",
             f"meas tran {tag}_q{number} integ i(vvdd) from={begin:.6g}n to={finish:.6g}n",
             f"meas tran {tag}_c{number} integ i(v{pin}) from={begin:.6g}n to={finish:.6g}n",
         ]
-    # the last sample sits one step short of the end, where ngspice can still interpolate
-    for number, at in enumerate((t1, t2, stop - STEP_NS)):
-        lines.append(f"meas tran {tag}_i{number} find i(vvdd) at={at:.6g}n")
-    names = [f"{tag}_{kind}{number}" for kind in "dsqc" for number in (1, 2)]
-    names += [f"{tag}_i{number}" for number in range(3)]
-    return lines, names, (t1, t2, stop)
-
-
-def probe(bench, run_folder):
-    """Slowest settling time in ns over every arc at the largest slew and load."""
-    vdd = bench.corner.vdd
-    control, names = [], []
-    for index, arc in enumerate(arcs_of(bench.cell)):
-        lines, _ = stimulus(bench, arc, SLEWS_NS[-1], LOADS_PF[-1], PROBE_WINDOW_NS)
-        control += lines
-        out, pin = arc.output.lower(), arc.input.lower()
-        for number, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), edge_names(arc)), 1):
-            target = SETTLE_SHARE * vdd if out_edge == "rise" else (1 - SETTLE_SHARE) * vdd
-            tag = f"p{index}_t{number}"
-            control.append(f"meas tran {tag} trig v({pin}) val={DELAY_SHARE * vdd:g} {in_edge}=1 "
-                           f"targ v({out}) val={target:g} {out_edge}=1")
-            names.append(tag)
-    values = run(bench.deck(control), run_folder, names)
-    return max(values.values()) * 1e9
+        for output in bench.outputs:
+            lines.append(f"meas tran {tag}_v{number}{output.lower()} find v({output.lower()}) at={finish:.6g}n")
+            names.append(f"{tag}_v{number}{output.lower()}")
+        names += [f"{tag}_{kind}{number}" for kind in "dsqc"]
+    return lines, names
 
 
 def arcs_of(cell):
     return arcs(FUNCTIONS[cell])
 
 
-def measure(cell, corner, run_folder):
-    """Every table, capacitance and leakage figure of a cell at one corner, in ns, pF, pJ and pW."""
-    ports = read_ports(ROOT / "cells" / f"{cell}.cdl", cell)
-    bench = Bench(cell, corner, ports)
-    vdd = corner.vdd
-    result = {"cell": cell, "corner": corner.name, "vdd": vdd, "temp": corner.temp,
-              "slews": list(SLEWS_NS), "loads": list(LOADS_PF), "arcs": [], "leakage": []}
-    cell_arcs = arcs_of(cell)
-    control, expected, plan = [], [], []
-    if cell_arcs:
-        settle = SETTLE_MARGIN * probe(bench, run_folder / "probe")
-        result["settle_ns"] = settle
-        for index, arc in enumerate(cell_arcs):
-            for i, slew in enumerate(SLEWS_NS):
-                for j, load in enumerate(LOADS_PF):
-                    tag = f"a{index}_{i}_{j}"
-                    lines, names, times = transient(bench, arc, tag, slew, load, settle)
-                    control += lines
-                    expected += names
-                    plan.append((index, i, j, tag, times))
+def bench_of(cell, corner):
+    return Bench(cell, corner, read_ports(ROOT / "cells" / f"{cell}.cdl", cell))
 
-    # leakage last: a measure after an operating point would read the wrong plot
-    for index, vector in enumerate(vectors_of(cell)):
+
+# settling probe
+
+# Settling time and output slew add up over slew and load with hardly a cross
+# term, so three corners of the table give the fourth.
+PROBE_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0))
+
+
+@dataclass
+class Estimate:
+    """Settling time and output slew of each edge at three corners of an arc's table, in ns."""
+    settle: dict = field(default_factory=dict)
+    slew: dict = field(default_factory=dict)
+
+    def at(self, kind, number, slew, load):
+        """Linear in slew and in load from the probed corners."""
+        table = getattr(self, kind)
+        (i0, j0), (_, j1), (i1, _) = PROBE_POINTS
+        u = (slew - SLEWS_NS[i0]) / (SLEWS_NS[i1] - SLEWS_NS[i0])
+        v = (load - LOADS_PF[j0]) / (LOADS_PF[j1] - LOADS_PF[j0])
+        base = table[(i0, j0, number)]
+        return base + u * (table[(i1, j0, number)] - base) + v * (table[(i0, j1, number)] - base)
+
+    def windows(self, slew, load):
+        return tuple(WINDOW_MARGIN * self.at("settle", number, slew, load) for number in (1, 2))
+
+    def step(self, slew, load):
+        """The point's step limit from its faster output edge, held to the stages inside the
+        cell, which are about as fast as the arc's fastest probed output."""
+        inside = INSIDE_FACTOR * min(self.slew.values())
+        return step_ns(min(min(self.at("slew", number, slew, load) for number in (1, 2)), inside))
+
+
+def probe(bench, cell_arcs, run_folder):
+    """Estimates for each arc from transients at the corners of its table: ({index: Estimate}, Usage)."""
+    vdd = bench.corner.vdd
+    function = FUNCTIONS[bench.cell]
+    control, names, plan = [], [], []
+    for index, arc in cell_arcs:
+        pin, out = arc.input.lower(), arc.output.lower()
+        moved = switching(function, arc)
+        for i, j in PROBE_POINTS:
+            times = timing(SLEWS_NS[i], (PROBE_WINDOW_NS,) * 2, PROBE_STEP_NS)
+            control += stimulus(bench, arc, LOADS_PF[j], times)
+            for number, begin, in_edge, out_edge in zip((1, 2), times.starts, ("rise", "fall"), edge_names(arc)):
+                tag = f"p{index}_{i}_{j}_{number}"
+                after = f"td={begin:.6g}n"
+                # every output that switches must settle, not only the arc's own
+                for output, rise_edge in moved.items():
+                    moving = rise_edge if number == 1 else {"rise": "fall", "fall": "rise"}[rise_edge]
+                    target = SETTLE_SHARE * vdd if moving == "rise" else (1 - SETTLE_SHARE) * vdd
+                    control.append(f"meas tran {tag}_t{output.lower()} trig v({pin}) val={DELAY_SHARE * vdd:g} "
+                                   f"{after} {in_edge}=1 targ v({output.lower()}) val={target:g} {after} {moving}=1")
+                    names.append(f"{tag}_t{output.lower()}")
+                start, end = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
+                control.append(f"meas tran {tag}_s trig v({out}) val={start:g} {after} {out_edge}=1 "
+                               f"targ v({out}) val={end:g} {after} {out_edge}=1")
+                names.append(f"{tag}_s")
+                plan.append((index, i, j, number, tag, list(moved)))
+    values, usage = run_counted(bench.deck(control), run_folder, names)
+    found = {}
+    for index, i, j, number, tag, moved in plan:
+        estimate = found.setdefault(index, Estimate())
+        estimate.settle[(i, j, number)] = max(values[f"{tag}_t{output.lower()}"] for output in moved) * 1e9
+        estimate.slew[(i, j, number)] = values[f"{tag}_s"] * 1e9
+    return found, usage
+
+
+# tables
+
+def table_control(bench, cell_arcs, estimates, points=None, step=None, stretch=1.0):
+    """Control lines, expected names and plan of every point of the given arcs.
+
+    A fixed step and stretched windows make the reference run that the step control is checked against.
+    """
+    control, expected, plan = [], [], []
+    chosen = points or [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+    for index, arc in cell_arcs:
+        for i, j in chosen:
+            slew, load = SLEWS_NS[i], LOADS_PF[j]
+            estimate = estimates[index]
+            windows = tuple(stretch * window for window in estimate.windows(slew, load))
+            times = timing(slew, windows, step or estimate.step(slew, load))
+            tag = f"a{index}_{i}_{j}"
+            lines, names = transient(bench, arc, tag, load, times)
+            control += lines
+            expected += names
+            plan.append((index, i, j, tag, times))
+    return control, expected, plan
+
+
+def arc_vectors(arc):
+    """The input vectors of an arc with its input low, then high."""
+    return [tuple(sorted({**dict(arc.state), arc.input: value}.items())) for value in (0, 1)]
+
+
+def supply_control(bench, chosen):
+    """Operating points at the given vectors; they come last, because a measure after one would read the wrong plot."""
+    control, expected = [], []
+    for index, vector in enumerate(chosen):
         for pin, value in vector:
-            control.append(f"alter @v{pin.lower()}[pwl] = {constant(level(value, vdd))}")
-        control += ["op", f"let leak{index} = -i(vvdd)*{vdd:g}", f"print leak{index}"]
-        expected.append(f"leak{index}")
-    values = run(bench.deck(control), run_folder / "cell", expected)
+            control.append(f"alter @v{pin.lower()}[pwl] = {constant(level(value, bench.corner.vdd))}")
+        control += ["op", f"let supply{index} = i(vvdd)", f"print supply{index}"]
+        expected.append(f"supply{index}")
+    return control, expected
+
+
+def measure_arcs(bench, cell_arcs, estimates, run_folder, leakage=False, points=None, step=None, stretch=1.0):
+    """Tables of some arcs, and the leakage if asked: ({index: table entry}, [leakage], Usage).
+
+    The energy of an edge is corrected by the DC supply current of the vectors before and after it.
+    Samples of the transient current at the window ends would catch its numerical ringing and
+    the slow tails of internal nodes instead.
+    """
+    control, expected, plan = table_control(bench, cell_arcs, estimates, points, step, stretch)
+    chosen = [tuple(sorted(vector)) for vector in vectors_of(bench.cell)] if leakage else []
+    for _, arc in cell_arcs:
+        chosen += [vector for vector in arc_vectors(arc) if vector not in chosen]
+    more, names = supply_control(bench, chosen)
+    values, usage = run_counted(bench.deck(control + more), run_folder, expected + names)
+    supply = {vector: values[name] for vector, name in zip(chosen, names)}
+
+    by_index = dict(cell_arcs)
+    for index, i, j, tag, _ in plan:
+        check_settled(bench, by_index[index], tag, values, f"slew {SLEWS_NS[i]:g} ns, load {LOADS_PF[j]:g} pF")
+        low, high = (supply[vector] for vector in arc_vectors(by_index[index]))
+        values.update({f"{tag}_i0": low, f"{tag}_i1": high, f"{tag}_i2": low})
+    function = FUNCTIONS[bench.cell]
+    found = {}
+    for index, arc in cell_arcs:
+        mine = [item for item in plan if item[0] == index]
+        found[index] = tables([arc], [(0, *item[1:]) for item in mine], values, bench.corner.vdd, function)[0]
+    leaks = []
+    if leakage:
+        for vector in vectors_of(bench.cell):
+            leaks.append({"vector": dict(vector),
+                          "power_pw": -supply[tuple(sorted(vector))] * bench.corner.vdd * 1e12})
+    return found, leaks, usage
+
+
+def measure(cell, corner, run_folder):
+    """Every table, capacitance and leakage figure of a cell at one corner in one job, in ns, pF, pJ and pW."""
+    bench = bench_of(cell, corner)
+    cell_arcs = list(enumerate(arcs_of(cell)))
+    usage = Usage()
+    estimates = {}
     if cell_arcs:
-        result["arcs"] = tables(cell_arcs, plan, values, vdd, FUNCTIONS[cell])
-    for index, vector in enumerate(vectors_of(cell)):
-        result["leakage"].append({"vector": dict(vector), "power_pw": values[f"leak{index}"] * 1e12})
-    return result
+        estimates, spent = probe(bench, cell_arcs, run_folder / "probe")
+        usage.add(spent)
+    found, leaks, spent = measure_arcs(bench, cell_arcs, estimates, run_folder / "cell", leakage=True)
+    usage.add(spent)
+    return result_of(cell, corner, [found[index] for index, _ in cell_arcs], leaks), usage
+
+
+def result_of(cell, corner, tables_found, leaks):
+    return {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+            "slews": list(SLEWS_NS), "loads": list(LOADS_PF), "arcs": tables_found, "leakage": leaks}
 
 
 def vectors_of(cell):
@@ -204,13 +419,14 @@ def tables(cell_arcs, plan, values, vdd, function):
                           "cell_rise", "cell_fall", "rise_transition", "fall_transition",
                           "rise_energy", "fall_energy")},
                       "capacitance": {}})
-    for index, i, j, tag, (t1, t2, stop) in plan:
+    for index, i, j, tag, times in plan:
         arc, entry = cell_arcs[index], found[index]
         load = LOADS_PF[j]
+        # DC supply current before the rise, after it and after the fall
         leak = [values[f"{tag}_i{n}"] for n in range(3)]
         moved = switching(function, arc)
         for number, out_edge in enumerate(edge_names(arc), 1):
-            begin, finish = (t1, t2) if number == 1 else (t2, stop)
+            begin, finish = times.starts[number - 1], times.ends[number - 1]
             # supplied charge less the leakage over the window, as energy
             leakage = -(leak[number - 1] + leak[number]) / 2 * (finish - begin) * 1e-9
             energy = (-values[f"{tag}_q{number}"] - leakage) * vdd * 1e12

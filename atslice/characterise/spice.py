@@ -2,7 +2,10 @@
 
 import os
 import re
+import signal
 import subprocess
+import threading
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,32 +105,69 @@ MEASURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 FAILED = re.compile(r"^(Error|.*failed|.*out of interval|.*not found).*$", re.MULTILINE | re.IGNORECASE)
 
 
-def run(deck, folder, expected):
-    """Run one deck in its own folder and return {name: value} for every expected name."""
+@dataclass
+class Usage:
+    """CPU and wall seconds of ngspice runs, and how many processes and transients they held."""
+    cpu_s: float = 0.0
+    wall_s: float = 0.0
+    processes: int = 0
+    transients: int = 0
+
+    def add(self, other):
+        self.cpu_s += other.cpu_s
+        self.wall_s += other.wall_s
+        self.processes += other.processes
+        self.transients += other.transients
+        return self
+
+
+TRANSIENT = re.compile(r"^\s*\.?tran\s", re.MULTILINE | re.IGNORECASE)
+
+
+def run_counted(deck, folder, expected):
+    """Run one deck in its own folder: ({name: value} for every expected name, Usage)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice not found on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice took over {TIMEOUT_S} s") from error
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited {result.returncode}")
-    failure = FAILED.search(output)
+    log, errors = folder / "ngspice.out", folder / "ngspice.err"
+    start = time.monotonic()
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                       stdin=subprocess.DEVNULL, stdout=output, stderr=error_output)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice not found on PATH") from error
+        # Reap the child with wait4 to read its own CPU time, which subprocess does not return.
+        timer = threading.Timer(TIMEOUT_S, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    log.write_text(text)
+    errors.unlink()
+    if process.returncode == -signal.SIGKILL and wall >= TIMEOUT_S:
+        raise SimulationError(f"{folder}: ngspice took over {TIMEOUT_S} s")
+    if process.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited {process.returncode}")
+    failure = FAILED.search(text)
     if failure:
         raise SimulationError(f"{folder}: {failure.group(0).strip()}")
     values = {}
-    for name, number in MEASURE.findall(output):
+    for name, number in MEASURE.findall(text):
         if name in expected:
             values[name] = float(number)
     missing = [name for name in expected if name not in values]
     if missing:
         raise SimulationError(f"{folder}: {len(missing)} measurements missing, first {missing[0]}")
-    return values
+    return values, Usage(usage.ru_utime + usage.ru_stime, wall, 1, len(TRANSIENT.findall(deck)))
+
+
+def run(deck, folder, expected):
+    """Run one deck in its own folder and return {name: value} for every expected name."""
+    return run_counted(deck, folder, expected)[0]
