@@ -4,18 +4,22 @@ SHELL := /bin/bash
 export TIMEFORMAT := == took %R s
 
 # What the project imports goes into a virtual environment under build/, which
-# also sees the system's packages; its python3 comes first on PATH, for the
-# commands that signoff runs too.
+# also sees the system's packages. Its python3 comes first on PATH here, and the
+# commands in signoff/atslice.toml name it by its path, so signoff judges the
+# same whether make or a person starts it.
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/atslice.toml
 
+# commit whose characteriser `make benchmark` times beside ours
+REFERENCE ?= b78af23
+
 # inputs of the block (`make block BLOCK_VIEWS=...` points the flow elsewhere)
 BLOCK_VIEWS ?= build
 BLOCK_NETLIST ?= flow/block/atslice_block.v
 
-.PHONY: all venv gds lef extract characterise liberty verilog block views test pytest signoff clean
+.PHONY: all venv gds lef extract characterise liberty verilog block views benchmark test pytest signoff clean
 
 all: gds lef extract characterise liberty verilog block
 
@@ -63,6 +67,12 @@ views: gds lef extract characterise liberty verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# CPU and wall time of characterisation per cell and corner, against REFERENCE,
+# and the whole stage on 2 and 8 workers (a measurement, not a test)
+benchmark: extract
+	@echo "== benchmark against $(REFERENCE)"
+	time $(PYTHON) -m atslice.characterise.benchmark --reference $(REFERENCE) --out build/benchmark
 
 pytest: venv
 	@echo "== pytest"

@@ -108,3 +108,170 @@ def test_energy_is_shared_by_outputs_that_switch(state, share):
     expected = (1.2 - rising_outputs_on_input_rise * load * vdd * vdd) / share
     edge = "fall" if state["CI"] else "rise"
     assert entry[f"{edge}_energy"][0][0] == pytest.approx(expected)
+
+
+# step control and settling, on the extracted XOR2 at tt
+
+XOR2 = "atslice_xor2_1"
+
+
+@pytest.fixture(scope="module")
+def xor2(tmp_path_factory):
+    from atslice.characterise.arcs import arcs_of, bench_of, probe
+    bench = bench_of(XOR2, load_corners()["tt"])
+    chosen = [(0, arcs_of(XOR2)[0])]
+    estimates, _ = probe(bench, chosen, tmp_path_factory.mktemp("probe"))
+    return bench, chosen, estimates
+
+
+def test_step_control_against_one_picosecond(xor2, tmp_path):
+    # The same windows with a 1 ps step limit are the reference. Energy is held
+    # to 0.5% of all that the supply gives on the edge, because the table keeps
+    # what is left after the load's CV2, which can be near zero.
+    from atslice.characterise.arcs import CAPACITANCE_POINT, LOADS_PF, measure_arcs
+    bench, chosen, estimates = xor2
+    points = [(0, 0), CAPACITANCE_POINT, (4, 4)]
+    ours = measure_arcs(bench, chosen, estimates, tmp_path / "ours", points=points)[0][0]
+    reference = measure_arcs(bench, chosen, estimates, tmp_path / "reference", points=points, step=0.001)[0][0]
+    vdd = bench.corner.vdd
+    for i, j in points:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            found, wanted = ours[name][i][j], reference[name][i][j]
+            assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), f"{name} at {i},{j}: {found} against {wanted}"
+        for edge in ("rise", "fall"):
+            found, wanted = ours[f"{edge}_energy"][i][j], reference[f"{edge}_energy"][i][j]
+            supplied = abs(wanted) + (LOADS_PF[j] * vdd * vdd if edge == "rise" else 0)
+            assert abs(found - wanted) <= 0.005 * supplied, f"{edge} energy at {i},{j}: {found} against {wanted}"
+    for edge in ("rise", "fall"):
+        assert ours["capacitance"][edge] == pytest.approx(reference["capacitance"][edge], rel=0.005)
+
+
+def settling_times(bench, arc, estimate, tmp_path):
+    """When the output of the first table point passes 99% of its swing after each edge, at the table's step."""
+    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS, stimulus, timing
+    vdd = bench.corner.vdd
+    times = timing(SLEWS_NS[0], (1.0, 1.0), estimate.step(SLEWS_NS[0], LOADS_PF[0]))
+    control = stimulus(bench, arc, LOADS_PF[0], times)
+    # A->X when !B follows A: up on the rise, down on the fall
+    for number, begin, edge, target in ((1, times.starts[0], "rise", 0.99), (2, times.starts[1], "fall", 0.01)):
+        control.append(f"meas tran settle{number} trig v(a) val={vdd / 2:g} td={begin:.6g}n {edge}=1 "
+                       f"targ v(x) val={target * vdd:g} td={begin:.6g}n {edge}=1")
+    values = run(bench.deck(control), tmp_path, ["settle1", "settle2"])
+    return values["settle1"] * 1e9, values["settle2"] * 1e9
+
+
+def with_windows(estimate, windows):
+    from atslice.characterise.arcs import WINDOW_MARGIN, Estimate
+    settle = {key: windows[key[2] - 1] / WINDOW_MARGIN for key in estimate.settle}
+    return Estimate(settle, dict(estimate.slew))
+
+
+@pytest.mark.parametrize("share,settles", [(0.97, False), (1.03, True)])
+def test_point_must_settle_inside_its_window(xor2, tmp_path, share, settles):
+    from atslice.characterise.arcs import measure_arcs
+    bench, chosen, estimates = xor2
+    assert chosen[0][1].when == "!B" and chosen[0][1].sense == "positive_unate"
+    first, second = settling_times(bench, chosen[0][1], estimates[0], tmp_path / "settle")
+    cut = {0: with_windows(estimates[0], (first * share, second * 1.03))}
+    if settles:
+        found = measure_arcs(bench, chosen, cut, tmp_path / "run", points=[(0, 0)])[0][0]
+        assert found["cell_rise"][0][0] > 0
+    else:
+        with pytest.raises(SimulationError, match=r"^atslice_xor2_1 tt: A->X when !B at slew 0.02 ns, load 0.005 pF: "
+                                                  r"X has not settled inside the window after the input's rise$"):
+            measure_arcs(bench, chosen, cut, tmp_path / "run", points=[(0, 0)])
+
+
+def test_step_limit_follows_output_slew():
+    from atslice.characterise.arcs import STEP_MAX_NS, STEP_MIN_NS, STEP_SHARE, step_ns
+    assert step_ns(0.14) == pytest.approx(0.14 * STEP_SHARE)
+    assert step_ns(0.001) == STEP_MIN_NS
+    assert step_ns(10.0) == STEP_MAX_NS
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.1, float("nan")])
+def test_step_limit_refuses_a_slew_that_is_not_positive(slew):
+    from atslice.characterise.arcs import step_ns
+    with pytest.raises(SimulationError, match="not positive"):
+        step_ns(slew)
+
+
+def test_window_never_ends_inside_the_ramp():
+    from atslice.characterise.arcs import LEAD_NS, timing
+    times = timing(0.6, (0.1, 0.1), 0.01)
+    assert times.starts[1] == pytest.approx(LEAD_NS + 1.0)
+    assert times.ends[1] == pytest.approx(LEAD_NS + 2.0)
+    assert times.stop == pytest.approx(LEAD_NS + 2.01)
+
+
+# worker pool
+
+def test_jobs_are_cut_to_a_share_of_the_stage():
+    from atslice.characterise.pool import PARTS_PER_WORKER, cut
+    items = list(range(8))
+    # the whole stage is these eight items; each job may hold total / (workers * parts)
+    share = 8 / (2 * PARTS_PER_WORKER)
+    assert [len(group) for group in cut(items, lambda _: 1, 8, 2)] == [share] * int(8 / share)
+    # just past one share makes two jobs, exactly one share makes one
+    assert len(cut(items[:3], lambda _: share / 3 + 1e-6, 8, 2)) == 2
+    assert len(cut(items[:3], lambda _: share / 3, 8, 2)) == 1
+    assert cut([], lambda _: 1, 8, 2) == []
+
+
+def test_pool_returns_results_in_order_and_raises_a_failure():
+    from atslice.characterise.pool import run_all
+    assert run_all([(1, lambda: "cheap"), (5, lambda: "dear")], 2) == ["cheap", "dear"]
+
+    def fails():
+        raise SimulationError("planted")
+    with pytest.raises(SimulationError, match="planted"):
+        run_all([(1, lambda: 1), (2, fails)], 2)
+
+
+def test_run_counts_cpu_and_transients(tmp_path):
+    from atslice.characterise.spice import run_counted
+    values, usage = run_counted(DIVIDER.format(extra="tran 1n 100n\ntran 1n 100n"), tmp_path / "run", ["half"])
+    assert values["half"] == pytest.approx(0.5)
+    assert usage.transients == 2 and usage.processes == 1 and usage.cpu_s > 0
+
+
+# benchmark
+
+def test_benchmark_counts_every_transient_of_the_decks(tmp_path):
+    from atslice.characterise.benchmark import transients_in
+    (tmp_path / "probe").mkdir()
+    (tmp_path / "probe" / "deck.sp").write_text("tran 1p 2n\nmeas tran d trig v(a)\n.tran 1p 1n\n")
+    (tmp_path / "job0").mkdir()
+    (tmp_path / "job0" / "deck.sp").write_text("* deck\ntran 5p 1n 0 5p\nop\n")
+    assert transients_in(tmp_path) == 3
+
+
+def test_benchmark_without_decks_fails(tmp_path):
+    from atslice.characterise.benchmark import BenchmarkError, transients_in
+    with pytest.raises(BenchmarkError, match="no deck.sp"):
+        transients_in(tmp_path)
+
+
+def test_benchmark_share_is_ours_over_the_reference():
+    from atslice.characterise.benchmark import table
+    slow = {("cell", "tt"): {"transients": 10, "cpu_s": 30.0, "wall_s": 31.0}}
+    fast = {("cell", "tt"): {"transients": 20, "cpu_s": 10.0, "wall_s": 11.0}}
+    lines, share = table(slow, fast)
+    assert share == pytest.approx(1 / 3)
+    assert "| cell | tt | 10 / 20 | 3.000 / 0.500 | 30.0 / 10.0 | 31.0 / 11.0 |" in lines
+    assert table(fast, slow)[1] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("ours", [{}, {("cell", "ss"): {"transients": 1, "cpu_s": 1.0, "wall_s": 1.0}},
+                                  {("cell", "tt"): {"transients": 0, "cpu_s": 1.0, "wall_s": 1.0}}])
+def test_benchmark_with_other_or_empty_jobs_fails(ours):
+    from atslice.characterise.benchmark import BenchmarkError, table
+    reference = {("cell", "tt"): {"transients": 1, "cpu_s": 1.0, "wall_s": 1.0}}
+    with pytest.raises(BenchmarkError):
+        table(reference, ours)
+
+
+def test_benchmark_command_that_fails_is_an_error(tmp_path):
+    from atslice.characterise.benchmark import BenchmarkError, timed
+    with pytest.raises(BenchmarkError, match="exited 3"):
+        timed(["sh", "-c", "exit 3"], tmp_path)

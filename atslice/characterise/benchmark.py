@@ -1,0 +1,139 @@
+"""CPU and wall time of our characteriser against a reference commit's, on the same extracted netlists."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from atslice.characterise.pool import run_all
+from atslice.characterise.spice import EXTRACTED, load_corners
+from atslice.logic import FUNCTIONS, arcs
+from atslice.tables import ROOT
+
+TRANSIENT = re.compile(r"^\s*\.?tran\s", re.MULTILINE | re.IGNORECASE)
+
+
+class BenchmarkError(RuntimeError):
+    """A run that failed or left less than the table needs."""
+
+
+def transients_in(folder):
+    """Transients written into every deck.sp under a run folder."""
+    decks = sorted(Path(folder).rglob("deck.sp"))
+    if not decks:
+        raise BenchmarkError(f"{folder}: no deck.sp")
+    return sum(len(TRANSIENT.findall(deck.read_text())) for deck in decks)
+
+
+def timed(command, cwd, env=None):
+    """(CPU s of the command and every child it waited for, wall s); a failing command is an error."""
+    start = time.monotonic()
+    process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    output = process.stdout.read().decode(errors="replace")
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise BenchmarkError(f"{' '.join(command)} in {cwd} exited {process.returncode}: {output[-2000:]}")
+    return usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
+def reference_tree(commit, folder):
+    """A worktree of the reference commit under build/, reading our extracted netlists."""
+    tree = Path(folder) / commit
+    if not (tree / "atslice").is_dir():
+        subprocess.run(["git", "worktree", "add", "--detach", "--force", str(tree), commit], cwd=ROOT,
+                       check=True, capture_output=True)
+    (tree / "build").mkdir(exist_ok=True)
+    link = tree / "build" / "extracted"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(EXTRACTED.resolve(), target_is_directory=True)
+    return tree
+
+
+def one_job(tree, cell, corner, out):
+    """One cell at one corner on one worker, timed from outside: {transients, cpu_s, wall_s}."""
+    env = dict(os.environ, PYTHONPATH=str(tree))
+    cpu, wall = timed([sys.executable, "-m", "atslice.characterise", cell, "--corners", corner,
+                       "--workers", "1", "--out", str(out)], tree, env)
+    return {"transients": transients_in(Path(out) / "run" / f"{cell}.{corner}"), "cpu_s": cpu, "wall_s": wall}
+
+
+def jobs(tree, cells, corners, out, workers):
+    """Every cell and corner as its own timed job, several at once."""
+    pairs = [(cell, corner) for cell in cells for corner in corners]
+    tasks = [(1, lambda cell=cell, corner=corner: one_job(tree, cell, corner, Path(out) / f"{cell}.{corner}"))
+             for cell, corner in pairs]
+    return dict(zip(pairs, run_all(tasks, workers)))
+
+
+def stage(tree, out, workers):
+    """The whole stage on a number of workers: {cpu_s, wall_s}."""
+    env = dict(os.environ, PYTHONPATH=str(tree))
+    cpu, wall = timed([sys.executable, "-m", "atslice.characterise", "--workers", str(workers), "--out", str(out)],
+                      tree, env)
+    return {"cpu_s": cpu, "wall_s": wall}
+
+
+def per_transient(entry):
+    if entry["transients"] <= 0:
+        raise BenchmarkError("a job ran no transient")
+    return entry["cpu_s"] / entry["transients"]
+
+
+def table(reference, ours):
+    """Markdown rows for every cell and corner, and the sums, reference beside ours."""
+    if set(reference) != set(ours):
+        raise BenchmarkError("the two runs hold other cells or corners")
+    lines = ["| cell | corner | transients (ref / ours) | CPU s per transient (ref / ours) | CPU s (ref / ours) "
+             "| wall s (ref / ours) |", "| --- | --- | --- | --- | --- | --- |"]
+    for cell, corner in sorted(reference):
+        old, new = reference[(cell, corner)], ours[(cell, corner)]
+        lines.append(f"| {cell} | {corner} | {old['transients']} / {new['transients']} "
+                     f"| {per_transient(old):.3f} / {per_transient(new):.3f} | {old['cpu_s']:.1f} / {new['cpu_s']:.1f} "
+                     f"| {old['wall_s']:.1f} / {new['wall_s']:.1f} |")
+    totals = [sum(entry["cpu_s"] for entry in side.values()) for side in (reference, ours)]
+    counts = [sum(entry["transients"] for entry in side.values()) for side in (reference, ours)]
+    lines.append(f"| all | | {counts[0]} / {counts[1]} | {totals[0] / counts[0]:.3f} / {totals[1] / counts[1]:.3f} "
+                 f"| {totals[0]:.1f} / {totals[1]:.1f} | |")
+    return lines, totals[1] / totals[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atslice.characterise.benchmark")
+    parser.add_argument("--reference", required=True, help="commit whose characteriser is timed beside ours")
+    parser.add_argument("--out", default="build/benchmark")
+    parser.add_argument("--workers", type=int, default=4, help="jobs at once while timing each cell and corner")
+    parser.add_argument("--stages", type=int, nargs="*", default=[2, 8], help="worker counts of the whole stage")
+    args = parser.parse_args(argv)
+
+    if not EXTRACTED.is_dir():
+        parser.error(f"{EXTRACTED}: no extracted netlists (run make extract first)")
+    out = Path(args.out).resolve()
+    # the tap has no arc, so no transient to time
+    cells = [cell for cell in sorted(FUNCTIONS) if arcs(FUNCTIONS[cell])]
+    corners = list(load_corners())
+    tree = reference_tree(args.reference, out / "reference")
+
+    reference = jobs(tree, cells, corners, out / "runs" / "reference", args.workers)
+    ours = jobs(ROOT, cells, corners, out / "runs" / "ours", args.workers)
+    lines, share = table(reference, ours)
+    lines += ["", f"CPU time of ours against {args.reference}: {share:.3f}", "",
+              "| workers | stage wall s | stage CPU s |", "| --- | --- | --- |"]
+    for count in args.stages:
+        found = stage(ROOT, out / "runs" / f"stage{count}", count)
+        lines.append(f"| {count} | {found['wall_s']:.1f} | {found['cpu_s']:.1f} |")
+    text = "\n".join(lines) + "\n"
+    (out / "table.md").write_text(text)
+    (out / "runs.json").write_text(json.dumps({"reference": {f"{c} {k}": v for (c, k), v in reference.items()},
+                                               "ours": {f"{c} {k}": v for (c, k), v in ours.items()}}, indent=1))
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
