@@ -15,17 +15,22 @@ CORNERS = load_corners()
 
 # Listed misses: arcs that do not meet the limit yet. Each stays on
 # signoff/pending under plan:spec:balance until it is met.
-XOR2_TT = ("10.5 to 10.7% at tt (8.2% at ss): in the AOI21 stage B ends the NMOS stack at the "
-           "output and the PMOS stack at the rail, and no width choice within the cell's track "
-           "plan centres the slew dependence that follows")
+XOR2_TT = ("10.8% (A when !B) and 12.1% (B when A) at tt on the Liberty, 10.5 to 11.6% in the direct runs "
+           "(8.0% at ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at the "
+           "rail, and no width choice within the cell's track plan centres the slew dependence that follows")
 MISSES = {
     ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
 }
+# A->X when B is 9.9% on the Liberty and 10.5% in the direct run. Its rising
+# edge follows the falling one, and the direct run's longer window between
+# them lets a floating node of the AOI21 drift further, which slows the rise
+# by 1.7 ps (0.6%).
+DIRECT_ONLY = {("tt", "atslice_xor2_1", "A", "X", "B")}
 
 
-def cases():
+def cases(direct=False):
     found = []
     for cell in sorted(FUNCTIONS):
         if EXEMPT.search(cell):
@@ -33,7 +38,8 @@ def cases():
         for arc in arcs(FUNCTIONS[cell]):
             for corner in CORNERS:
                 key = (corner, cell, arc.input, arc.output, arc.when)
-                marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if key in MISSES else []
+                missed = key in MISSES and (direct or key not in DIRECT_ONLY)
+                marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if missed else []
                 found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.output}-{arc.when}",
                                           marks=marks))
     return found
@@ -79,7 +85,7 @@ def test_liberty_balance(libraries, key):
                                 f"differ by {share:.1f}% of their mean")
 
 
-@pytest.mark.parametrize("key", cases())
+@pytest.mark.parametrize("key", cases(direct=True))
 def test_direct_balance(direct, key):
     arc, i, j, (rise, fall) = direct[key]
     assert balanced(rise, fall), (f"{arc.name} at {key[0]}: direct run gives rise {rise:.4f} ns, fall "

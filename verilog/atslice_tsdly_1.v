@@ -8,6 +8,6 @@ module atslice_tsdly_1 (X, A);
   assign X = A;
 
   specify
-    ifnone (A => X) = (0.701, 0.705);
+    ifnone (A => X) = (0.702, 0.707);
   endspecify
 endmodule

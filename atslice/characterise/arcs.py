@@ -23,10 +23,10 @@ LEAD_NS = 0.05
 
 # settling: an output within 1% of its rail has settled
 SETTLE_SHARE = 0.99
-PROBE_WINDOW_NS = 3.0
-PROBE_STEP_NS = 0.025
+PROBE_WINDOW_NS = 2.5
+PROBE_STEP_NS = 0.03
 # each edge's window, from the input's 50% crossing, against its estimated settling time
-WINDOW_MARGIN = 1.3
+WINDOW_MARGIN = 1.15
 
 # Step control. ngspice takes no step shorter than the limit unless a
 # breakpoint asks for one, because the kit's OSDI models give no truncation
@@ -36,9 +36,9 @@ WINDOW_MARGIN = 1.3
 STEP_SHARE = 1 / 14
 STEP_MIN_NS = 0.005
 STEP_MAX_NS = 0.025
-RAMP_PIECES = 4
-BREAK_FIRST_NS = 0.005
-BREAK_LAST_NS = 0.16
+RAMP_PIECES = 2
+BREAK_FIRST_NS = 0.01
+BREAK_LAST_NS = 0.08
 INSIDE_FACTOR = 3.0
 
 
