@@ -7,6 +7,7 @@ import pytest
 
 from atslice import compose
 from atslice.balance import BalanceError
+from atslice.characterise.pool import run_all
 from atslice.characterise.spice import header, load_corners, run
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, path, worst
 from atslice.liberty import LibertyError, read
@@ -87,8 +88,8 @@ KIT_POINTS = [("CI", "S", {"A": 0, "B": 0}, 0.02, 0.04), ("A", "S", {"B": 0, "CI
               ("A", "CO", {"B": 1, "CI": 0}, 0.1, 0.02)]
 
 
-@pytest.mark.parametrize("start,output,state,slew,load", KIT_POINTS)
-def test_composition_agrees_with_the_kit_netlist(typical, tmp_path, start, output, state, slew, load):
+def kit_run(start, output, state, slew, load, folder):
+    """(first, second, settled) of the composition at one point, from a 1 ps transient."""
     corner = CORNERS["tt"]
     vdd, ramp = corner.vdd, slew / 0.6
     sources = [f"v{pin.lower()} {pin.lower()} 0 {vdd * level}" for pin, level in state.items()]
@@ -102,7 +103,22 @@ def test_composition_agrees_with_the_kit_netlist(typical, tmp_path, start, outpu
         f".meas tran first trig v({start.lower()}) val={vdd / 2} rise=1 targ v({output.lower()}) val={vdd / 2} cross=1",
         f".meas tran second trig v({start.lower()}) val={vdd / 2} fall=1 targ v({output.lower()}) val={vdd / 2} cross=2",
         f".meas tran settled find v({output.lower()}) at=2.9n", ".end", ""])
-    values = run(deck, tmp_path, ["first", "second", "settled"])
+    return run(deck, folder, ["first", "second", "settled"])
+
+
+@pytest.fixture(scope="module")
+def kit_runs(tmp_path_factory):
+    """The kit netlist at every point of KIT_POINTS, at once on the worker pool."""
+    folder = tmp_path_factory.mktemp("kit")
+    return run_all([(1, lambda number=number, point=point: kit_run(*point, folder / str(number)))
+                    for number, point in enumerate(KIT_POINTS)])
+
+
+@pytest.mark.parametrize("number", range(len(KIT_POINTS)),
+                         ids=[f"{start}-{output}-{slew}-{load}" for start, output, _, slew, load in KIT_POINTS])
+def test_composition_agrees_with_the_kit_netlist(typical, kit_runs, number):
+    start, output, state, slew, load = KIT_POINTS[number]
+    values, vdd = kit_runs[number], CORNERS["tt"].vdd
     rises_first = values["settled"] > vdd / 2
     simulated = (values["first"], values["second"]) if rises_first else (values["second"], values["first"])
     rise, fall = arc_delays(typical, FULL_ADDER, start, output, state, slew, load)

@@ -64,12 +64,20 @@ def one_job(tree, cell, corner, out):
     return {"transients": transients_in(Path(out) / "run" / f"{cell}.{corner}"), "cpu_s": cpu, "wall_s": wall}
 
 
-def jobs(tree, cells, corners, out, workers):
-    """Every cell and corner as its own timed job, several at once."""
-    pairs = [(cell, corner) for cell in cells for corner in corners]
-    tasks = [(1, lambda cell=cell, corner=corner: one_job(tree, cell, corner, Path(out) / f"{cell}.{corner}"))
-             for cell, corner in pairs]
-    return dict(zip(pairs, run_all(tasks, workers)))
+def jobs(trees, cells, corners, out, workers):
+    """Every cell and corner of every tree as its own timed job, several at once.
+
+    The trees' jobs of one cell and corner are started next to each other, the
+    largest cells first, so the load of the machine falls on both alike.
+    """
+    keys = [(name, cell, corner) for cell in cells for corner in corners for name in trees]
+    tasks = [(len(arcs(FUNCTIONS[cell])), lambda name=name, cell=cell, corner=corner:
+              one_job(trees[name], cell, corner, Path(out) / name / f"{cell}.{corner}"))
+             for name, cell, corner in keys]
+    found = {}
+    for (name, cell, corner), entry in zip(keys, run_all(tasks, workers)):
+        found.setdefault(name, {})[(cell, corner)] = entry
+    return found
 
 
 def stage(tree, out, workers):
@@ -120,8 +128,8 @@ def main(argv=None):
     corners = list(load_corners())
     tree = reference_tree(args.reference, out / "reference")
 
-    reference = jobs(tree, cells, corners, out / "runs" / "reference", args.workers)
-    ours = jobs(ROOT, cells, corners, out / "runs" / "ours", args.workers)
+    found = jobs({"reference": tree, "ours": ROOT}, cells, corners, out / "runs", args.workers)
+    reference, ours = found["reference"], found["ours"]
     lines, share = table(reference, ours)
     lines += ["", f"CPU time of ours against {args.reference}: {share:.3f}", "",
               "| workers | stage wall s | stage CPU s |", "| --- | --- | --- |"]

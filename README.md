@@ -70,30 +70,73 @@ on its table.
 
 Every side state that sensitises an arc gets its own timing group, with
 `when` and `sdf_cond`, and a default group takes the slower state at each
-point. Internal energy is the supply energy of each edge, less leakage and
-the CV2 of every loaded output that rises. Where two outputs switch together,
-each of the two arcs carries half. Pin capacitance is the input charge
-over the swing at 0.1 ns and 10 fF, leakage comes from an operating point at
+point. Internal energy is the supply charge of each edge's window times the
+supply, less the leakage of the DC operating points before and after the
+edge, less the CV2 of every loaded output that rises. Samples of the
+transient current at the ends of the window would catch ngspice's ringing and
+the slow tails of internal nodes instead. Where two outputs switch together,
+each of the two arcs carries half. Pin capacitance is the input charge over
+the swing at 0.1 ns and 10 fF, and leakage comes from an operating point at
 each input vector.
 
-All points of one cell and corner run in one ngspice process, after a short
-probe that sets the settling window. Jobs share one worker pool (one per core
-by default), each with its own run folder and one ngspice thread. The results
-land in `build/char`, `python3 -m atslice.liberty` writes
-`build/lib/atslice_tt_1p20V_25C.lib` and `build/lib/atslice_ss_1p08V_125C.lib`
-from them, and `python3 -m atslice.verilog` writes the specify blocks from the
-tt Liberty's table centres (slew 0.1 ns, load 20 fF).
+Each table point is one transient. The input rises from the DC operating
+point and falls again, and each edge has its own window, from the input's 50%
+crossing to 1.15 times the point's estimated settling time, the time for
+every output that switches to come within 1% of its rail. The estimate is
+linear in slew and load between three corners of the arc's table (0.02 ns at
+5 fF and at 40 fF, 0.6 ns at 5 fF), which a probe simulates first with a
+2.5 ns window. Settling time and output slew add up over slew and load with
+hardly a cross term, so the fourth corner is not needed. When a window ends,
+every output must be within 1% of its rail. If one is not, the job stops with
+a message that names the cell, corner, arc and point, and writes no figure.
+Only the measured vectors are saved.
 
-| cell | arcs | tt (s) | ss (s) |
-| --- | --- | --- | --- |
-| `atslice_fa_1` | 18 | 549 | 683 |
-| `atslice_maj3_1` | 6 | 71 | 89 |
-| `atslice_xor2_1` | 4 | 43 | 51 |
-| `atslice_tsdly_1` | 1 | 58 | 76 |
+Note that some nodes of our cells float after an edge and keep drifting for
+nanoseconds, so the delay of a point's second edge depends on the window
+before it, by a few tenths of a percent each time the window doubles. Cutting
+each window to its own point moved delays by up to 4.0 ps (2.7% at most)
+against the Liberty of commit b78af23, whose windows were set by the slowest
+point of each cell.
 
-These are the characteriser's own times for each job in `.ci/run` on a clean
-clone of commit ea92206, all 8 cores, where the stage took 684 s. The full
-adder's ss job sets the stage's length.
+The kit's PSP models are OSDI modules, which give ngspice no truncation
+error, so ngspice steps at its step limit wherever no breakpoint asks for
+less. Each point's limit is 1/14 of its estimated output slew, between 5 and
+25 ps, and never above 3/14 of the arc's fastest probed output slew, because
+the stages inside a cell (the 24 inverters of the delay element, for
+instance) switch about that fast whatever the load. Each input edge is drawn
+as two straight pieces and followed by breakpoints 10, 20, 40 and 80 ps
+after it, so the stages that it drives first are resolved finely.
+`tests/test_characterise.py` holds the reference: XOR2's A->X when !B at tt,
+at 0.02 ns and 5 fF, 0.1 ns and 10 fF, and 0.6 ns and 40 fF, simulated again
+with the same windows and a 1 ps limit. Every delay and slew must agree
+within 0.5 ps or 0.5%, pin capacitance within 0.5%, and energy within 0.5% of
+all the energy that the supply gives on the edge, because the table keeps
+what is left after the load's CV2, which can be near zero.
+
+The probe of every cell and corner runs first on one worker pool (one worker
+per core by default). As each probe ends, the cell's arcs are cut into jobs
+of at most half of one worker's share of the whole stage, counted in
+transistors times transients, so the pool's workers end together on 2 cores
+and on 8. Each job is one ngspice process with its own run folder and one
+thread. The result of a cell and corner records each job's transients,
+ngspice CPU seconds and wall time. The results land in `build/char`,
+`python3 -m atslice.liberty` writes `build/lib/atslice_tt_1p20V_25C.lib` and
+`build/lib/atslice_ss_1p08V_125C.lib` from them, and
+`python3 -m atslice.verilog` writes the specify blocks from the tt Liberty's
+table centres (slew 0.1 ns, load 20 fF). The direct balance runs and the
+bench checks of pytest use the same pool, and the direct runs are cut into
+jobs the same way and take the same step control, with windows and step
+limits from the Liberty's own tables in place of the probe.
+
+`make benchmark` times our characteriser beside that of `REFERENCE` (commit
+b78af23 by default), which it checks out under `build/benchmark/reference`
+with `git worktree` and runs on our extracted netlists. Each cell and corner
+runs as its own process on one worker, four at a time, with the two
+characterisers' jobs of a cell started side by side. Its CPU time is that of
+the process and its ngspice runs. Then our whole stage runs on 2 and on 8
+workers.
+
+BENCHMARK_TABLE
 
 ## Balance
 
@@ -254,6 +297,7 @@ blocks built from our cells alone.
     make         # install the Python packages into build/venv, then build GDS, LEF,
                  # extraction, Liberty, Verilog and the routed block into build/
     make test    # build, run pytest, then signoff run signoff/atslice.toml
+    make benchmark   # time characterisation against REFERENCE (default b78af23)
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 files after a deliberate change. Signoff's `rebuilt` check compares them on
