@@ -15,18 +15,18 @@ CORNERS = load_corners()
 
 # Listed misses: arcs that do not meet the limit yet. Each stays on
 # signoff/pending under plan:spec:balance until it is met.
-XOR2_TT = ("10.8% (A when !B) and 12.1% (B when A) at tt on the Liberty, 10.5 to 11.6% in the direct runs "
-           "(8.0% at ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at the "
-           "rail, and no width choice within the cell's track plan centres the slew dependence that follows")
+XOR2_TT = ("10.9% (A when !B) and 12.2% (B when A) at tt on the Liberty, 10.5 to 11.6% in the direct runs "
+           "(8.1% at most at ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at "
+           "the rail, and no width choice within the cell's track plan centres the slew dependence that follows")
 MISSES = {
     ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
 }
-# A->X when B is 9.9% on the Liberty and 10.5% in the direct run. Its rising
+# A->X when B is 9.7% on the Liberty and 10.5% in the direct run. Its rising
 # edge follows the falling one, and the direct run's longer window between
 # them lets a floating node of the AOI21 drift further, which slows the rise
-# by 1.7 ps (0.6%).
+# by 0.8 points of imbalance.
 DIRECT_ONLY = {("tt", "atslice_xor2_1", "A", "X", "B")}
 
 

@@ -81,11 +81,11 @@ each input vector.
 
 Each table point is one transient. The input rises from the DC operating
 point and falls again, and each edge has its own window, from the input's 50%
-crossing to 1.15 times the point's estimated settling time, the time for
-every output that switches to come within 1% of its rail. The estimate is
-linear in slew and load between three corners of the arc's table (0.02 ns at
-5 fF and at 40 fF, 0.6 ns at 5 fF), which a probe simulates first with a
-2.5 ns window. Settling time and output slew add up over slew and load with
+crossing to 1.1 times the point's estimated settling time, the time for every
+output that switches to come within 1% of its rail. The estimate is linear in
+slew and load between three corners of the arc's table (0.02 ns at 5 fF and
+at 40 fF, 0.6 ns at 5 fF), which a probe simulates first with a 2 ns window
+at a 30 ps step. Settling time and output slew add up over slew and load with
 hardly a cross term, so the fourth corner is not needed. When a window ends,
 every output must be within 1% of its rail. If one is not, the job stops with
 a message that names the cell, corner, arc and point, and writes no figure.
@@ -94,9 +94,13 @@ Only the measured vectors are saved.
 Note that some nodes of our cells float after an edge and keep drifting for
 nanoseconds, so the delay of a point's second edge depends on the window
 before it, by a few tenths of a percent each time the window doubles. Cutting
-each window to its own point moved delays by up to 4.0 ps (2.7% at most)
-against the Liberty of commit b78af23, whose windows were set by the slowest
-point of each cell.
+each window to its own point moved delays by up to 5.3 ps, or 2.8%, against
+the Liberty of commit b78af23, whose windows were set by the slowest point of
+each cell (XOR2's A->X when B at 0.02 ns and 5 fF at ss, for instance, rises
+2.9 ps sooner). Signoff's `rebuilt` check, run on the Liberty of b78af23 against
+the one built here, finds 80 of the 240 tables at tt and 85 at ss outside its
+1% or 0.5 ps, most of them energy tables, whose figures are what is left after
+the load's CV2 and can be near zero.
 
 The kit's PSP models are OSDI modules, which give ngspice no truncation
 error, so ngspice steps at its step limit wherever no breakpoint asks for
