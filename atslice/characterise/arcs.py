@@ -23,10 +23,10 @@ LEAD_NS = 0.05
 
 # settling: an output within 1% of its rail has settled
 SETTLE_SHARE = 0.99
-PROBE_WINDOW_NS = 2.5
+PROBE_WINDOW_NS = 2.0
 PROBE_STEP_NS = 0.03
 # each edge's window, from the input's 50% crossing, against its estimated settling time
-WINDOW_MARGIN = 1.15
+WINDOW_MARGIN = 1.1
 
 # Step control. ngspice takes no step shorter than the limit unless a
 # breakpoint asks for one, because the kit's OSDI models give no truncation

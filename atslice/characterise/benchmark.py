@@ -68,9 +68,12 @@ def jobs(trees, cells, corners, out, workers):
     """Every cell and corner of every tree as its own timed job, several at once.
 
     The trees' jobs of one cell and corner are started next to each other, the
-    largest cells first, so the load of the machine falls on both alike.
+    largest cells first and in turns (AB, BA), so a change in the load of the
+    machine falls on both alike.
     """
-    keys = [(name, cell, corner) for cell in cells for corner in corners for name in trees]
+    pairs = [(cell, corner) for cell in cells for corner in corners]
+    keys = [(name, cell, corner) for number, (cell, corner) in enumerate(pairs)
+            for name in (list(trees) if number % 2 == 0 else list(trees)[::-1])]
     tasks = [(len(arcs(FUNCTIONS[cell])), lambda name=name, cell=cell, corner=corner:
               one_job(trees[name], cell, corner, Path(out) / name / f"{cell}.{corner}"))
              for name, cell, corner in keys]
@@ -116,7 +119,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.characterise.benchmark")
     parser.add_argument("--reference", required=True, help="commit whose characteriser is timed beside ours")
     parser.add_argument("--out", default="build/benchmark")
-    parser.add_argument("--workers", type=int, default=4, help="jobs at once while timing each cell and corner")
+    parser.add_argument("--workers", type=int, default=1, help="jobs at once while timing each cell and corner")
     parser.add_argument("--stages", type=int, nargs="*", default=[2, 8], help="worker counts of the whole stage")
     args = parser.parse_args(argv)
 
