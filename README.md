@@ -135,10 +135,10 @@ limits from the Liberty's own tables in place of the probe.
 `make benchmark` times our characteriser beside that of `REFERENCE` (commit
 b78af23 by default), which it checks out under `build/benchmark/reference`
 with `git worktree` and runs on our extracted netlists. Each cell and corner
-runs as its own process on one worker, four at a time, with the two
-characterisers' jobs of a cell started side by side. Its CPU time is that of
-the process and its ngspice runs. Then our whole stage runs on 2 and on 8
-workers.
+runs as its own process on one worker, one at a time, the two characterisers'
+jobs of each cell and corner in turns (AB, then BA for the next), so a change
+in the machine's load falls on both alike. Its CPU time is that of the process
+and its ngspice runs. Then our whole stage runs on 2 and on 8 workers.
 
 BENCHMARK_TABLE
 
