@@ -113,3 +113,34 @@ def test_slew_axis_covers_slow_outputs(cell):
     assert transitions, f"{cell}: no transition tables at ss"
     assert max(transitions) <= largest, (f"{cell}: output slew {max(transitions):.3f} ns at ss is past "
                                          f"the slew axis, which ends at {largest} ns")
+
+
+# direct run sizing
+
+def one_arc(**changes):
+    from atslice.balance import StateArc
+    slews, loads = [0.02, 0.6], [0.005, 0.04]
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    fields = dict(cell="atslice_xor2_1", related="A", output="X", when="!B", sense="positive_unate", slews=slews,
+                  loads=loads, rise=table, fall=table, rise_slew=[[0.06, 0.3], [0.07, 0.31]],
+                  fall_slew=[[0.05, 0.3], [0.06, 0.3]])
+    return StateArc(**{**fields, **changes})
+
+
+def test_direct_run_takes_windows_and_step_from_the_tables():
+    from atslice.balance import DIRECT_MARGIN, DIRECT_TAIL, direct_timing
+    from atslice.characterise.arcs import INSIDE_FACTOR, step_ns
+    times, order = direct_timing(one_arc(), 1, 1)
+    assert order == ("rise", "fall")
+    assert times.windows == pytest.approx((DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.31),
+                                           DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.3)))
+    # the faster edge sets the step, held to INSIDE_FACTOR times the fastest slew of the tables
+    assert times.step == step_ns(min(0.3, INSIDE_FACTOR * 0.05))
+
+
+@pytest.mark.parametrize("changes,message", [({"rise_slew": None}, "no transition tables"),
+                                             ({"sense": "non_unate"}, "no single output edge")])
+def test_direct_run_without_what_it_needs_fails(changes, message):
+    from atslice.balance import BalanceError, direct_timing
+    with pytest.raises(BalanceError, match=message):
+        direct_timing(one_arc(**changes), 0, 0)
