@@ -216,6 +216,7 @@ def test_jobs_are_cut_to_a_share_of_the_stage():
     assert len(cut(items[:3], lambda _: share / 3 + 1e-6, 8, 2)) == 2
     assert len(cut(items[:3], lambda _: share / 3, 8, 2)) == 1
     assert cut([], lambda _: 1, 8, 2) == []
+    assert cut(items, lambda _: 1, 8, 1) == [items]
 
 
 def test_pool_returns_results_in_order_and_raises_a_failure():

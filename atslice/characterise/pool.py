@@ -20,9 +20,14 @@ def devices(path):
 
 
 def cut(items, cost, total, count):
-    """Items in consecutive groups, each at most about total / (count * PARTS_PER_WORKER) in cost."""
+    """Items in consecutive groups, each at most about total / (count * PARTS_PER_WORKER) in cost.
+
+    A single worker takes them all in one group, since more would only add process starts.
+    """
     if not items:
         return []
+    if count <= 1:
+        return [list(items)]
     share = total / (max(1, count) * PARTS_PER_WORKER)
     whole = sum(cost(item) for item in items)
     groups = max(1, min(len(items), math.ceil(whole / share - 1e-9))) if share > 0 else 1
