@@ -315,7 +315,10 @@ def table_control(bench, cell_arcs, estimates, points=None, step=None, stretch=1
             slew, load = SLEWS_NS[i], LOADS_PF[j]
             estimate = estimates[index]
             windows = tuple(stretch * window for window in estimate.windows(slew, load))
-            times = timing(slew, windows, step or estimate.step(slew, load))
+            # Pin capacitance integrates the input current over the ramp, which the
+            # output's slew says nothing about, so its point takes the shortest limit.
+            limit = estimate.step(slew, load) if (i, j) != CAPACITANCE_POINT else STEP_MIN_NS
+            times = timing(slew, windows, step or limit)
             tag = f"a{index}_{i}_{j}"
             lines, names = transient(bench, arc, tag, load, times)
             control += lines

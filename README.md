@@ -109,7 +109,9 @@ less. Each point's limit is 1/14 of its estimated output slew, between 5 and
 the stages inside a cell (the 24 inverters of the delay element, for
 instance) switch about that fast whatever the load. Each input edge is drawn
 as two straight pieces and followed by breakpoints 10, 20, 40 and 80 ps
-after it, so the stages that it drives first are resolved finely.
+after it, so the stages that it drives first are resolved finely. The point
+of the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the input
+current is integrated over the ramp, which the output slew says nothing about.
 `tests/test_characterise.py` holds the reference: XOR2's A->X when !B at tt,
 at 0.02 ns and 5 fF, 0.1 ns and 10 fF, and 0.6 ns and 40 fF, simulated again
 with the same windows and a 1 ps limit. Every delay and slew must agree
