@@ -142,7 +142,31 @@ jobs of each cell and corner in turns (AB, then BA for the next), so a change
 in the machine's load falls on both alike. Its CPU time is that of the process
 and its ngspice runs. Then our whole stage runs on 2 and on 8 workers.
 
-BENCHMARK_TABLE
+On commit 47c8dee, whose characteriser differs from the one here only in the
+step limit at the pin capacitance point, `make benchmark` gave the table
+below. The machine's 8 cores were shared with another engineer's OpenROAD
+and signoff runs (load average 4 to 6). Transients include the probe's.
+
+| cell | corner | transients (b78af23 / ours) | CPU s per transient | CPU s | wall s |
+| --- | --- | --- | --- | --- | --- |
+| `atslice_fa_1` | ss | 468 / 504 | 0.550 / 0.150 | 257.6 / 75.4 | 257.5 / 75.4 |
+| `atslice_fa_1` | tt | 468 / 504 | 0.461 / 0.160 | 215.5 / 80.5 | 215.4 / 80.6 |
+| `atslice_maj3_1` | ss | 156 / 168 | 0.181 / 0.059 | 28.2 / 9.8 | 28.2 / 9.9 |
+| `atslice_maj3_1` | tt | 156 / 168 | 0.144 / 0.065 | 22.5 / 10.9 | 22.5 / 10.9 |
+| `atslice_tsdly_1` | ss | 26 / 28 | 0.862 / 0.390 | 22.4 / 10.9 | 22.4 / 11.0 |
+| `atslice_tsdly_1` | tt | 26 / 28 | 0.677 / 0.384 | 17.6 / 10.7 | 17.6 / 10.8 |
+| `atslice_xor2_1` | ss | 104 / 112 | 0.156 / 0.058 | 16.2 / 6.4 | 16.2 / 6.4 |
+| `atslice_xor2_1` | tt | 104 / 112 | 0.120 / 0.041 | 12.4 / 4.6 | 12.5 / 4.6 |
+| all | | 1508 / 1624 | 0.393 / 0.129 | 592.5 / 209.4 | |
+
+Our characterisation took 0.353 of the CPU time of b78af23's, short of the
+third that the plan's budget asks for, and the CPU time per transient is a
+third. The whole stage took 102.8 s on 2 workers (202.3 CPU s) and 41.1 s on 8
+(219.0 CPU s). Its 20 and 28 ngspice runs start in about 0.25 s each (a deck
+that loads the kit's models and the full adder and simulates nothing, timed
+three times), 2.5% and 3.2% of the stage's ngspice time. On 8 workers the
+full adder's probe (54 transients) runs before any of its jobs, and no job
+takes more than 19 s.
 
 ## Balance
 
