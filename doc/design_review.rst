@@ -34,10 +34,12 @@ yet, it is written into that part's row of ``signoff/pending``.
        60 minutes by a factor of 2 or more.
      - blocker
      - Budget set for 2 workers. Side states screened at one point, full
-       tables for the slowest, transients cut to the settling window, one
-       ngspice process per cell and corner, bracketed bisections, strike
-       vectors grouped, one shared worker pool. No table, corner or node is
-       dropped.
+       tables for the slowest, each point's transient cut to its own
+       settling window with only measured vectors saved, jobs cut so that
+       the pool stays busy with process starts under 5% of the stage, a
+       direct run that is compared with the Liberty on the characteriser's
+       own step control, bracketed bisections, strike vectors grouped, one
+       shared worker pool. No table, corner or node is dropped.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone under 60 minutes,
        each stage's time printed.
      - Stage times are printed. Characterisation of XOR2 and MAJ3 is in CI
@@ -51,8 +53,17 @@ yet, it is written into that part's row of ``signoff/pending``.
        signoff 276 s. Under ``taskset -c 0,1`` on a clean clone of commit
        e90506e, whose cells and block are those of ea92206, it took 1698 s:
        characterisation 656 s, the block 108 s, pytest 313 s and signoff
-       607 s. Strikes and the other faults are not written yet, so the
-       whole budget is not yet tested.
+       607 s. Each point's transient now runs for its own settling window at
+       a step limit from its output slew, the cells' arcs are cut into jobs
+       on one pool, and each balance fault reruns only MAJ3's direct points.
+       ``make benchmark`` at commit 47c8dee put our characterisation at
+       0.353 of the CPU time of b78af23's (209 against 593 s), short of the
+       third asked for, and the stage at 103 s on 2 workers and 41 s on 8.
+       Under ``taskset -c 0,1`` on a clean clone of commit 2ebeedb,
+       ``.ci/run`` took 375 s: characterisation 102 s (202 CPU s), the block
+       70 s, pytest 56 s and signoff 138 s, of which its two faults took
+       7 s, while a benchmark ran on cores 4 to 7. Strikes, setup and hold searches and the other faults are
+       not written yet, so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
