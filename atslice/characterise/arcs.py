@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from atslice.cdl import read_ports
-from atslice.characterise.spice import SimulationError, Usage, header, netlist, run_counted
+from atslice.characterise.spice import SimulationError, header, netlist, run_counted
 from atslice.logic import FUNCTIONS, arcs, evaluate, parse, vectors
 from atslice.tables import ROOT
 
@@ -374,20 +374,6 @@ def measure_arcs(bench, cell_arcs, estimates, run_folder, leakage=False, points=
             leaks.append({"vector": dict(vector),
                           "power_pw": -supply[tuple(sorted(vector))] * bench.corner.vdd * 1e12})
     return found, leaks, usage
-
-
-def measure(cell, corner, run_folder):
-    """Every table, capacitance and leakage figure of a cell at one corner in one job, in ns, pF, pJ and pW."""
-    bench = bench_of(cell, corner)
-    cell_arcs = list(enumerate(arcs_of(cell)))
-    usage = Usage()
-    estimates = {}
-    if cell_arcs:
-        estimates, spent = probe(bench, cell_arcs, run_folder / "probe")
-        usage.add(spent)
-    found, leaks, spent = measure_arcs(bench, cell_arcs, estimates, run_folder / "cell", leakage=True)
-    usage.add(spent)
-    return result_of(cell, corner, [found[index] for index, _ in cell_arcs], leaks), usage
 
 
 def result_of(cell, corner, tables_found, leaks):
