@@ -28,11 +28,11 @@ PROBE_STEP_NS = 0.03
 # each edge's window, from the input's 50% crossing, against its estimated settling time
 WINDOW_MARGIN = 1.1
 
-# Step control. ngspice takes no step shorter than the limit unless a
-# breakpoint asks for one, because the kit's OSDI models give no truncation
-# error. The limit of a point follows its estimated output slew, and the input
-# edges carry extra breakpoints that resolve the fast stages behind them. The
-# reference run of the tests checks this against a 1 ps step.
+# Step control. With the kit's OSDI models ngspice keeps its step at the
+# limit through an edge unless a breakpoint asks for less, so the limit of a
+# point follows its estimated output slew, and the input edges carry extra
+# breakpoints that resolve the fast stages behind them. The reference run of
+# the tests checks this against a 1 ps limit.
 STEP_SHARE = 1 / 14
 STEP_MIN_NS = 0.005
 STEP_MAX_NS = 0.025

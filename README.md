@@ -102,9 +102,10 @@ the one built here, finds 80 of the 240 tables at tt and 85 at ss outside its
 1% or 0.5 ps, most of them energy tables, whose figures are what is left after
 the load's CV2 and can be near zero.
 
-The kit's PSP models are OSDI modules, which give ngspice no truncation
-error, so ngspice steps at its step limit wherever no breakpoint asks for
-less. Each point's limit is 1/14 of its estimated output slew, between 5 and
+With the kit's PSP models, which are OSDI modules, ngspice keeps its step at
+the step limit through an edge unless a breakpoint asks for less (a full
+adder transient at a 100 ps limit took 41 time points over 1.4 ns), so the
+limit must be chosen. Each point's limit is 1/14 of its estimated output slew, between 5 and
 25 ps, and never above 3/14 of the arc's fastest probed output slew, because
 the stages inside a cell (the 24 inverters of the delay element, for
 instance) switch about that fast whatever the load. Each input edge is drawn
