@@ -103,15 +103,15 @@ the one built here, finds 80 of the 240 tables at tt and 85 at ss outside its
 the load's CV2 and can be near zero.
 
 With the kit's PSP models, which are OSDI modules, ngspice keeps its step at
-the step limit through an edge unless a breakpoint asks for less (a full
-adder transient at a 100 ps limit took 41 time points over 1.4 ns), so the
-limit must be chosen. Each point's limit is 1/14 of its estimated output slew, between 5 and
-25 ps, and never above 3/14 of the arc's fastest probed output slew, because
-the stages inside a cell (the 24 inverters of the delay element, for
-instance) switch about that fast whatever the load. Each input edge is drawn
-as two straight pieces and followed by breakpoints 10, 20, 40 and 80 ps
-after it, so the stages that it drives first are resolved finely. The point
-of the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the input
+the step limit through an edge unless a breakpoint asks for less (a full adder
+transient at a 100 ps limit took 41 time points over 1.4 ns), so the limit
+must be chosen. Each point's limit is 1/14 of its estimated output slew,
+between 5 and 25 ps, and never above 3/14 of the arc's fastest probed output
+slew, because the stages inside a cell (the 24 inverters of the delay element,
+for instance) switch about that fast whatever the load. Each input edge is
+drawn as two straight pieces and followed by breakpoints 10, 20, 40 and 80 ps
+after it, so the stages that it drives first are resolved finely. The point of
+the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the input
 current is integrated over the ramp, which the output slew says nothing about.
 `tests/test_characterise.py` holds the reference: XOR2's A->X when !B at tt,
 at 0.02 ns and 5 fF, 0.1 ns and 10 fF, and 0.6 ns and 40 fF, simulated again
