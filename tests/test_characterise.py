@@ -95,12 +95,18 @@ def test_full_adder_outputs_that_move_together():
 @pytest.mark.parametrize("state,share", [({"B": 0, "CI": 1}, 2), ({"B": 0, "CI": 0}, 1)])
 def test_energy_is_shared_by_outputs_that_switch(state, share):
     from atslice.characterise.arcs import LOADS_PF, tables, timing
-    from atslice.logic import FUNCTIONS, Arc
+    from atslice.logic import FUNCTIONS, Arc, evaluate, parse
     arc = Arc("A", "S", tuple(state.items()), "negative_unate" if state["CI"] else "positive_unate")
     vdd, load = 1.2, LOADS_PF[0]
     # 1 pC from the supply on each edge, no leakage
     values = {"t_d1": 1e-10, "t_d2": 1e-10, "t_s1": 1e-10, "t_s2": 1e-10, "t_q1": -1e-12, "t_q2": -1e-12,
               "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0}
+    # every output at its rail when the windows end
+    function = FUNCTIONS["atslice_fa_1"]
+    for number, value in ((1, 1), (2, 0)):
+        levels = {**state, "A": value}
+        values.update({f"t_v{number}{output.lower()}": vdd * evaluate(parse(text), levels)
+                       for output, text in function.outputs.items()})
     times = timing(0.06, (0.9, 0.95), 0.005)
     assert times.starts == pytest.approx((0.05, 1.0)) and times.ends == pytest.approx((1.0, 2.0))
     entry = tables([arc], [(0, 0, 0, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
@@ -108,6 +114,24 @@ def test_energy_is_shared_by_outputs_that_switch(state, share):
     expected = (1.2 - rising_outputs_on_input_rise * load * vdd * vdd) / share
     edge = "fall" if state["CI"] else "rise"
     assert entry[f"{edge}_energy"][0][0] == pytest.approx(expected)
+
+
+def test_energy_adds_the_charge_a_rising_output_still_owes():
+    from atslice.characterise.arcs import LOADS_PF, tables, timing
+    from atslice.logic import FUNCTIONS, Arc
+    # A->S when !B&CI: S falls on the rise of A and rises on its fall, CO the other way
+    arc = Arc("A", "S", (("B", 0), ("CI", 1)), "negative_unate")
+    vdd, load = 1.2, LOADS_PF[4]
+    values = {"t_d1": 1e-10, "t_d2": 1e-10, "t_s1": 1e-10, "t_s2": 1e-10, "t_q1": -1e-12, "t_q2": -1e-12,
+              "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0,
+              "t_v1s": 0.0, "t_v1co": vdd, "t_v2s": vdd, "t_v2co": 0.0}
+    times = timing(0.06, (0.9, 0.95), 0.005)
+    settled = tables([arc], [(0, 4, 4, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
+    # S left 12 mV above ground by the first window and 12 mV short of the supply at the end
+    values.update({"t_v1s": 0.012, "t_v2s": vdd - 0.012})
+    cut = tables([arc], [(0, 4, 4, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
+    assert cut["rise_energy"][4][4] - settled["rise_energy"][4][4] == pytest.approx(load * 0.024 * vdd / 2)
+    assert cut["fall_energy"][4][4] == settled["fall_energy"][4][4]
 
 
 # step control and settling, on the extracted XOR2 at tt

@@ -421,8 +421,14 @@ def tables(cell_arcs, plan, values, vdd, function):
             energy = (-values[f"{tag}_q{number}"] - leakage) * vdd * 1e12
             # Every loaded output that rises draws its CV2 from the supply, and where
             # two outputs switch together each arc's table carries half of what is left.
+            # A rising output that starts above ground (the first window ended before
+            # its fall was done) or ends short of the supply owes the supply the rest
+            # of its load's charge, which is added, not simulated.
             rising = [output for output, edge in moved.items() if (edge == "rise") == (number == 1)]
-            energy = (energy - len(rising) * load * vdd * vdd) / len(moved)
+            owed = sum(load * (vdd - values[f"{tag}_v{number}{output.lower()}"]
+                               + (values[f"{tag}_v1{output.lower()}"] if number == 2 else 0.0))
+                       for output in rising)
+            energy = (energy + owed * vdd - len(rising) * load * vdd * vdd) / len(moved)
             delay = values[f"{tag}_d{number}"] * 1e9
             slew = values[f"{tag}_s{number}"] * 1e9
             prefix = "cell_rise" if out_edge == "rise" else "cell_fall"

@@ -74,7 +74,9 @@ point. Internal energy is the supply charge of each edge's window times the
 supply, less the leakage of the DC operating points before and after the
 edge, less the CV2 of every loaded output that rises. Samples of the
 transient current at the ends of the window would catch ngspice's ringing and
-the slow tails of internal nodes instead. Where two outputs switch together,
+the slow tails of internal nodes instead. A rising output that ends its window
+short of the supply, or starts it above ground because the window before
+ended early, still owes its load that charge, and it is added. Where two outputs switch together,
 each of the two arcs carries half. Pin capacitance is the input charge over
 the swing at 0.1 ns and 10 fF, and leakage comes from an operating point at
 each input vector.
