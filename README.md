@@ -100,7 +100,7 @@ each window to its own point moved delays by up to 5.3 ps, or 2.8%, against
 the Liberty of commit b78af23, whose windows were set by the slowest point of
 each cell (XOR2's B->X when A at 0.02 ns and 5 fF at ss, for instance, rises
 2.9 ps sooner). Signoff's `rebuilt` check, run on the Liberty of b78af23 against
-the one built here, finds 80 of the 240 tables at tt and 85 at ss outside its
+the one built here, finds 85 of the 240 tables at tt and 100 at ss outside its
 1% or 0.5 ps, most of them energy tables, whose figures are what is left after
 the load's CV2 and can be near zero.
 
