@@ -56,13 +56,14 @@ yet, it is written into that part's row of ``signoff/pending``.
        607 s. Each point's transient now runs for its own settling window at
        a step limit from its output slew, the cells' arcs are cut into jobs
        on one pool, and each balance fault reruns only MAJ3's direct points.
-       ``make benchmark`` at commit 47c8dee put our characterisation at
-       0.353 of the CPU time of b78af23's (209 against 593 s), short of the
-       third asked for, and the stage at 103 s on 2 workers and 41 s on 8.
-       Under ``taskset -c 0,1`` on a clean clone of commit 2ebeedb,
-       ``.ci/run`` took 375 s: characterisation 102 s (202 CPU s), the block
-       70 s, pytest 56 s and signoff 138 s, of which its two faults took
-       7 s, while a benchmark ran on cores 4 to 7. Strikes, setup and hold searches and the other faults are
+       ``make benchmark`` at commit 86038fc put our characterisation at
+       0.398 of the CPU time of b78af23's (233 against 585 s), and runs at
+       567b6e1 and 47c8dee at 0.343 and 0.353, all short of the third asked
+       for. The stage took 129 s on 2 workers and 43 s on 8.
+       Under ``taskset -c 0,1`` on a clean clone of commit 86038fc,
+       ``.ci/run`` took 362 s: characterisation 126 s (248 CPU s), the block
+       73 s, pytest 48 s and signoff 103 s, of which its two faults took
+       5 s. Strikes, setup and hold searches and the other faults are
        not written yet, so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where

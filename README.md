@@ -145,31 +145,36 @@ jobs of each cell and corner in turns (AB, then BA for the next), so a change
 in the machine's load falls on both alike. Its CPU time is that of the process
 and its ngspice runs. Then our whole stage runs on 2 and on 8 workers.
 
-On commit 47c8dee, whose characteriser differs from the one here only in the
-step limit at the pin capacitance point, `make benchmark` gave the table
-below. The machine's 8 cores were shared with another engineer's OpenROAD
-and signoff runs (load average 4 to 6). Transients include the probe's.
+On commit 86038fc, `make benchmark` gave the table below, on a machine
+whose other work was light (load average 1 to 3). Transients include the
+probe's.
 
 | cell | corner | transients (b78af23 / ours) | CPU s per transient | CPU s | wall s |
 | --- | --- | --- | --- | --- | --- |
-| `atslice_fa_1` | ss | 468 / 504 | 0.550 / 0.150 | 257.6 / 75.4 | 257.5 / 75.4 |
-| `atslice_fa_1` | tt | 468 / 504 | 0.461 / 0.160 | 215.5 / 80.5 | 215.4 / 80.6 |
-| `atslice_maj3_1` | ss | 156 / 168 | 0.181 / 0.059 | 28.2 / 9.8 | 28.2 / 9.9 |
-| `atslice_maj3_1` | tt | 156 / 168 | 0.144 / 0.065 | 22.5 / 10.9 | 22.5 / 10.9 |
-| `atslice_tsdly_1` | ss | 26 / 28 | 0.862 / 0.390 | 22.4 / 10.9 | 22.4 / 11.0 |
-| `atslice_tsdly_1` | tt | 26 / 28 | 0.677 / 0.384 | 17.6 / 10.7 | 17.6 / 10.8 |
-| `atslice_xor2_1` | ss | 104 / 112 | 0.156 / 0.058 | 16.2 / 6.4 | 16.2 / 6.4 |
-| `atslice_xor2_1` | tt | 104 / 112 | 0.120 / 0.041 | 12.4 / 4.6 | 12.5 / 4.6 |
-| all | | 1508 / 1624 | 0.393 / 0.129 | 592.5 / 209.4 | |
+| `atslice_fa_1` | ss | 468 / 504 | 0.579 / 0.197 | 271.2 / 99.2 | 271.0 / 99.2 |
+| `atslice_fa_1` | tt | 468 / 504 | 0.434 / 0.171 | 203.0 / 86.3 | 202.8 / 86.4 |
+| `atslice_maj3_1` | ss | 156 / 168 | 0.146 / 0.050 | 22.8 / 8.5 | 22.8 / 8.5 |
+| `atslice_maj3_1` | tt | 156 / 168 | 0.144 / 0.054 | 22.5 / 9.0 | 22.4 / 9.0 |
+| `atslice_tsdly_1` | ss | 26 / 28 | 0.820 / 0.385 | 21.3 / 10.8 | 21.3 / 10.8 |
+| `atslice_tsdly_1` | tt | 26 / 28 | 0.648 / 0.364 | 16.9 / 10.2 | 16.9 / 10.2 |
+| `atslice_xor2_1` | ss | 104 / 112 | 0.146 / 0.041 | 15.2 / 4.6 | 15.1 / 4.6 |
+| `atslice_xor2_1` | tt | 104 / 112 | 0.119 / 0.036 | 12.3 / 4.0 | 12.3 / 4.0 |
+| all | | 1508 / 1624 | 0.388 / 0.143 | 585.1 / 232.6 | |
 
-Our characterisation took 0.353 of the CPU time of b78af23's, short of the
-third that the plan's budget asks for, and the CPU time per transient is a
-third. The whole stage took 102.8 s on 2 workers (202.3 CPU s) and 41.1 s on 8
-(219.0 CPU s). Its 20 and 28 ngspice runs start in about 0.25 s each (a deck
+Our characterisation took 0.398 of the CPU time of b78af23's. The runs at
+commits 567b6e1 and 47c8dee, whose characterisers take the same steps and
+windows except at the pin capacitance point, gave 0.343 and 0.353, with the
+machine shared with another engineer's OpenROAD and signoff runs. Between
+runs one job's CPU time moves by up to a fifth (the full adder at ss took
+75.4 s in the run of 47c8dee and 99.2 s here, and 85.9 and 84.3 s when the
+two commits ran it side by side), so each run compares both characterisers
+at once. Every run missed the third that the plan's budget asks for. The
+whole stage took 129.1 s on 2 workers (253.2 CPU s) and 43.0 s on 8
+(289.4 CPU s). Its 20 and 28 ngspice runs start in about 0.25 s each (a deck
 that loads the kit's models and the full adder and simulates nothing, timed
-three times), 2.5% and 3.2% of the stage's ngspice time. On 8 workers the
+three times), 2.0% and 2.4% of the stage's ngspice time. On 8 workers the
 full adder's probe (54 transients) runs before any of its jobs, and no job
-takes more than 19 s.
+takes more than 21 s.
 
 ## Balance
 
