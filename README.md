@@ -68,15 +68,15 @@ ss Liberty at commit 82c15ed; in that of commit ea92206 the full adder and
 the delay element reach 0.305 and 0.318 ns), so a cell driven by ours stays
 on its table.
 
-Every side state that sensitises an arc gets its own timing group, with
-`when` and `sdf_cond`, and a default group takes the slower state at each
-point. Internal energy is the supply charge of each edge's window times the
-supply, less the leakage of the DC operating points before and after the
-edge, less the CV2 of every loaded output that rises. Samples of the
-transient current at the ends of the window would catch ngspice's ringing and
-the slow tails of internal nodes instead. A rising output that ends its window
-short of the supply, or starts it above ground because the window before
-ended early, still owes its load that charge, and it is added. Where two outputs switch together,
+Every side state that sensitises an arc gets its own timing group, with `when`
+and `sdf_cond`, and a default group takes the slower state at each point.
+Internal energy is the supply charge of each edge's window times the supply,
+less the leakage of the DC operating points before and after the edge, less
+the CV2 of every loaded output that rises. Samples of the transient current at
+the ends of the window would catch ngspice's ringing and the slow tails of
+internal nodes instead. A rising output that ends its window short of the
+supply, or starts it above ground because the window before ended early, still
+owes its load that charge, and it is added. Where two outputs switch together,
 each of the two arcs carries half. Pin capacitance is the input charge over
 the swing at 0.1 ns and 10 fF, and leakage comes from an operating point at
 each input vector.
@@ -99,10 +99,10 @@ before it, by a few tenths of a percent each time the window doubles. Cutting
 each window to its own point moved delays by up to 5.3 ps, or 2.8%, against
 the Liberty of commit b78af23, whose windows were set by the slowest point of
 each cell (XOR2's B->X when A at 0.02 ns and 5 fF at ss, for instance, rises
-2.9 ps sooner). Signoff's `rebuilt` check, run on the Liberty of b78af23 against
-the one built here, finds 85 of the 240 tables at tt and 100 at ss outside its
-1% or 0.5 ps, most of them energy tables, whose figures are what is left after
-the load's CV2 and can be near zero.
+2.9 ps sooner). Signoff's `rebuilt` check, run on the Liberty of b78af23
+against the one built here, finds 85 of the 240 tables at tt and 100 at ss
+outside its 1% or 0.5 ps, most of them energy tables, whose figures are what
+is left after the load's CV2 and can be near zero.
 
 With the kit's PSP models, which are OSDI modules, ngspice keeps its step at
 the step limit through an edge unless a breakpoint asks for less (a full adder
