@@ -1,12 +1,8 @@
 """Balance invariant on the Liberty just built, with direct ngspice runs at each worst point."""
 
-import os
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import pytest
 
-from atslice.balance import (AGREEMENT_PCT, EXEMPT, LIMIT_PCT, agrees, balanced, direct_delays,
+from atslice.balance import (AGREEMENT_PCT, EXEMPT, LIMIT_PCT, agrees, balanced, direct_runs,
                              imbalance_pct, state_arcs, worst_point)
 from atslice.characterise.spice import load_corners
 from atslice.liberty import library_name, read, values_of
@@ -19,17 +15,22 @@ CORNERS = load_corners()
 
 # Listed misses: arcs that do not meet the limit yet. Each stays on
 # signoff/pending under plan:spec:balance until it is met.
-XOR2_TT = ("10.5 to 10.7% at tt (8.2% at ss): in the AOI21 stage B ends the NMOS stack at the "
-           "output and the PMOS stack at the rail, and no width choice within the cell's track "
-           "plan centres the slew dependence that follows")
+XOR2_TT = ("10.9% (A when !B) and 12.2% (B when A) at tt on the Liberty, 10.5 to 11.6% in the direct runs "
+           "(8.1% at most at ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at "
+           "the rail, and no width choice within the cell's track plan centres the slew dependence that follows")
 MISSES = {
     ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
 }
+# A->X when B is 9.7% on the Liberty and 10.5% in the direct run. Its rising
+# edge follows the falling one, and the direct run's longer window between
+# them lets a floating node of the AOI21 drift further, which slows the rise
+# by 0.8 points of imbalance.
+DIRECT_ONLY = {("tt", "atslice_xor2_1", "A", "X", "B")}
 
 
-def cases():
+def cases(direct=False):
     found = []
     for cell in sorted(FUNCTIONS):
         if EXEMPT.search(cell):
@@ -37,7 +38,8 @@ def cases():
         for arc in arcs(FUNCTIONS[cell]):
             for corner in CORNERS:
                 key = (corner, cell, arc.input, arc.output, arc.when)
-                marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if key in MISSES else []
+                missed = key in MISSES and (direct or key not in DIRECT_ONLY)
+                marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if missed else []
                 found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.output}-{arc.when}",
                                           marks=marks))
     return found
@@ -58,18 +60,20 @@ def find_arc(libraries, key):
 
 
 @pytest.fixture(scope="module")
-def direct(libraries):
-    """Direct runs of every state arc at its worst point, all at once on the worker pool."""
-    keys = [case.values[0] for case in cases()]
-
-    def one(key):
+def direct(request, libraries):
+    """Direct runs at the worst point of each state arc that a selected test asks for, at once on the pool."""
+    keys = []
+    for item in request.session.items:
+        params = getattr(getattr(item, "callspec", None), "params", {})
+        if "direct" in getattr(item, "fixturenames", ()) and "key" in params and params["key"] not in keys:
+            keys.append(params["key"])
+    points = []
+    for key in keys:
         arc = find_arc(libraries, key)
         i, j, _ = worst_point(arc)
-        folder = RUNS / "-".join(part.replace("&", "_").replace("!", "n") or "none" for part in key)
-        return key, (arc, i, j, direct_delays(arc, CORNERS[key[0]], arc.slews[i], arc.loads[j], folder))
-
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return dict(pool.map(one, keys))
+        points.append((key, arc, CORNERS[key[0]], i, j))
+    found = direct_runs(points, RUNS)
+    return {key: (arc, i, j, found[key]) for key, arc, _, i, j in points}
 
 
 @pytest.mark.parametrize("key", cases())
@@ -81,7 +85,7 @@ def test_liberty_balance(libraries, key):
                                 f"differ by {share:.1f}% of their mean")
 
 
-@pytest.mark.parametrize("key", cases())
+@pytest.mark.parametrize("key", cases(direct=True))
 def test_direct_balance(direct, key):
     arc, i, j, (rise, fall) = direct[key]
     assert balanced(rise, fall), (f"{arc.name} at {key[0]}: direct run gives rise {rise:.4f} ns, fall "
@@ -109,3 +113,34 @@ def test_slew_axis_covers_slow_outputs(cell):
     assert transitions, f"{cell}: no transition tables at ss"
     assert max(transitions) <= largest, (f"{cell}: output slew {max(transitions):.3f} ns at ss is past "
                                          f"the slew axis, which ends at {largest} ns")
+
+
+# direct run sizing
+
+def one_arc(**changes):
+    from atslice.balance import StateArc
+    slews, loads = [0.02, 0.6], [0.005, 0.04]
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    fields = dict(cell="atslice_xor2_1", related="A", output="X", when="!B", sense="positive_unate", slews=slews,
+                  loads=loads, rise=table, fall=table, rise_slew=[[0.06, 0.3], [0.07, 0.31]],
+                  fall_slew=[[0.05, 0.3], [0.06, 0.3]])
+    return StateArc(**{**fields, **changes})
+
+
+def test_direct_run_takes_windows_and_step_from_the_tables():
+    from atslice.balance import DIRECT_MARGIN, DIRECT_TAIL, direct_timing
+    from atslice.characterise.arcs import INSIDE_FACTOR, step_ns
+    times, order = direct_timing(one_arc(), 1, 1)
+    assert order == ("rise", "fall")
+    assert times.windows == pytest.approx((DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.31),
+                                           DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.3)))
+    # the faster edge sets the step, held to INSIDE_FACTOR times the fastest slew of the tables
+    assert times.step == step_ns(min(0.3, INSIDE_FACTOR * 0.05))
+
+
+@pytest.mark.parametrize("changes,message", [({"rise_slew": None}, "no transition tables"),
+                                             ({"sense": "non_unate"}, "no single output edge")])
+def test_direct_run_without_what_it_needs_fails(changes, message):
+    from atslice.balance import BalanceError, direct_timing
+    with pytest.raises(BalanceError, match=message):
+        direct_timing(one_arc(**changes), 0, 0)
