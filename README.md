@@ -190,19 +190,20 @@ agree with the direct run within 1%.
 
 | cell | worst at tt | worst at ss | kit cell beside it | its worst at tt | at ss |
 | --- | --- | --- | --- | --- | --- |
-| `atslice_xor2_1` | 10.7% | 8.2% | `sg13g2_xor2_1` | 49.6% | 47.8% |
-| `atslice_maj3_1` | 8.4% | 6.0% | `sg13g2_a21o_1` | 44.0% | 45.5% |
-| `atslice_fa_1` | 8.5% | 7.6% | kit composition (see Full adder) | 49.6% | 47.8% |
+| `atslice_xor2_1` | 12.2% | 8.0% | `sg13g2_xor2_1` | 49.6% | 47.8% |
+| `atslice_maj3_1` | 7.6% | 5.6% | `sg13g2_a21o_1` | 44.0% | 45.5% |
+| `atslice_fa_1` | 8.2% | 7.6% | kit composition (see Full adder) | 49.6% | 47.8% |
 | `atslice_tsdly_1` | 1.6% | 2.8% | `sg13g2_inv_1`, for scale | 18.2% | 13.9% |
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
-writes from the committed Liberty, the one that `.ci/run` rebuilt and signoff
-found equal on a clean clone at commit b3cc817 for XOR2 and MAJ3 and at
-commit ea92206 for the full adder and the delay element (see that report for
-the worst arc of each).
-Kit tables are interpolated at our table points. Three XOR2 arcs at tt are
-10.5 to 10.7% and stay listed as misses in the test and in
-`signoff/pending`. In the AOI21 stage, B ends the NMOS stack at the output
+writes from the committed Liberty of commit 4b05ed4, the first written by the
+faster characteriser (see that report for the worst arc of each). Kit tables
+are interpolated at our table points. Three XOR2 arcs miss the limit at tt and
+stay listed as misses in the test and in `signoff/pending`: A->X when !B at
+10.9% and B->X when A at 12.2% on the Liberty, and A->X when B at 9.7% on the
+Liberty but 10.5% in its direct run. The Liberty of commit ea92206, written
+with longer windows before each edge, had them at 10.5 to 10.7%, because some
+nodes of the cell drift for nanoseconds after an edge. In the AOI21 stage, B ends the NMOS stack at the output
 but the PMOS stack at the rail, so its slew dependence differs between edges,
 and no width within the cell's track plan centres it. A split NMOS stack would,
 at the cost of a new layout.
@@ -212,9 +213,9 @@ of the other, so the B-C pairs are sized apart from the others (PMOS 1.15 um
 against 1.03 um) to bring the C arcs in line with A and B.
 
 At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
-`atslice_xor2_1` is 230 ps at tt and 347 ps at ss, against 223 ps and 332 ps
-for `sg13g2_xor2_1`. `atslice_maj3_1` is 215 ps and 333 ps. These delays were
-read off the Liberty in `lib/` at commit b3cc817 and the kit's Liberty at that
+`atslice_xor2_1` is 230 ps at tt and 346 ps at ss, against 223 ps and 332 ps
+for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 331 ps. These delays were
+read off the Liberty in `lib/` at commit 4b05ed4 and the kit's Liberty at that
 point, with the interpolation `atslice.balance` uses.
 
 ## Full adder
@@ -243,7 +244,7 @@ counts it once.
 
 | design | area (um2) | slowest arc at 0.1 ns, 20 fF, tt / ss (ns) | worst imbalance, tt / ss |
 | --- | --- | --- | --- |
-| `atslice_fa_1` | 48.99 | 0.365 / 0.573 | 8.5% / 7.6% |
+| `atslice_fa_1` | 48.99 | 0.365 / 0.574 | 8.2% / 7.6% |
 | kit composition | 52.62 | 0.347 / 0.528 | 49.6% / 47.8% |
 
 The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
@@ -251,7 +252,7 @@ The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
 kit's own Liberty (`atslice.compose`). `tests/test_compose.py` checks that
 timing against an ngspice run of the kit's netlists at three points (within
 5%). The figures are from `reports/kit.md`, which `python3 -m atslice.compare`
-wrote from the Liberty of commit ea92206. Our cell is 7% smaller, and at the
+wrote from the Liberty of commit 4b05ed4. Our cell is 7% smaller, and at the
 table centre 5% slower at tt and 9% at ss. Its worst imbalance is a sixth of
 the composition's.
 
