@@ -63,8 +63,14 @@ yet, it is written into that part's row of ``signoff/pending``.
        Under ``taskset -c 0,1`` on a clean clone of commit 86038fc,
        ``.ci/run`` took 362 s: characterisation 126 s (248 CPU s), the block
        73 s, pytest 48 s and signoff 103 s, of which its two faults took
-       5 s. Strikes, setup and hold searches and the other faults are
-       not written yet, so the whole budget is not yet tested.
+       5 s. With the delay element in the block and TSDFF's benches run on
+       its schematic, on a clean clone of commit 4e29c89, ``.ci/run`` took
+       347 s on all 8 cores (characterisation 35 s, the block 72 s, pytest
+       91 s, signoff 140 s) and 632 s under ``taskset -c 0,1``
+       (characterisation 138 s, the block 80 s, pytest 84 s, signoff 321 s,
+       of which the spec benches ran 309 s). Strikes, setup and hold
+       searches and the other faults are not written yet, so the whole
+       budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK

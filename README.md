@@ -375,10 +375,11 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 8316dbf, `.ci/run` ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`,
-with the delay element placed and routed in the block. At commit ea92206 the
-same run ended `SIGNOFF OPEN`, open only on `routed`, because the block could
-not hold the delay element.
+On a clean clone at commit 4e29c89, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec; not applicable: lock, goals`.
+Every open item is the flip-flop's, which is listed with no layout yet so that
+signoff judges its benches on the schematic (see Flip-flop), and each is on
+`signoff/pending`. At commit 8316dbf, before the flip-flop was listed, the
+same run ended `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`.
 The library that the plan asks for is not finished: `signoff/pending` still
 lists the cells, studies, checks and faults not built yet. No release is made
 while it holds a row.

@@ -150,26 +150,30 @@ in `doc/design_review.rst` ("A change that was reviewed and not taken").
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 8316dbf, on all 8
-cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`
-and the flow's logs of that run).
+These come from `.ci/run` on a clean clone of commit 4e29c89, on all 8
+cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`,
+the flow's logs and `build/signoff/atslice/report.json` of that run).
 
 | figure | value |
 | --- | --- |
 | our cells | 62: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 1 `atslice_tsdly_1`, 45 `atslice_tap_1` |
 | kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
-| fill cells | 432 (`sg13g2_fill_1` and `_2`) |
+| fill cells | 433 (`sg13g2_fill_1` and `_2`) |
 | core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
 | utilisation | 58.8% (cells other than fill, by LEF size, over the core) |
 | taps | 45: 5 in each end row, 3 in each even inner row, 2 in each odd inner row |
 | worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at `atslice_tsdly_1`), against 7.5 um |
-| worst setup slack, ss | 1.228 ns |
-| worst hold slack, ss | 0.522 ns |
-| worst setup slack, tt | 2.677 ns |
-| worst hold slack, tt | 0.328 ns |
+| worst setup slack, ss | 1.274 ns |
+| worst hold slack, ss | 0.523 ns |
+| worst setup slack, tt | 2.702 ns |
+| worst hold slack, tt | 0.329 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 94 s (its `make block` stage took 103 s) |
-| signoff `routed` | PASS: LVS 1312 devices match, and KLayout DRC finds no violation |
+| flow, all 8 cores | 64 s (its `make block` stage took 72 s) |
+| signoff `routed` | LVS 1312 devices match, and KLayout DRC finds no violation. Its one open item is `atslice_tsdff_1`, which has no layout yet and is on `signoff/pending` |
+
+The clean-clone run of commit 8316dbf, with the Liberty of the earlier
+characteriser, had the same cells and taps, 1.228 ns of setup slack at ss and
+`routed` passing whole.
 
 Before the stagger, the block of commit b78af23 held 80 taps, a column every
 31 sites in every row, and no delay element. We ran that commit's flow on
@@ -181,9 +185,8 @@ by 0.13 um, still inside 7.5 um.
 The worst ss register path runs from the carry-in register through the carry
 out of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2,
 then through `atslice_tsdly_1` to bit 7's register. Each full adder's carry
-takes 0.27 to 0.30 ns and each MAJ3 0.30 ns, at 10 to 14 fF. The delay element
-adds 1.018 ns, which is what the slack lost against the run of commit ea92206
-(2.250 ns), to within 4 ps. `tests/test_block.py` sums that path again, stage by stage, from
+takes 0.27 to 0.29 ns and each MAJ3 0.29 ns, at 10 to 13 fF, and the delay
+element adds 1.020 ns. `tests/test_block.py` sums that path again, stage by stage, from
 the Liberty tables. It takes each stage's input slew and load from the
 report, interpolates bilinearly and extrapolates linearly, as OpenSTA does,
 and must agree within 0.3%. On the run of commit b3cc817, with MAJ3 and XOR2
