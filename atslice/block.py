@@ -85,13 +85,12 @@ def tap_plan():
 
 
 def check_taps(text, views, tap_ties):
-    """Tap reach of every tapless cell of ours in the routed DEF, and the rows' empty sites."""
+    """Tap reach of every tapless cell of ours in the routed DEF, and the count of taps."""
     rules, template = load_rules(), load_template()
     measured = set(row_cells()) - {taps.TAP}
     sizes = cell_sizes([views / "lef" / f"{cell}.lef" for cell in row_cells()])
     reach = taps.check_def(text, sizes, measured, tap_ties, template, rules["tap_reach"], nm(rules.grid))
-    _rows, instances = taps.read_def(text)
-    return reach, sum(1 for inst in instances if inst.master == taps.TAP)
+    return reach, reach.taps
 
 
 def results(out):

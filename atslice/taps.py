@@ -1,7 +1,7 @@
 """Tap reach: every device band of a tapless cell lies within tap_reach of a tie of its own kind."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 import numpy
@@ -31,6 +31,7 @@ class Reach:
     worst_nm: dict
     where: dict
     problems: list
+    taps: int = 0
 
 
 # cell geometry
@@ -234,14 +235,15 @@ def shapes_of(instances, sizes, measured, tap_ties, template):
 
 
 def check_def(text, sizes, measured, tap_ties, template, limit_um, grid_nm):
-    """The reach of every measured cell in a placed DEF; a DEF with no tap or no measured cell fails."""
+    """The reach of every measured cell in a placed DEF, with its tap count; a DEF with no tap or no measured cell fails."""
     _rows, instances = read_def(text)
     found_bands, found_ties = shapes_of(instances, sizes, measured, tap_ties, template)
     if not found_ties:
         raise TapError(f"the DEF holds no {TAP}")
     if not found_bands:
         raise TapError("the DEF holds none of the cells to measure")
-    return judge(found_bands, found_ties, limit_um, grid_nm)
+    reach = judge(found_bands, found_ties, limit_um, grid_nm)
+    return replace(reach, taps=sum(1 for inst in instances if inst.master == TAP))
 
 
 def empty_sites(text, sizes):

@@ -236,3 +236,7 @@ def test_band_edge_off_the_grid_is_sampled():
     reach = taps.judge([shape("n", 300, 480, 7803, 1440)], ties, LIMIT_UM, GRID_NM)
     assert reach.worst_nm["n"] == pytest.approx(math.hypot(7503, 280), abs=0.01)
     assert len(reach.problems) == 1
+
+
+def test_check_counts_the_taps(tap, sizes, template):
+    assert check("taps_staggered.def", tap, sizes, template, {"case_wide40"}).taps == 15
