@@ -19,7 +19,7 @@ REFERENCE ?= b78af23
 BLOCK_VIEWS ?= build
 BLOCK_NETLIST ?= flow/block/atslice_block.v
 
-.PHONY: all venv gds lef extract characterise liberty verilog block views benchmark test pytest signoff clean
+.PHONY: all venv gds lef extract characterise liberty verilog block views benchmark accuracy test pytest signoff clean
 
 all: gds lef extract characterise liberty verilog block
 
@@ -73,6 +73,12 @@ views: gds lef extract characterise liberty verilog
 benchmark: extract
 	@echo "== benchmark against $(REFERENCE)"
 	time $(PYTHON) -m atslice.characterise.benchmark --reference $(REFERENCE) --out build/benchmark
+
+# every table point again at a 1 ps step limit, and our figures against it (a measurement, not a test)
+accuracy: characterise
+	@echo "== characterisation against a 1 ps step limit"
+	time $(PYTHON) -m atslice.characterise --step-ps 1 --out build/reference
+	$(PYTHON) -m atslice.characterise.benchmark --agreement build/reference build/char
 
 pytest: venv
 	@echo "== pytest"

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atslice.cdl import read_ports
-from atslice.characterise.arcs import INSIDE_FACTOR, LOADS_PF, SLEWS_NS, Timing, step_ns, wave
+from atslice.characterise.arcs import INSIDE_FACTOR, LOADS_PF, SLEWS_NS, step_ns, timing, wave
 from atslice.characterise.pool import cut, devices, run_all, workers
 from atslice.characterise.spice import header, load_corners, netlist, run
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
@@ -148,9 +148,10 @@ def side_state(when):
 
 
 def direct_timing(arc, i, j):
-    """The rise and then the fall of the related input at one table point, with the characteriser's
-    step control. Windows and the step limit come from the arc's own delay and transition tables,
-    in place of the characteriser's probe."""
+    """The rise and the fall of the related input at one table point, each its own transient
+    from the DC operating point, with the characteriser's step control. Windows and the step
+    limit come from the arc's own delay and transition tables, in place of the characteriser's
+    probe."""
     if arc.rise_slew is None or arc.fall_slew is None:
         raise BalanceError(f"{arc.name}: no transition tables to size the direct run by")
     if arc.sense not in ("positive_unate", "negative_unate"):
@@ -160,7 +161,7 @@ def direct_timing(arc, i, j):
     windows = [DIRECT_MARGIN * (tables[edge][0][i][j] + DIRECT_TAIL * tables[edge][1][i][j]) for edge in order]
     fastest = min(min(min(line) for line in arc.rise_slew), min(min(line) for line in arc.fall_slew))
     step = step_ns(min(arc.rise_slew[i][j], arc.fall_slew[i][j], INSIDE_FACTOR * fastest))
-    return Timing(arc.slews[i] / 0.6, tuple(windows), step), order
+    return timing(arc.slews[i], windows, step), order
 
 
 def direct_control(arc, corner, i, j, tag, ports):
@@ -169,7 +170,7 @@ def direct_control(arc, corner, i, j, tag, ports):
     vdd, middle = corner.vdd, corner.vdd / 2
     times, order = direct_timing(arc, i, j)
     out, pin = arc.output.lower(), arc.related.lower()
-    lines = [f"alter @vin_{pin}[pwl] = [ {wave(times, 0, vdd)} ]"]
+    lines = []
     for other, direction in ports.items():
         if direction == "input" and other != arc.related:
             if other not in state:
@@ -177,9 +178,12 @@ def direct_control(arc, corner, i, j, tag, ports):
             lines.append(f"alter @vin_{other.lower()}[pwl] = [ 0 {vdd * state[other]:g} 1 {vdd * state[other]:g} ]")
         elif direction == "output":
             lines.append(f"alter cload_{other.lower()} = {arc.loads[j]:g}p")
-    lines.append(f"tran {times.step:.6g}n {times.stop:.6g}n 0 {times.step:.6g}n")
-    for in_edge, out_edge, begin, finish in zip(("rise", "fall"), order, times.starts, times.ends):
-        lines += [f"meas tran {tag}_{out_edge} trig v({pin}) val={middle:g} td={begin:.6g}n {in_edge}=1 "
+    for in_edge, out_edge, edge_times in zip(("rise", "fall"), order, times):
+        low, high = (0, vdd) if in_edge == "rise" else (vdd, 0)
+        begin, finish = edge_times.start, edge_times.end
+        lines += [f"alter @vin_{pin}[pwl] = [ {wave(edge_times, low, high)} ]",
+                  f"tran {edge_times.step:.6g}n {edge_times.stop:.6g}n 0 {edge_times.step:.6g}n",
+                  f"meas tran {tag}_{out_edge} trig v({pin}) val={middle:g} td={begin:.6g}n {in_edge}=1 "
                   f"targ v({out}) val={middle:g} td={begin:.6g}n {out_edge}=1",
                   f"meas tran {tag}_end{out_edge} find v({out}) at={finish:.6g}n"]
     names = [f"{tag}_{edge}" for edge in order] + [f"{tag}_end{edge}" for edge in order]

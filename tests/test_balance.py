@@ -15,19 +15,18 @@ CORNERS = load_corners()
 
 # Listed misses: arcs that do not meet the limit yet. Each stays on
 # signoff/pending under plan:spec:balance until it is met.
-XOR2_TT = ("10.9% (A when !B) and 12.2% (B when A) at tt on the Liberty, 10.5 to 11.6% in the direct runs "
-           "(8.1% at most at ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at "
-           "the rail, and no width choice within the cell's track plan centres the slew dependence that follows")
+XOR2_TT = ("10.2% (A when !B), 11.3% (A when B) and 11.1% (B when A) at tt on the Liberty (8.8% at most at "
+           "ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at the rail, and no "
+           "width choice within the cell's track plan centres the slew dependence that follows")
+CARRY_TT = ("10.2% in MAJ3 and 10.3% in the full adder's carry at tt, 0.02 ns and 5 fF, since each falling "
+            "edge is simulated from its own operating point: the fall is the slower edge")
 MISSES = {
     ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
     ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
+    ("tt", "atslice_maj3_1", "A", "X", "!B&C"): CARRY_TT,
+    ("tt", "atslice_fa_1", "A", "CO", "!B&CI"): CARRY_TT,
 }
-# A->X when B is 9.7% on the Liberty and 10.5% in the direct run. Its rising
-# edge follows the falling one, and the direct run's longer window between
-# them lets a floating node of the AOI21 drift further, which slows the rise
-# by 0.8 points of imbalance.
-DIRECT_ONLY = {("tt", "atslice_xor2_1", "A", "X", "B")}
 
 
 def cases(direct=False):
@@ -38,7 +37,7 @@ def cases(direct=False):
         for arc in arcs(FUNCTIONS[cell]):
             for corner in CORNERS:
                 key = (corner, cell, arc.input, arc.output, arc.when)
-                missed = key in MISSES and (direct or key not in DIRECT_ONLY)
+                missed = key in MISSES
                 marks = [pytest.mark.xfail(reason=MISSES[key], strict=True)] if missed else []
                 found.append(pytest.param(key, id=f"{corner}-{cell}-{arc.input}-{arc.output}-{arc.when}",
                                           marks=marks))
@@ -132,10 +131,10 @@ def test_direct_run_takes_windows_and_step_from_the_tables():
     from atslice.characterise.arcs import INSIDE_FACTOR, step_ns
     times, order = direct_timing(one_arc(), 1, 1)
     assert order == ("rise", "fall")
-    assert times.windows == pytest.approx((DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.31),
-                                           DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.3)))
+    assert [edge.window for edge in times] == pytest.approx([DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.31),
+                                                             DIRECT_MARGIN * (0.4 + DIRECT_TAIL * 0.3)])
     # the faster edge sets the step, held to INSIDE_FACTOR times the fastest slew of the tables
-    assert times.step == step_ns(min(0.3, INSIDE_FACTOR * 0.05))
+    assert [edge.step for edge in times] == [step_ns(min(0.3, INSIDE_FACTOR * 0.05))] * 2
 
 
 @pytest.mark.parametrize("changes,message", [({"rise_slew": None}, "no transition tables"),

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from atslice.characterise.arcs import ramp_ns
@@ -92,24 +94,44 @@ def test_full_adder_outputs_that_move_together():
     assert found[("A", "S", "!B&!CI")] == {"S": "rise"}
 
 
-@pytest.mark.parametrize("state,share", [({"B": 0, "CI": 1}, 2), ({"B": 0, "CI": 0}, 1)])
-def test_energy_is_shared_by_outputs_that_switch(state, share):
-    from atslice.characterise.arcs import LOADS_PF, tables, timing
-    from atslice.logic import FUNCTIONS, Arc, evaluate, parse
-    arc = Arc("A", "S", tuple(state.items()), "negative_unate" if state["CI"] else "positive_unate")
-    vdd, load = 1.2, LOADS_PF[0]
-    # 1 pC from the supply on each edge, no leakage
-    values = {"t_d1": 1e-10, "t_d2": 1e-10, "t_s1": 1e-10, "t_s2": 1e-10, "t_q1": -1e-12, "t_q2": -1e-12,
-              "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0}
-    # every output at its rail when the windows end
-    function = FUNCTIONS["atslice_fa_1"]
+def test_full_adder_outputs_that_switch_together_share_a_stimulus():
+    from atslice.characterise.arcs import arcs_of, stimuli
+    cell_arcs = list(enumerate(arcs_of("atslice_fa_1")))
+    groups = stimuli(cell_arcs)
+    assert len(cell_arcs) == 18 and len(groups) == 12
+    pair = groups[("A", (("B", 1), ("CI", 0)))]
+    assert [arc.output for _, arc in pair] == ["S", "CO"]
+    assert [arc.output for _, arc in groups[("A", (("B", 0), ("CI", 0)))]] == ["S"]
+
+
+def fake_point(function, arc, state, vdd, **changes):
+    """Measured values of one point of an arc: 1 pC from the supply on each edge, no leakage,
+    every output at its rail when the windows end."""
+    from atslice.logic import evaluate, parse
+    values = {"t_q1": -1e-12, "t_q2": -1e-12, "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0}
+    for number in (1, 2):
+        for output in function.outputs:
+            values[f"t_d{number}{output.lower()}"] = 1e-10
+            values[f"t_s{number}{output.lower()}"] = 1e-10
     for number, value in ((1, 1), (2, 0)):
-        levels = {**state, "A": value}
+        levels = {**state, arc.input: value}
         values.update({f"t_v{number}{output.lower()}": vdd * evaluate(parse(text), levels)
                        for output, text in function.outputs.items()})
-    times = timing(0.06, (0.9, 0.95), 0.005)
-    assert times.starts == pytest.approx((0.05, 1.0)) and times.ends == pytest.approx((1.0, 2.0))
-    entry = tables([arc], [(0, 0, 0, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("state,share", [({"B": 0, "CI": 1}, 2), ({"B": 0, "CI": 0}, 1)])
+def test_energy_is_shared_by_outputs_that_switch(state, share):
+    from atslice.characterise.arcs import LEAD_NS, LOADS_PF, tables, timing
+    from atslice.logic import FUNCTIONS, Arc
+    arc = Arc("A", "S", tuple(state.items()), "negative_unate" if state["CI"] else "positive_unate")
+    vdd, load = 1.2, LOADS_PF[0]
+    function = FUNCTIONS["atslice_fa_1"]
+    pair = timing(0.06, (0.9, 0.95), 0.005)
+    assert [times.start for times in pair] == pytest.approx([LEAD_NS] * 2)
+    assert [times.end for times in pair] == pytest.approx([LEAD_NS + 0.05 + 0.9, LEAD_NS + 0.05 + 0.95])
+    entry = tables([arc], [(0, 0, 0, "t", pair)], fake_point(function, arc, state, vdd), vdd, function)[0]
     rising_outputs_on_input_rise = 1
     expected = (1.2 - rising_outputs_on_input_rise * load * vdd * vdd) / share
     edge = "fall" if state["CI"] else "rise"
@@ -120,18 +142,46 @@ def test_energy_adds_the_charge_a_rising_output_still_owes():
     from atslice.characterise.arcs import LOADS_PF, tables, timing
     from atslice.logic import FUNCTIONS, Arc
     # A->S when !B&CI: S falls on the rise of A and rises on its fall, CO the other way
-    arc = Arc("A", "S", (("B", 0), ("CI", 1)), "negative_unate")
+    state = {"B": 0, "CI": 1}
+    arc = Arc("A", "S", tuple(state.items()), "negative_unate")
     vdd, load = 1.2, LOADS_PF[4]
-    values = {"t_d1": 1e-10, "t_d2": 1e-10, "t_s1": 1e-10, "t_s2": 1e-10, "t_q1": -1e-12, "t_q2": -1e-12,
-              "t_c1": 0.0, "t_c2": 0.0, "t_i0": 0.0, "t_i1": 0.0, "t_i2": 0.0,
-              "t_v1s": 0.0, "t_v1co": vdd, "t_v2s": vdd, "t_v2co": 0.0}
-    times = timing(0.06, (0.9, 0.95), 0.005)
-    settled = tables([arc], [(0, 4, 4, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
-    # S left 12 mV above ground by the first window and 12 mV short of the supply at the end
-    values.update({"t_v1s": 0.012, "t_v2s": vdd - 0.012})
-    cut = tables([arc], [(0, 4, 4, "t", times)], values, vdd, FUNCTIONS["atslice_fa_1"])[0]
-    assert cut["rise_energy"][4][4] - settled["rise_energy"][4][4] == pytest.approx(load * 0.024 * vdd / 2)
+    function = FUNCTIONS["atslice_fa_1"]
+    pair = timing(0.06, (0.9, 0.95), 0.005)
+    settled = tables([arc], [(0, 4, 4, "t", pair)], fake_point(function, arc, state, vdd), vdd, function)[0]
+    # S 12 mV short of the supply when the fall's window ends
+    short = fake_point(function, arc, state, vdd, t_v2s=vdd - 0.012)
+    cut = tables([arc], [(0, 4, 4, "t", pair)], short, vdd, function)[0]
+    assert cut["rise_energy"][4][4] - settled["rise_energy"][4][4] == pytest.approx(load * 0.012 * vdd / 2)
     assert cut["fall_energy"][4][4] == settled["fall_energy"][4][4]
+
+
+def test_arcs_of_one_stimulus_take_their_own_output():
+    from atslice.characterise.arcs import tables, timing
+    from atslice.logic import FUNCTIONS, Arc
+    state = {"B": 1, "CI": 0}
+    side = tuple(state.items())
+    arcs = [Arc("A", "S", side, "negative_unate"), Arc("A", "CO", side, "positive_unate")]
+    function = FUNCTIONS["atslice_fa_1"]
+    pair = timing(0.06, (0.9, 0.95), 0.005)
+    values = fake_point(function, arcs[0], state, 1.2, t_d1s=2e-10, t_d2s=3e-10, t_d1co=4e-10, t_d2co=5e-10)
+    plan = [(0, 1, 2, "t", pair), (1, 1, 2, "t", pair)]
+    found = tables(arcs, plan, values, 1.2, function)
+    assert (found[0]["cell_fall"][1][2], found[0]["cell_rise"][1][2]) == pytest.approx((0.2, 0.3))
+    assert (found[1]["cell_rise"][1][2], found[1]["cell_fall"][1][2]) == pytest.approx((0.4, 0.5))
+
+
+def test_estimate_is_exact_at_probed_points_and_linear_between():
+    from atslice.characterise.arcs import LOADS_PF, PROBE_POINTS, SLEWS_NS, Estimate
+    settle = {(i, j, number): 0.1 + i * 0.02 + j * 0.05 + number * 0.001 + (0.03 if i == 3 else 0)
+              for i, j in PROBE_POINTS for number in (1, 2)}
+    estimate = Estimate(settle, dict(settle))
+    for i, j in PROBE_POINTS:
+        assert estimate.at("settle", 2, SLEWS_NS[i], LOADS_PF[j]) == pytest.approx(settle[(i, j, 2)])
+    halfway = (SLEWS_NS[3] + SLEWS_NS[4]) / 2
+    assert estimate.at("settle", 1, halfway, LOADS_PF[0]) == pytest.approx((settle[(3, 0, 1)] + settle[(4, 0, 1)]) / 2)
+    # the load's slope of the least slew is added at every slew
+    assert (estimate.at("settle", 1, SLEWS_NS[4], LOADS_PF[4]) - estimate.at("settle", 1, SLEWS_NS[4], LOADS_PF[0])
+            == pytest.approx(settle[(0, 4, 1)] - settle[(0, 0, 1)]))
 
 
 # step control and settling, on the extracted XOR2 at tt
@@ -143,43 +193,69 @@ XOR2 = "atslice_xor2_1"
 def xor2(tmp_path_factory):
     from atslice.characterise.arcs import arcs_of, bench_of, probe
     bench = bench_of(XOR2, load_corners()["tt"])
-    chosen = [(0, arcs_of(XOR2)[0])]
+    # A->X when !B, then A->X when B, whose second edge followed a drifting node
+    # when both edges shared one transient
+    chosen = list(enumerate(arcs_of(XOR2)[:2]))
     estimates, _ = probe(bench, chosen, tmp_path_factory.mktemp("probe"))
     return bench, chosen, estimates
 
 
+TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REFERENCE_POINTS = [(0, 0), (2, 1), (4, 4)]
+
+
 def test_step_control_against_one_picosecond(xor2, tmp_path):
-    # The same windows with a 1 ps step limit are the reference. Energy is held
-    # to 0.5% of all that the supply gives on the edge, because the table keeps
+    # The reference takes a 1 ps step limit in the same windows. Energy is held to
+    # 0.5% of the table's value plus the load's C VDD^2, because the table keeps
     # what is left after the load's CV2, which can be near zero.
     from atslice.characterise.arcs import CAPACITANCE_POINT, LOADS_PF, measure_arcs
     bench, chosen, estimates = xor2
-    points = [(0, 0), CAPACITANCE_POINT, (4, 4)]
-    ours = measure_arcs(bench, chosen, estimates, tmp_path / "ours", points=points)[0][0]
-    reference = measure_arcs(bench, chosen, estimates, tmp_path / "reference", points=points, step=0.001)[0][0]
+    assert [arc.when for _, arc in chosen] == ["!B", "B"] and CAPACITANCE_POINT in REFERENCE_POINTS
+    ours = measure_arcs(bench, chosen, estimates, tmp_path / "ours", points=REFERENCE_POINTS)[0]
+    reference = measure_arcs(bench, chosen, estimates, tmp_path / "reference", points=REFERENCE_POINTS,
+                             step=0.001)[0]
     vdd = bench.corner.vdd
-    for i, j in points:
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            found, wanted = ours[name][i][j], reference[name][i][j]
-            assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), f"{name} at {i},{j}: {found} against {wanted}"
+    for index, _ in chosen:
+        for i, j in REFERENCE_POINTS:
+            for name in TIMES:
+                found, wanted = ours[index][name][i][j], reference[index][name][i][j]
+                assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), \
+                    f"arc {index} {name} at {i},{j}: {found} against {wanted}"
+            for edge in ("rise", "fall"):
+                found, wanted = ours[index][f"{edge}_energy"][i][j], reference[index][f"{edge}_energy"][i][j]
+                scale = abs(wanted) + LOADS_PF[j] * vdd * vdd
+                assert abs(found - wanted) <= 0.005 * scale, \
+                    f"arc {index} {edge} energy at {i},{j}: {found} against {wanted}"
         for edge in ("rise", "fall"):
-            found, wanted = ours[f"{edge}_energy"][i][j], reference[f"{edge}_energy"][i][j]
-            supplied = abs(wanted) + (LOADS_PF[j] * vdd * vdd if edge == "rise" else 0)
-            assert abs(found - wanted) <= 0.005 * supplied, f"{edge} energy at {i},{j}: {found} against {wanted}"
-    for edge in ("rise", "fall"):
-        assert ours["capacitance"][edge] == pytest.approx(reference["capacitance"][edge], rel=0.005)
+            assert ours[index]["capacitance"][edge] == pytest.approx(reference[index]["capacitance"][edge], rel=0.005)
+
+
+def test_delays_do_not_depend_on_the_window(xor2, tmp_path):
+    # A->X when B at 0.02 ns and 5 fF rises 5% later from its operating point
+    # than it did after its fall's window, when both edges shared one transient.
+    from atslice.characterise.arcs import measure_arcs
+    bench, chosen, estimates = xor2
+    ours = measure_arcs(bench, chosen, estimates, tmp_path / "ours", points=REFERENCE_POINTS)[0]
+    longer = measure_arcs(bench, chosen, estimates, tmp_path / "longer", points=REFERENCE_POINTS, stretch=4.0)[0]
+    for index, _ in chosen:
+        for i, j in REFERENCE_POINTS:
+            for name in TIMES:
+                found, wanted = ours[index][name][i][j], longer[index][name][i][j]
+                assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), \
+                    f"arc {index} {name} at {i},{j}: {found} against {wanted}"
 
 
 def settling_times(bench, arc, estimate, tmp_path):
     """When the output of the first table point passes 99% of its swing after each edge, at the table's step."""
-    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS, stimulus, timing
+    from atslice.characterise.arcs import LOADS_PF, SLEWS_NS, edge, held, timing
     vdd = bench.corner.vdd
-    times = timing(SLEWS_NS[0], (1.0, 1.0), estimate.step(SLEWS_NS[0], LOADS_PF[0]))
-    control = stimulus(bench, arc, LOADS_PF[0], times)
+    pair = timing(SLEWS_NS[0], (1.0, 1.0), estimate.step(SLEWS_NS[0], LOADS_PF[0]))
+    control = held(bench, arc.state, LOADS_PF[0])
     # A->X when !B follows A: up on the rise, down on the fall
-    for number, begin, edge, target in ((1, times.starts[0], "rise", 0.99), (2, times.starts[1], "fall", 0.01)):
-        control.append(f"meas tran settle{number} trig v(a) val={vdd / 2:g} td={begin:.6g}n {edge}=1 "
-                       f"targ v(x) val={target * vdd:g} td={begin:.6g}n {edge}=1")
+    for number, times, direction, target in ((1, pair[0], "rise", 0.99), (2, pair[1], "fall", 0.01)):
+        control += edge(bench, arc.input, number, times)
+        control.append(f"meas tran settle{number} trig v(a) val={vdd / 2:g} td={times.start:.6g}n {direction}=1 "
+                       f"targ v(x) val={target * vdd:g} td={times.start:.6g}n {direction}=1")
     values = run(bench.deck(control), tmp_path, ["settle1", "settle2"])
     return values["settle1"] * 1e9, values["settle2"] * 1e9
 
@@ -194,16 +270,19 @@ def with_windows(estimate, windows):
 def test_point_must_settle_inside_its_window(xor2, tmp_path, share, settles):
     from atslice.characterise.arcs import measure_arcs
     bench, chosen, estimates = xor2
-    assert chosen[0][1].when == "!B" and chosen[0][1].sense == "positive_unate"
-    first, second = settling_times(bench, chosen[0][1], estimates[0], tmp_path / "settle")
-    cut = {0: with_windows(estimates[0], (first * share, second * 1.03))}
+    first_arc = chosen[:1]
+    arc = first_arc[0][1]
+    assert arc.when == "!B" and arc.sense == "positive_unate"
+    key = (arc.input, arc.state)
+    first, second = settling_times(bench, arc, estimates[key], tmp_path / "settle")
+    cut = {key: with_windows(estimates[key], (first * share, second * 1.03))}
     if settles:
-        found = measure_arcs(bench, chosen, cut, tmp_path / "run", points=[(0, 0)])[0][0]
+        found = measure_arcs(bench, first_arc, cut, tmp_path / "run", points=[(0, 0)])[0][0]
         assert found["cell_rise"][0][0] > 0
     else:
         with pytest.raises(SimulationError, match=r"^atslice_xor2_1 tt: A->X when !B at slew 0.02 ns, load 0.005 pF: "
                                                   r"X has not settled inside the window after the input's rise$"):
-            measure_arcs(bench, chosen, cut, tmp_path / "run", points=[(0, 0)])
+            measure_arcs(bench, first_arc, cut, tmp_path / "run", points=[(0, 0)])
 
 
 def test_step_limit_follows_output_slew():
@@ -222,10 +301,13 @@ def test_step_limit_refuses_a_slew_that_is_not_positive(slew):
 
 def test_window_never_ends_inside_the_ramp():
     from atslice.characterise.arcs import LEAD_NS, timing
-    times = timing(0.6, (0.1, 0.1), 0.01)
-    assert times.starts[1] == pytest.approx(LEAD_NS + 1.0)
-    assert times.ends[1] == pytest.approx(LEAD_NS + 2.0)
-    assert times.stop == pytest.approx(LEAD_NS + 2.01)
+    rise, fall = timing(0.6, (0.1, 0.3), 0.01)
+    assert rise.start == fall.start == pytest.approx(LEAD_NS)
+    assert rise.end == pytest.approx(LEAD_NS + 1.0)
+    assert fall.end == pytest.approx(LEAD_NS + 1.0)
+    assert rise.stop == pytest.approx(LEAD_NS + 1.01)
+    # a window that outlasts the ramp ends after it
+    assert timing(0.06, (0.3, 0.3), 0.01)[0].end == pytest.approx(LEAD_NS + 0.05 + 0.3)
 
 
 # worker pool
@@ -300,3 +382,72 @@ def test_benchmark_command_that_fails_is_an_error(tmp_path):
     from atslice.characterise.benchmark import BenchmarkError, timed
     with pytest.raises(BenchmarkError, match="exited 3"):
         timed(["sh", "-c", "exit 3"], tmp_path)
+
+
+# agreement with a reference run
+
+def result(delay=0.1, energy=0.002, capacitance=0.005, arcs=1):
+    """A one-cell result whose tables are 1 by 2 (loads 5 and 40 fF) and hold one value each."""
+    tables = {name: [[delay, delay]] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    tables.update({name: [[energy, energy]] for name in ("rise_energy", "fall_energy")})
+    arc = {"input": "A", "output": "X", "when": "B", **tables,
+           "capacitance": {"rise": capacitance, "fall": capacitance}}
+    return {"cell.tt.json": {"vdd": 1.2, "loads": [0.005, 0.04], "arcs": [dict(arc) for _ in range(arcs)]}}
+
+
+def changed(base, arc, kind, value):
+    copy = json.loads(json.dumps(base))
+    copy["cell.tt.json"]["arcs"][arc][kind] = value
+    return copy
+
+
+@pytest.mark.parametrize("found,beyond", [(0.1004, 0), (0.1006, 1), (1.0049, 0), (1.0051, 1)])
+def test_agreement_holds_delays_to_half_a_picosecond_or_half_a_percent(found, beyond):
+    from atslice.characterise.benchmark import agreement
+    wanted = 0.1 if found < 0.5 else 1.0
+    reference = result(delay=wanted)
+    ours = changed(reference, 0, "cell_rise", [[found, wanted]])
+    assert agreement(reference, ours)[0] == beyond
+
+
+@pytest.mark.parametrize("shift,beyond", [(0.99, 0), (1.01, 1)])
+def test_agreement_holds_energy_to_a_share_of_the_load_swing(shift, beyond):
+    from atslice.characterise.benchmark import agreement
+    reference = result(energy=0.002)
+    # at 5 fF the bound is 0.5% of 0.002 pJ plus 5 fF times 1.44 V^2
+    bound = 0.005 * (0.002 + 0.005 * 1.44)
+    ours = changed(reference, 0, "fall_energy", [[0.002 + shift * bound, 0.002]])
+    assert agreement(reference, ours)[0] == beyond
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_agreement_names_the_worst_of_unequal_misses_in_either_order(order):
+    from atslice.characterise.benchmark import agreement
+    reference = result(arcs=2)
+    ours = changed(reference, order[0], "cell_fall", [[0.103, 0.1]])
+    ours = changed(ours, order[1], "cell_fall", [[0.1, 0.102]])
+    beyond, _, worst = agreement(reference, ours)
+    assert beyond == 2
+    share, where = worst["cell_fall"]
+    assert share == pytest.approx(6.0) and where.endswith("cell_fall [0][0]")
+
+
+@pytest.mark.parametrize("ours", [
+    {"other.tt.json": result()["cell.tt.json"]},
+    changed(result(), 0, "cell_rise", [[0.1]]),
+    changed(result(), 0, "cell_rise", [[0.1, "x"]]),
+    changed(result(), 0, "capacitance", {"rise": 0.005}),
+])
+def test_agreement_with_other_cells_tables_or_values_fails(ours):
+    from atslice.characterise.benchmark import BenchmarkError, agreement
+    with pytest.raises(BenchmarkError):
+        agreement(result(), ours)
+
+
+def test_agreement_without_results_or_with_a_garbled_one_fails(tmp_path):
+    from atslice.characterise.benchmark import BenchmarkError, load_results
+    with pytest.raises(BenchmarkError, match="no characterisation results"):
+        load_results(tmp_path)
+    (tmp_path / "cell.tt.json").write_text('{"vdd": 1.2,')
+    with pytest.raises(BenchmarkError, match="not readable"):
+        load_results(tmp_path)

@@ -8,6 +8,6 @@ module atslice_tsdly_1 (X, A);
   assign X = A;
 
   specify
-    ifnone (A => X) = (0.702, 0.707);
+    ifnone (A => X) = (0.703, 0.707);
   endspecify
 endmodule

@@ -8,11 +8,11 @@ module atslice_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.230, 0.218);
-    if (B == 1'b1) (A => X) = (0.190, 0.179);
-    ifnone (A => X) = (0.230, 0.218);
+    if (B == 1'b0) (A => X) = (0.230, 0.220);
+    if (B == 1'b1) (A => X) = (0.194, 0.179);
+    ifnone (A => X) = (0.230, 0.220);
     if (A == 1'b0) (B => X) = (0.225, 0.218);
-    if (A == 1'b1) (B => X) = (0.184, 0.177);
+    if (A == 1'b1) (B => X) = (0.189, 0.177);
     ifnone (B => X) = (0.225, 0.218);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from atslice.characterise import pool
 from atslice.characterise.arcs import (LOADS_PF, SLEWS_NS, arcs_of, bench_of, measure_arcs, probe,
-                                       result_of)
+                                       result_of, stimuli)
 from atslice.characterise.spice import SimulationError, Usage, load_corners, netlist
 from atslice.logic import FUNCTIONS
 
@@ -20,10 +20,11 @@ POINTS = len(SLEWS_NS) * len(LOADS_PF)
 class Cell:
     """One cell at one corner: its probe, its jobs and what they found."""
 
-    def __init__(self, name, corner, out):
-        self.name, self.corner = name, corner
+    def __init__(self, name, corner, out, step=None):
+        self.name, self.corner, self.step = name, corner, step
         self.bench = bench_of(name, corner)
         self.arcs = list(enumerate(arcs_of(name)))
+        self.stimuli = list(stimuli(self.arcs).values())
         self.folder = out / "run" / f"{name}.{corner.name}"
         self.weight = pool.devices(netlist(name)) if self.arcs else 0
         self.estimates = {}
@@ -34,7 +35,7 @@ class Cell:
 
     @property
     def cost(self):
-        return self.weight * len(self.arcs) * POINTS
+        return self.weight * len(self.stimuli) * POINTS
 
     def run_probe(self):
         if self.arcs:
@@ -44,7 +45,7 @@ class Cell:
     def run_job(self, number, chosen):
         start = time.monotonic()
         found, leaks, usage = measure_arcs(self.bench, chosen, self.estimates, self.folder / f"job{number}",
-                                           leakage=number == 0)
+                                           leakage=number == 0, step=self.step)
         return number, chosen, found, leaks, usage, time.monotonic() - start
 
     def result(self):
@@ -59,9 +60,10 @@ class Cell:
         return result
 
 
-def characterise(cells, corners, out, workers):
-    """Probe every cell and corner, then run its arcs in jobs cut to the pool; returns [Cell]."""
-    work = [Cell(name, corner, out) for name in cells for corner in corners]
+def characterise(cells, corners, out, workers, step=None):
+    """Probe every cell and corner, then run its arcs in jobs cut to the pool; returns [Cell].
+    A step (ns) replaces the step control at every point, for a reference run."""
+    work = [Cell(name, corner, out, step) for name in cells for corner in corners]
     for cell in work:
         shutil.rmtree(cell.folder, ignore_errors=True)
     total = sum(cell.cost for cell in work)
@@ -80,8 +82,9 @@ def characterise(cells, corners, out, workers):
                     failures.append(str(error))
                     continue
                 if kind == "probe":
-                    groups = pool.cut(cell.arcs, lambda _: cell.weight * POINTS, total, workers) or [[]]
-                    for number, chosen in enumerate(groups):
+                    parts = pool.cut(cell.stimuli, lambda _: cell.weight * POINTS, total, workers) or [[]]
+                    for number, part in enumerate(parts):
+                        chosen = [item for group in part for item in group]
                         waiting[executor.submit(cell.run_job, number, chosen)] = ("job", cell)
                     continue
                 number, chosen, found, leaks, usage, wall = outcome
@@ -104,7 +107,10 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", help="corner names (default: all)")
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--workers", type=int, default=pool.workers())
+    parser.add_argument("--step-ps", type=float, help="one step limit for every point, for a reference run")
     args = parser.parse_args(argv)
+    if args.step_ps is not None and not args.step_ps > 0:
+        parser.error("--step-ps must be positive")
 
     corners = load_corners()
     chosen = args.corners or list(corners)
@@ -120,7 +126,8 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        work = characterise(cells, [corners[name] for name in chosen], out, max(1, args.workers))
+        work = characterise(cells, [corners[name] for name in chosen], out, max(1, args.workers),
+                            args.step_ps / 1000 if args.step_ps else None)
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

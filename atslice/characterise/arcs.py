@@ -19,7 +19,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # Pin capacitance is taken from the arc runs at this table point.
 CAPACITANCE_POINT = (2, 1)
 
-LEAD_NS = 0.05
+LEAD_NS = 0.01
 
 # settling: an output within 1% of its rail has settled
 SETTLE_SHARE = 0.99
@@ -30,15 +30,12 @@ WINDOW_MARGIN = 1.1
 
 # Step control. With the kit's OSDI models ngspice keeps its step at the
 # limit through an edge unless a breakpoint asks for less, so the limit of a
-# point follows its estimated output slew, and the input edges carry extra
-# breakpoints that resolve the fast stages behind them. The reference run of
-# the tests checks this against a 1 ps limit.
+# point follows its estimated output slew. The ramp's middle is a breakpoint
+# too. The reference run of the tests checks this against a 1 ps limit.
 STEP_SHARE = 1 / 14
 STEP_MIN_NS = 0.005
 STEP_MAX_NS = 0.025
 RAMP_PIECES = 2
-BREAK_FIRST_NS = 0.01
-BREAK_LAST_NS = 0.08
 INSIDE_FACTOR = 3.0
 
 
@@ -111,73 +108,84 @@ def edge_names(arc):
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
+def slew_levels(vdd, out_edge):
+    """The output's levels where its slew starts and ends on this edge."""
+    return (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
+
+
 def arc_name(arc):
     return f"{arc.input}->{arc.output}" + (f" when {arc.when}" if arc.when else "")
 
 
 @dataclass
 class Timing:
-    """A point's rise of the input from its DC operating point, then its fall, in ns.
+    """One input edge in its own transient, from the DC operating point before it, in ns.
 
-    Each window runs from the edge's 50% crossing and never ends inside the ramp.
-    Note that some nodes of our cells float after an edge and drift for nanoseconds,
-    so the delay of the second edge depends on the first window by a few tenths of
-    a percent per doubling.
+    Some nodes of our cells float after an edge and drift for far longer than any
+    window, so an edge that followed another one in the same transient would have
+    a delay that depends on the gap between them. From the operating point every
+    edge starts from the settled circuit, as signoff's own runs do. The window runs
+    from the edge's 50% crossing and never ends inside the ramp.
     """
     ramp: float
-    windows: tuple
+    window: float
     step: float
 
     @property
-    def starts(self):
-        first = LEAD_NS
-        return first, max(first + self.ramp / 2 + self.windows[0], first + self.ramp)
+    def start(self):
+        return LEAD_NS
 
     @property
-    def ends(self):
-        second = self.starts[1]
-        return second, max(second + self.ramp / 2 + self.windows[1], second + self.ramp)
+    def end(self):
+        return max(self.start + self.ramp / 2 + self.window, self.start + self.ramp)
 
     @property
     def stop(self):
-        return self.ends[1] + self.step
+        return self.end + self.step
 
 
 def timing(slew, windows, step):
-    return Timing(ramp_ns(slew), tuple(windows), step)
+    """The input's rise and its fall at one point, each its own transient."""
+    return tuple(Timing(ramp_ns(slew), window, step) for window in windows)
 
 
-def corners(start, ramp, low, high, until):
-    """PWL corners of one edge: the ramp in RAMP_PIECES straight pieces, then the held level
-    with corners at doubling offsets. Each corner is a breakpoint, after which ngspice takes
-    a short step, so the edge and the stages it drives are resolved finely while the step
-    limit stays long."""
-    found = [(start + ramp * k / RAMP_PIECES, low + (high - low) * k / RAMP_PIECES)
-             for k in range(RAMP_PIECES + 1)]
-    offset = BREAK_FIRST_NS
-    while start + ramp + offset < until - BREAK_FIRST_NS and offset <= BREAK_LAST_NS:
-        found.append((start + ramp + offset, high))
-        offset *= 2
-    return found
+def corners(start, ramp, low, high):
+    """PWL corners of one edge: the ramp in RAMP_PIECES straight pieces. Each corner is a
+    breakpoint, after which ngspice takes a short step."""
+    return [(start + ramp * k / RAMP_PIECES, low + (high - low) * k / RAMP_PIECES) for k in range(RAMP_PIECES + 1)]
 
 
 def wave(times, low, high):
-    """The input's PWL list: rise at the first start, fall at the second."""
-    (rise, fall), (first_end, second_end) = times.starts, times.ends
-    points = [(0, low)] + corners(rise, times.ramp, low, high, first_end) + corners(fall, times.ramp, high, low, second_end)
+    """The input's PWL list for one edge, from the level low to the level high."""
+    points = [(0, low)] + corners(times.start, times.ramp, low, high)
     return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
 
 
-def stimulus(bench, arc, load, times):
-    """Control lines that hold the side inputs, raise the arc's input and drop it again."""
+def held(bench, state, load):
+    """Control lines that hold the side inputs and set every output's load."""
     vdd = bench.corner.vdd
-    lines = [f"alter @v{arc.input.lower()}[pwl] = [ {wave(times, 0, vdd)} ]"]
-    for side, value in arc.state:
-        lines.append(f"alter @v{side.lower()}[pwl] = {constant(level(value, vdd))}")
-    for output in bench.outputs:
-        lines.append(f"alter cload_{output.lower()} = {load:g}p")
-    lines.append(tran_line(times.step, times.stop))
+    lines = [f"alter @v{side.lower()}[pwl] = {constant(level(value, vdd))}" for side, value in state]
+    lines += [f"alter cload_{output.lower()} = {load:g}p" for output in bench.outputs]
     return lines
+
+
+def edge(bench, pin, number, times):
+    """Control lines of one edge of the input (1 the rise, 2 the fall) and its transient."""
+    vdd = bench.corner.vdd
+    low, high = (0, vdd) if number == 1 else (vdd, 0)
+    return [f"alter @v{pin.lower()}[pwl] = [ {wave(times, low, high)} ]", tran_line(times.step, times.stop)]
+
+
+def stimuli(cell_arcs):
+    """Arcs grouped by the stimulus that drives them: {(input, side state): [(index, arc)]}.
+
+    Outputs that switch on the same input in the same side state (the full adder's S
+    and CO) are measured from one transient.
+    """
+    found = {}
+    for index, arc in cell_arcs:
+        found.setdefault((arc.input, arc.state), []).append((index, arc))
+    return found
 
 
 def final_levels(bench, arc):
@@ -200,29 +208,33 @@ def check_settled(bench, arc, tag, values, where):
                                       f"{output} has not settled inside the window after the input's {edge}")
 
 
-def transient(bench, arc, tag, load, times):
-    """One arc point: delay, slew, supply charge and input charge of both edges, and the levels at each end."""
+def transient(bench, group, tag, load, pair):
+    """One stimulus at one point: for both edges, the delay and slew of each arc's output,
+    the supply and input charge, and every output's level when the window ends."""
     vdd = bench.corner.vdd
-    pin, out = arc.input.lower(), arc.output.lower()
+    pin = group[0][1].input.lower()
     middle = DELAY_SHARE * vdd
-    lines, names = stimulus(bench, arc, load, times), []
-    for number, begin, finish, in_edge, out_edge in zip((1, 2), times.starts, times.ends, ("rise", "fall"),
-                                                        edge_names(arc)):
-        start, end = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
-        # count crossings from the edge on, past any glitch of the other edge
+    lines, names = held(bench, group[0][1].state, load), []
+    for number, times, in_edge in zip((1, 2), pair, ("rise", "fall")):
+        lines += edge(bench, pin, number, times)
+        begin, finish = times.start, times.end
         after = f"td={begin:.6g}n"
-        lines += [
-            f"meas tran {tag}_d{number} trig v({pin}) val={middle:g} {after} {in_edge}=1 "
-            f"targ v({out}) val={middle:g} {after} {out_edge}=1",
-            f"meas tran {tag}_s{number} trig v({out}) val={start:g} {after} {out_edge}=1 "
-            f"targ v({out}) val={end:g} {after} {out_edge}=1",
-            f"meas tran {tag}_q{number} integ i(vvdd) from={begin:.6g}n to={finish:.6g}n",
-            f"meas tran {tag}_c{number} integ i(v{pin}) from={begin:.6g}n to={finish:.6g}n",
-        ]
+        for _, arc in group:
+            out, out_edge = arc.output.lower(), edge_names(arc)[number - 1]
+            start, end = slew_levels(vdd, out_edge)
+            lines += [
+                f"meas tran {tag}_d{number}{out} trig v({pin}) val={middle:g} {after} {in_edge}=1 "
+                f"targ v({out}) val={middle:g} {after} {out_edge}=1",
+                f"meas tran {tag}_s{number}{out} trig v({out}) val={start:g} {after} {out_edge}=1 "
+                f"targ v({out}) val={end:g} {after} {out_edge}=1",
+            ]
+            names += [f"{tag}_d{number}{out}", f"{tag}_s{number}{out}"]
+        lines += [f"meas tran {tag}_q{number} integ i(vvdd) from={begin:.6g}n to={finish:.6g}n",
+                  f"meas tran {tag}_c{number} integ i(v{pin}) from={begin:.6g}n to={finish:.6g}n"]
+        names += [f"{tag}_q{number}", f"{tag}_c{number}"]
         for output in bench.outputs:
             lines.append(f"meas tran {tag}_v{number}{output.lower()} find v({output.lower()}) at={finish:.6g}n")
             names.append(f"{tag}_v{number}{output.lower()}")
-        names += [f"{tag}_{kind}{number}" for kind in "dsqc"]
     return lines, names
 
 
@@ -237,93 +249,102 @@ def bench_of(cell, corner):
 # settling probe
 
 # Settling time and output slew add up over slew and load with hardly a cross
-# term, so three corners of the table give the fourth.
-PROBE_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0))
+# term, but both bend with the input slew, so the least load is probed at three
+# slews and the least slew at the largest load.
+PROBE_SLEWS = (0, len(SLEWS_NS) - 2, len(SLEWS_NS) - 1)
+PROBE_POINTS = tuple((i, 0) for i in PROBE_SLEWS) + ((0, len(LOADS_PF) - 1),)
 
 
 @dataclass
 class Estimate:
-    """Settling time and output slew of each edge at three corners of an arc's table, in ns."""
+    """Settling time and output slew of each edge at the probed points of a stimulus's table, in ns."""
     settle: dict = field(default_factory=dict)
     slew: dict = field(default_factory=dict)
 
     def at(self, kind, number, slew, load):
-        """Linear in slew and in load from the probed corners."""
+        """Piecewise linear in slew through the probed slews, plus the least slew's slope in load."""
         table = getattr(self, kind)
-        (i0, j0), (_, j1), (i1, _) = PROBE_POINTS
-        u = (slew - SLEWS_NS[i0]) / (SLEWS_NS[i1] - SLEWS_NS[i0])
-        v = (load - LOADS_PF[j0]) / (LOADS_PF[j1] - LOADS_PF[j0])
-        base = table[(i0, j0, number)]
-        return base + u * (table[(i1, j0, number)] - base) + v * (table[(i0, j1, number)] - base)
+        axis = [SLEWS_NS[i] for i in PROBE_SLEWS]
+        k = 0 if slew <= axis[1] else 1
+        u = (slew - axis[k]) / (axis[k + 1] - axis[k])
+        low, high = (table[(PROBE_SLEWS[k + n], 0, number)] for n in (0, 1))
+        v = (load - LOADS_PF[0]) / (LOADS_PF[-1] - LOADS_PF[0])
+        return low + u * (high - low) + v * (table[(0, len(LOADS_PF) - 1, number)] - table[(0, 0, number)])
 
     def windows(self, slew, load):
         return tuple(WINDOW_MARGIN * self.at("settle", number, slew, load) for number in (1, 2))
 
     def step(self, slew, load):
         """The point's step limit from its faster output edge, held to the stages inside the
-        cell, which are about as fast as the arc's fastest probed output."""
+        cell, which are about as fast as the stimulus's fastest probed output."""
         inside = INSIDE_FACTOR * min(self.slew.values())
         return step_ns(min(min(self.at("slew", number, slew, load) for number in (1, 2)), inside))
 
 
 def probe(bench, cell_arcs, run_folder):
-    """Estimates for each arc from transients at the corners of its table: ({index: Estimate}, Usage)."""
+    """Estimates for each stimulus from transients at four points of its table:
+    ({(input, side state): Estimate}, Usage). The slew is that of the faster output."""
     vdd = bench.corner.vdd
     function = FUNCTIONS[bench.cell]
     control, names, plan = [], [], []
-    for index, arc in cell_arcs:
-        pin, out = arc.input.lower(), arc.output.lower()
-        moved = switching(function, arc)
+    for key, group in stimuli(cell_arcs).items():
+        pin = key[0].lower()
+        moved = switching(function, group[0][1])
         for i, j in PROBE_POINTS:
-            times = timing(SLEWS_NS[i], (PROBE_WINDOW_NS,) * 2, PROBE_STEP_NS)
-            control += stimulus(bench, arc, LOADS_PF[j], times)
-            for number, begin, in_edge, out_edge in zip((1, 2), times.starts, ("rise", "fall"), edge_names(arc)):
-                tag = f"p{index}_{i}_{j}_{number}"
-                after = f"td={begin:.6g}n"
-                # every output that switches must settle, not only the arc's own
+            pair = timing(SLEWS_NS[i], (PROBE_WINDOW_NS,) * 2, PROBE_STEP_NS)
+            control += held(bench, key[1], LOADS_PF[j])
+            for number, times, in_edge in zip((1, 2), pair, ("rise", "fall")):
+                control += edge(bench, pin, number, times)
+                tag = f"p{len(plan)}"
+                after = f"td={times.start:.6g}n"
+                # every output that switches must settle, not only the arcs' own
                 for output, rise_edge in moved.items():
                     moving = rise_edge if number == 1 else {"rise": "fall", "fall": "rise"}[rise_edge]
                     target = SETTLE_SHARE * vdd if moving == "rise" else (1 - SETTLE_SHARE) * vdd
                     control.append(f"meas tran {tag}_t{output.lower()} trig v({pin}) val={DELAY_SHARE * vdd:g} "
                                    f"{after} {in_edge}=1 targ v({output.lower()}) val={target:g} {after} {moving}=1")
                     names.append(f"{tag}_t{output.lower()}")
-                start, end = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
-                control.append(f"meas tran {tag}_s trig v({out}) val={start:g} {after} {out_edge}=1 "
-                               f"targ v({out}) val={end:g} {after} {out_edge}=1")
-                names.append(f"{tag}_s")
-                plan.append((index, i, j, number, tag, list(moved)))
+                outputs = [arc.output.lower() for _, arc in group]
+                for (_, arc), out in zip(group, outputs):
+                    out_edge = edge_names(arc)[number - 1]
+                    start, end = slew_levels(vdd, out_edge)
+                    control.append(f"meas tran {tag}_s{out} trig v({out}) val={start:g} {after} {out_edge}=1 "
+                                   f"targ v({out}) val={end:g} {after} {out_edge}=1")
+                    names.append(f"{tag}_s{out}")
+                plan.append((key, i, j, number, tag, list(moved), outputs))
     values, usage = run_counted(bench.deck(control), run_folder, names)
     found = {}
-    for index, i, j, number, tag, moved in plan:
-        estimate = found.setdefault(index, Estimate())
+    for key, i, j, number, tag, moved, outputs in plan:
+        estimate = found.setdefault(key, Estimate())
         estimate.settle[(i, j, number)] = max(values[f"{tag}_t{output.lower()}"] for output in moved) * 1e9
-        estimate.slew[(i, j, number)] = values[f"{tag}_s"] * 1e9
+        estimate.slew[(i, j, number)] = min(values[f"{tag}_s{out}"] for out in outputs) * 1e9
     return found, usage
 
 
 # tables
 
 def table_control(bench, cell_arcs, estimates, points=None, step=None, stretch=1.0):
-    """Control lines, expected names and plan of every point of the given arcs.
+    """Control lines, expected names and plan of every point of the given arcs, one transient
+    pair per stimulus and point.
 
     A fixed step and stretched windows make the reference run that the step control is checked against.
     """
     control, expected, plan = [], [], []
     chosen = points or [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
-    for index, arc in cell_arcs:
+    for number, (key, group) in enumerate(stimuli(cell_arcs).items()):
+        estimate = estimates[key]
         for i, j in chosen:
             slew, load = SLEWS_NS[i], LOADS_PF[j]
-            estimate = estimates[index]
             windows = tuple(stretch * window for window in estimate.windows(slew, load))
             # Pin capacitance integrates the input current over the ramp, which the
             # output's slew says nothing about, so its point takes the shortest limit.
             limit = estimate.step(slew, load) if (i, j) != CAPACITANCE_POINT else STEP_MIN_NS
-            times = timing(slew, windows, step or limit)
-            tag = f"a{index}_{i}_{j}"
-            lines, names = transient(bench, arc, tag, load, times)
+            pair = timing(slew, windows, step or limit)
+            tag = f"a{number}_{i}_{j}"
+            lines, names = transient(bench, group, tag, load, pair)
             control += lines
             expected += names
-            plan.append((index, i, j, tag, times))
+            plan += [(index, i, j, tag, pair) for index, _ in group]
     return control, expected, plan
 
 
@@ -414,23 +435,21 @@ def tables(cell_arcs, plan, values, vdd, function):
         # DC supply current before the rise, after it and after the fall
         leak = [values[f"{tag}_i{n}"] for n in range(3)]
         moved = switching(function, arc)
-        for number, out_edge in enumerate(edge_names(arc), 1):
-            begin, finish = times.starts[number - 1], times.ends[number - 1]
+        for number, (out_edge, edge_times) in enumerate(zip(edge_names(arc), times), 1):
+            begin, finish = edge_times.start, edge_times.end
             # supplied charge less the leakage over the window, as energy
             leakage = -(leak[number - 1] + leak[number]) / 2 * (finish - begin) * 1e-9
             energy = (-values[f"{tag}_q{number}"] - leakage) * vdd * 1e12
             # Every loaded output that rises draws its CV2 from the supply, and where
             # two outputs switch together each arc's table carries half of what is left.
-            # A rising output that starts above ground (the first window ended before
-            # its fall was done) or ends short of the supply owes the supply the rest
-            # of its load's charge, which is added, not simulated.
+            # A rising output that ends short of the supply owes the supply the rest of
+            # its load's charge, which is added, not simulated.
             rising = [output for output, edge in moved.items() if (edge == "rise") == (number == 1)]
-            owed = sum(load * (vdd - values[f"{tag}_v{number}{output.lower()}"]
-                               + (values[f"{tag}_v1{output.lower()}"] if number == 2 else 0.0))
-                       for output in rising)
+            owed = sum(load * (vdd - values[f"{tag}_v{number}{output.lower()}"]) for output in rising)
             energy = (energy + owed * vdd - len(rising) * load * vdd * vdd) / len(moved)
-            delay = values[f"{tag}_d{number}"] * 1e9
-            slew = values[f"{tag}_s{number}"] * 1e9
+            out = arc.output.lower()
+            delay = values[f"{tag}_d{number}{out}"] * 1e9
+            slew = values[f"{tag}_s{number}{out}"] * 1e9
             prefix = "cell_rise" if out_edge == "rise" else "cell_fall"
             entry[prefix][i][j] = delay
             entry[f"{out_edge}_transition"][i][j] = slew

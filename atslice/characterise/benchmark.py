@@ -115,14 +115,91 @@ def table(reference, ours):
     return lines, totals[1] / totals[0]
 
 
+# agreement with a reference run: delays and slews within 0.5 ps or 0.5%, energy
+# within 0.5% of the table's value plus the load's C VDD^2, pin capacitance within 0.5%
+AGREE_SHARE = 0.005
+AGREE_NS = 0.0005
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_energy", "fall_energy")
+
+
+def load_results(folder):
+    """{file name: result} of every characterisation result in a folder."""
+    paths = sorted(Path(folder).glob("*.json"))
+    if not paths:
+        raise BenchmarkError(f"{folder}: no characterisation results")
+    found = {}
+    for path in paths:
+        try:
+            found[path.name] = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise BenchmarkError(f"{path}: not readable: {error}") from error
+    return found
+
+
+def agreement(reference, ours):
+    """(figures beyond the bounds, figures compared, {kind: (share of its bound, where)} of the worst).
+
+    A share above 1 is beyond. Results that hold other cells, arcs or table shapes are an error.
+    """
+    if set(reference) != set(ours):
+        raise BenchmarkError("the two runs hold other cells or corners")
+    beyond, count, worst = 0, 0, {}
+
+    def judge(kind, found, wanted, bound, where):
+        nonlocal beyond, count
+        if not all(isinstance(value, (int, float)) for value in (found, wanted)):
+            raise BenchmarkError(f"{where}: {kind} is not a number")
+        share = abs(found - wanted) / bound
+        count += 1
+        beyond += share > 1
+        if kind not in worst or share > worst[kind][0]:
+            worst[kind] = (share, where)
+
+    for name in sorted(reference):
+        old, new = reference[name], ours[name]
+        try:
+            vdd, loads = old["vdd"], old["loads"]
+            pairs = list(zip(old["arcs"], new["arcs"], strict=True))
+            for before, after in pairs:
+                label = f"{name} {before['input']}->{before['output']}"
+                label += f" when {before['when']}" if before["when"] else ""
+                for kind in TIME_TABLES + ENERGY_TABLES:
+                    for i, (line, other) in enumerate(zip(before[kind], after[kind], strict=True)):
+                        for j, (wanted, found) in enumerate(zip(line, other, strict=True)):
+                            if kind in TIME_TABLES:
+                                bound = max(AGREE_NS, AGREE_SHARE * abs(wanted))
+                            else:
+                                bound = AGREE_SHARE * (abs(wanted) + loads[j] * vdd * vdd)
+                            judge(kind, found, wanted, bound, f"{label} {kind} [{i}][{j}]")
+                for edge in ("rise", "fall"):
+                    wanted = before["capacitance"][edge]
+                    judge("capacitance", after["capacitance"][edge], wanted, AGREE_SHARE * abs(wanted),
+                          f"{label} capacitance {edge}")
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchmarkError(f"{name}: the two results do not match: {error!r}") from error
+    return beyond, count, worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.characterise.benchmark")
-    parser.add_argument("--reference", required=True, help="commit whose characteriser is timed beside ours")
+    parser.add_argument("--reference", help="commit whose characteriser is timed beside ours")
     parser.add_argument("--out", default="build/benchmark")
     parser.add_argument("--workers", type=int, default=1, help="jobs at once while timing each cell and corner")
     parser.add_argument("--stages", type=int, nargs="*", default=[2, 8], help="worker counts of the whole stage")
+    parser.add_argument("--agreement", nargs=2, metavar=("REFERENCE_RESULTS", "RESULTS"),
+                        help="compare two result folders and time nothing")
     args = parser.parse_args(argv)
 
+    if args.agreement:
+        beyond, count, worst = agreement(*(load_results(folder) for folder in args.agreement))
+        for kind, (share, where) in sorted(worst.items()):
+            print(f"{kind}: worst {share:.2f} of its bound, {where}")
+        print(f"{beyond} of {count} figures beyond their bounds")
+        sys.exit(1 if beyond else 0)
+
+    if not args.reference:
+        parser.error("--reference is required")
     if not EXTRACTED.is_dir():
         parser.error(f"{EXTRACTED}: no extracted netlists (run make extract first)")
     out = Path(args.out).resolve()
