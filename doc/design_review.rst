@@ -59,7 +59,12 @@ yet, it is written into that part's row of ``signoff/pending``.
        ``make benchmark`` at commit 86038fc put our characterisation at
        0.398 of the CPU time of b78af23's (233 against 585 s), and runs at
        567b6e1 and 47c8dee at 0.343 and 0.353, all short of the third asked
-       for. The stage took 129 s on 2 workers and 43 s on 8.
+       for. The stage took 129 s on 2 workers and 43 s on 8. At commit
+       0b02bc8 every edge starts from its own operating point, which adds one
+       operating point per table point, and arcs driven by one stimulus share
+       their transients. Two runs of ``make benchmark`` on it gave 0.268 and
+       0.296, within the third, and the stage took 93 s on 2 workers and 26 s
+       on 8.
        Under ``taskset -c 0,1`` on a clean clone of commit 86038fc,
        ``.ci/run`` took 362 s: characterisation 126 s (248 CPU s), the block
        73 s, pytest 48 s and signoff 103 s, of which its two faults took

@@ -77,55 +77,73 @@ less the leakage of the DC operating points before and after the edge, less
 the CV2 of every loaded output that rises. Samples of the transient current at
 the ends of the window would catch ngspice's ringing and the slow tails of
 internal nodes instead. A rising output that ends its window short of the
-supply, or starts it above ground because the window before ended early, still
-owes its load that charge, and it is added. Where two outputs switch together,
-each of the two arcs carries half. Pin capacitance is the input charge over
-the swing at 0.1 ns and 10 fF, and leakage comes from an operating point at
-each input vector.
+supply still owes its load that charge, and it is added. Where two outputs
+switch together, each of the two arcs carries half. Pin capacitance is the
+input charge over the swing at 0.1 ns and 10 fF, and leakage comes from an
+operating point at each input vector.
 
-Each table point is one transient. The input rises from the DC operating
-point and falls again, and each edge has its own window, from the input's 50%
-crossing to 1.1 times the point's estimated settling time, the time for every
-output that switches to come within 1% of its rail. The estimate is linear in
-slew and load between three corners of the arc's table (0.02 ns at 5 fF and
-at 40 fF, 0.6 ns at 5 fF), which a probe simulates first with a 2 ns window
-at a 30 ps step. Settling time and output slew add up over slew and load with
-hardly a cross term, so the fourth corner is not needed. When a window ends,
-every output must be within 1% of its rail. If one is not, the job stops with
-a message that names the cell, corner, arc and point, and writes no figure.
-Only the measured vectors are saved.
+Each table point takes two transients, one for the input's rise and one for
+its fall, and each starts from the DC operating point of its input vector.
+Arcs that share an input and a side state are measured from the same two
+transients, so the full adder's 18 arcs take 12 stimuli (A with B and CI
+apart moves S and CO, for instance). Each edge's window runs from the input's
+50% crossing to 1.1 times the point's estimated settling time, the time for
+every output that switches to come within 1% of its rail. A probe simulates
+each stimulus first, with a 2 ns window at a 30 ps step, at four points of its
+table: 0.02, 0.2 and 0.6 ns at 5 fF, and 0.02 ns at 40 fF. The estimate is
+piecewise linear in slew through the three slews, plus the slope in load that
+the fourth point gives. Settling time bends with the input slew, so a straight
+line from 0.02 to 0.6 ns falls short in between. In the probe of commit
+0b02bc8, the full adder's CI->S when A&B at tt settles 0.224 ns after the
+input's fall at 0.2 ns and 5 fF, and such a line gives 0.202 ns. When a window ends, every output must be within 1% of
+its rail. If one is not, the job stops with a message that names the cell,
+corner, arc and point, and writes no figure. Only the measured vectors are
+saved.
 
-Note that some nodes of our cells float after an edge and keep drifting for
-nanoseconds, so the delay of a point's second edge depends on the window
-before it, by a few tenths of a percent each time the window doubles. Cutting
-each window to its own point moved delays by up to 5.3 ps, or 2.8%, against
-the Liberty of commit b78af23, whose windows were set by the slowest point of
-each cell (XOR2's B->X when A at 0.02 ns and 5 fF at ss, for instance, rises
-2.9 ps sooner). Signoff's `rebuilt` check, run on the Liberty of b78af23
-against the one built here, finds 85 of the 240 tables at tt and 100 at ss
-outside its 1% or 0.5 ps, most of them energy tables, whose figures are what
-is left after the load's CV2 and can be near zero.
+Some nodes of our cells float after an edge and drift for far longer than any
+window. Up to commit 2063a62 one transient held both edges of a point, so the
+second edge started from a drifted state, and its delay depended on the window
+before it. XOR2's A->X when B at tt, 0.02 ns and 5 fF, rose in 71.3 ps after
+a window of 0.18 ns, in 73.2 ps after 32 times that window, and in 74.8 ps
+from the operating point. Signoff's arcs check starts each edge from the
+operating point. On the Liberty committed at 2063a62 it found our second edges
+up to 4.5% fast, against its limit of 5% (the full adder's CI->CO when !A&B at
+tt, 0.05 ns and 5 fF: 144.4 ps in the table, 151.2 ps in its ngspice run). The
+Liberty of commit 0b02bc8 gives 151.1 ps there and 74.8 ps for the XOR2 point
+above. In signoff's run on the build of that commit, each of the 232 delays and
+slews that its arcs check simulates lies within 0.5% of its table. The slower second edges put the full adder's carry and MAJ3 at 10.3%
+and 10.2% of imbalance at tt (see Balance).
 
 With the kit's PSP models, which are OSDI modules, ngspice keeps its step at
 the step limit through an edge unless a breakpoint asks for less (a full adder
 transient at a 100 ps limit took 41 time points over 1.4 ns), so the limit
 must be chosen. Each point's limit is 1/14 of its estimated output slew,
-between 5 and 25 ps, and never above 3/14 of the arc's fastest probed output
-slew, because the stages inside a cell (the 24 inverters of the delay element,
-for instance) switch about that fast whatever the load. Each input edge is
-drawn as two straight pieces and followed by breakpoints 10, 20, 40 and 80 ps
-after it, so the stages that it drives first are resolved finely. The point of
-the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the input
-current is integrated over the ramp, which the output slew says nothing about.
-`tests/test_characterise.py` holds the reference: XOR2's A->X when !B at tt,
-at 0.02 ns and 5 fF, 0.1 ns and 10 fF, and 0.6 ns and 40 fF, simulated again
-with the same windows and a 1 ps limit. Every delay and slew must agree
-within 0.5 ps or 0.5%, pin capacitance within 0.5%, and energy within 0.5% of
-all the energy that the supply gives on the edge, because the table keeps
-what is left after the load's CV2, which can be near zero.
+between 5 and 25 ps, and never above 3/14 of the stimulus's fastest probed
+output slew, because the stages inside a cell (the 24 inverters of the delay
+element, for instance) switch about that fast whatever the load. Each input
+ramp is drawn as two straight pieces, so its middle is a breakpoint too. The
+point of the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the
+input current is integrated over the ramp, which the output slew says nothing
+about.
+
+`make accuracy` simulates every table point again with a 1 ps limit in the
+same windows (`python3 -m atslice.characterise --step-ps 1`) and compares the
+two results. Each delay and slew must agree within 0.5 ps or 0.5%, each pin
+capacitance within 0.5%, and each energy within 0.5% of its value plus the
+load's C VDD^2, because the table keeps what is left after the load's CV2,
+which can be near zero. On commit 0b02bc8 it found 4 of the 8816 figures
+beyond their bounds, all of them energies at 0.02 ns and 5 fF (the full
+adder's CI->S when !A&!B at tt and at ss, XOR2's A->X when B and B->X when A
+at ss), the worst 0.06 fJ off, 1.4 times its bound. Every delay and slew was
+within its bound, the worst at 0.87 of it (the delay element's rise at tt).
+These four stay listed in `signoff/pending`. `tests/test_characterise.py` runs the
+same comparison at three points (0.02 ns and 5 fF, 0.1 ns and 10 fF, 0.6 ns and
+40 fF) of XOR2's A->X when !B and when B at tt, and checks that the delays and
+slews of the same points move by no more than that when the windows are four
+times as long.
 
 The probe of every cell and corner runs first on one worker pool (one worker
-per core by default). As each probe ends, the cell's arcs are cut into jobs
+per core by default). As each probe ends, the cell's stimuli are cut into jobs
 of at most half of one worker's share of the whole stage, counted in
 transistors times transients, so the pool's workers end together on 2 cores
 and on 8. Each job is one ngspice process with its own run folder and one
@@ -136,8 +154,9 @@ ngspice CPU seconds and wall time. The results land in `build/char`,
 `python3 -m atslice.verilog` writes the specify blocks from the tt Liberty's
 table centres (slew 0.1 ns, load 20 fF). The direct balance runs and the
 bench checks of pytest use the same pool, and the direct runs are cut into
-jobs the same way and take the same step control, with windows and step
-limits from the Liberty's own tables in place of the probe.
+jobs the same way, start each edge from its operating point and take the same
+step control, with windows and step limits from the Liberty's own tables in
+place of the probe.
 
 `make benchmark` times our characteriser beside that of `REFERENCE` (commit
 b78af23 by default), which it checks out under `build/benchmark/reference`
@@ -147,36 +166,37 @@ jobs of each cell and corner in turns (AB, then BA for the next), so a change
 in the machine's load falls on both alike. Its CPU time is that of the process
 and its ngspice runs. Then our whole stage runs on 2 and on 8 workers.
 
-On commit 86038fc, `make benchmark` gave the table below, on a machine
-whose other work was light (load average 1 to 3). Transients include the
-probe's.
+On commit 0b02bc8, `make benchmark` gave the table below. Transients include
+the probe's.
 
 | cell | corner | transients (b78af23 / ours) | CPU s per transient | CPU s | wall s |
 | --- | --- | --- | --- | --- | --- |
-| `atslice_fa_1` | ss | 468 / 504 | 0.579 / 0.197 | 271.2 / 99.2 | 271.0 / 99.2 |
-| `atslice_fa_1` | tt | 468 / 504 | 0.434 / 0.171 | 203.0 / 86.3 | 202.8 / 86.4 |
-| `atslice_maj3_1` | ss | 156 / 168 | 0.146 / 0.050 | 22.8 / 8.5 | 22.8 / 8.5 |
-| `atslice_maj3_1` | tt | 156 / 168 | 0.144 / 0.054 | 22.5 / 9.0 | 22.4 / 9.0 |
-| `atslice_tsdly_1` | ss | 26 / 28 | 0.820 / 0.385 | 21.3 / 10.8 | 21.3 / 10.8 |
-| `atslice_tsdly_1` | tt | 26 / 28 | 0.648 / 0.364 | 16.9 / 10.2 | 16.9 / 10.2 |
-| `atslice_xor2_1` | ss | 104 / 112 | 0.146 / 0.041 | 15.2 / 4.6 | 15.1 / 4.6 |
-| `atslice_xor2_1` | tt | 104 / 112 | 0.119 / 0.036 | 12.3 / 4.0 | 12.3 / 4.0 |
-| all | | 1508 / 1624 | 0.388 / 0.143 | 585.1 / 232.6 | |
+| `atslice_fa_1` | ss | 468 / 696 | 0.529 / 0.073 | 247.5 / 51.0 | 247.3 / 51.0 |
+| `atslice_fa_1` | tt | 468 / 696 | 0.508 / 0.078 | 237.5 / 54.6 | 237.3 / 54.6 |
+| `atslice_maj3_1` | ss | 156 / 348 | 0.203 / 0.028 | 31.7 / 9.7 | 31.7 / 9.7 |
+| `atslice_maj3_1` | tt | 156 / 348 | 0.123 / 0.029 | 19.2 / 10.2 | 19.1 / 10.2 |
+| `atslice_tsdly_1` | ss | 26 / 58 | 1.107 / 0.242 | 28.8 / 14.0 | 28.8 / 14.0 |
+| `atslice_tsdly_1` | tt | 26 / 58 | 0.867 / 0.267 | 22.5 / 15.5 | 22.5 / 15.5 |
+| `atslice_xor2_1` | ss | 104 / 232 | 0.219 / 0.028 | 22.8 / 6.6 | 22.8 / 6.6 |
+| `atslice_xor2_1` | tt | 104 / 232 | 0.169 / 0.028 | 17.6 / 6.5 | 17.6 / 6.5 |
+| all | | 1508 / 2668 | 0.416 / 0.063 | 627.6 / 168.1 | |
 
-Our characterisation took 0.398 of the CPU time of b78af23's. The runs at
-commits 567b6e1 and 47c8dee, whose characterisers take the same steps and
-windows except at the pin capacitance point, gave 0.343 and 0.353, with the
-machine shared with another engineer's OpenROAD and signoff runs. Between
-runs one job's CPU time moves by up to a fifth (the full adder at ss took
-75.4 s in the run of 47c8dee and 99.2 s here, and 85.9 and 84.3 s when the
-two commits ran it side by side), so each run compares both characterisers
-at once. Every run missed the third that the plan's budget asks for. The
-whole stage took 129.1 s on 2 workers (253.2 CPU s) and 43.0 s on 8
-(289.4 CPU s). Its 20 and 28 ngspice runs start in about 0.25 s each (a deck
-that loads the kit's models and the full adder and simulates nothing, timed
-three times), 2.0% and 2.4% of the stage's ngspice time. On 8 workers the
-full adder's probe (54 transients) runs before any of its jobs, and no job
-takes more than 21 s.
+Our characterisation took 0.268 of the CPU time of b78af23's. An earlier run,
+on a working copy that differs from 0b02bc8 only in edits that change no
+deck, gave 0.296 (221.6 against 748.3 CPU s). Between runs one job's CPU time
+moves by up to a fifth (b78af23's full adder at ss took 323.1 s in that run
+and 247.5 s here), so each run compares both characterisers at once. The
+whole stage took 92.8 s on 2 workers (178.3 CPU s) and 25.9 s on 8 (185.0 CPU
+s). The characteriser of commit 86038fc took 0.343 to 0.398 in three runs.
+It ran both edges of a point in one transient, each arc on its own, with
+breakpoints 10 to 80 ps after each ramp. Grouping the full adder's arcs by
+stimulus saves a third of its transients. Without those breakpoints the stage
+takes 12% fewer time points (300,691 against 340,476, counted with the
+constant changed in a working copy). Compared with a 1 ps run, both with and
+without them, only energies at 0.02 ns and 5 fF were beyond their bounds
+(five without, six with). The second
+operating point of each table point costs about 14 ms of CPU time for the
+full adder (109 operating points of its deck, timed alone).
 
 ## Balance
 
@@ -190,32 +210,42 @@ agree with the direct run within 1%.
 
 | cell | worst at tt | worst at ss | kit cell beside it | its worst at tt | at ss |
 | --- | --- | --- | --- | --- | --- |
-| `atslice_xor2_1` | 12.2% | 8.0% | `sg13g2_xor2_1` | 49.6% | 47.8% |
-| `atslice_maj3_1` | 7.6% | 5.6% | `sg13g2_a21o_1` | 44.0% | 45.5% |
-| `atslice_fa_1` | 8.2% | 7.6% | kit composition (see Full adder) | 49.6% | 47.8% |
+| `atslice_xor2_1` | 11.3% | 8.8% | `sg13g2_xor2_1` | 49.6% | 47.8% |
+| `atslice_maj3_1` | 10.2% | 7.7% | `sg13g2_a21o_1` | 44.0% | 45.5% |
+| `atslice_fa_1` | 10.3% | 7.7% | kit composition (see Full adder) | 49.6% | 47.8% |
 | `atslice_tsdly_1` | 1.6% | 2.8% | `sg13g2_inv_1`, for scale | 18.2% | 13.9% |
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
-writes from the committed Liberty of commit 4b05ed4, the first written by the
-faster characteriser (see that report for the worst arc of each). Kit tables
-are interpolated at our table points. Three XOR2 arcs miss the limit at tt and
-stay listed as misses in the test and in `signoff/pending`: A->X when !B at
-10.9% and B->X when A at 12.2% on the Liberty, and A->X when B at 9.7% on the
-Liberty but 10.5% in its direct run. The Liberty of commit ea92206, written
-with longer windows before each edge, had them at 10.5 to 10.7%, because some
-nodes of the cell drift for nanoseconds after an edge. In the AOI21 stage, B ends the NMOS stack at the output
-but the PMOS stack at the rail, so its slew dependence differs between edges,
-and no width within the cell's track plan centres it. A split NMOS stack would,
-at the cost of a new layout.
+writes from the committed Liberty of commit 0b02bc8, the first with every edge
+simulated from its own operating point (see that report for the worst arc of
+each). Kit tables are interpolated at our table points. Five arcs miss the
+limit at tt and stay listed as misses in the test and in `signoff/pending`,
+each on the Liberty and in its direct run:
+
+| cell | arc | imbalance at tt | slower edge |
+| --- | --- | --- | --- |
+| `atslice_xor2_1` | A->X when B | 11.3% | rise |
+| `atslice_xor2_1` | B->X when A | 11.1% | rise |
+| `atslice_xor2_1` | A->X when !B | 10.2% | fall |
+| `atslice_fa_1` | A->CO when !B&CI | 10.3% | fall |
+| `atslice_maj3_1` | A->X when !B&C | 10.2% | fall |
+
+The Liberty of commit 4b05ed4 had the XOR2 arcs at 9.7 to 12.2% and the
+carries within 8.2%, because its second edges followed the first in the same
+transient (see Characterisation). In XOR2's AOI21 stage, B ends the NMOS stack
+at the output but the PMOS stack at the rail, so its slew dependence differs
+between edges, and no width within the cell's track plan centres it. A split
+NMOS stack would, at the cost of a new layout. The carries need their falling
+edge a little faster at small slews and loads.
 
 MAJ3's input C sits at the output end of one series pair and at the rail end
 of the other, so the B-C pairs are sized apart from the others (PMOS 1.15 um
 against 1.03 um) to bring the C arcs in line with A and B.
 
 At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
-`atslice_xor2_1` is 230 ps at tt and 346 ps at ss, against 223 ps and 332 ps
-for `sg13g2_xor2_1`. `atslice_maj3_1` is 214 ps and 331 ps. These delays were
-read off the Liberty in `lib/` at commit 4b05ed4 and the kit's Liberty at that
+`atslice_xor2_1` is 230 ps at tt and 349 ps at ss, against 223 ps and 332 ps
+for `sg13g2_xor2_1`. `atslice_maj3_1` is 220 ps and 340 ps. These delays were
+read off the Liberty in `lib/` at commit 0b02bc8 and the kit's Liberty at that
 point, with the interpolation `atslice.balance` uses.
 
 ## Full adder
@@ -244,7 +274,7 @@ counts it once.
 
 | design | area (um2) | slowest arc at 0.1 ns, 20 fF, tt / ss (ns) | worst imbalance, tt / ss |
 | --- | --- | --- | --- |
-| `atslice_fa_1` | 48.99 | 0.365 / 0.574 | 8.2% / 7.6% |
+| `atslice_fa_1` | 48.99 | 0.365 / 0.574 | 10.3% / 7.7% |
 | kit composition | 52.62 | 0.347 / 0.528 | 49.6% / 47.8% |
 
 The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
@@ -252,9 +282,9 @@ The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
 kit's own Liberty (`atslice.compose`). `tests/test_compose.py` checks that
 timing against an ngspice run of the kit's netlists at three points (within
 5%). The figures are from `reports/kit.md`, which `python3 -m atslice.compare`
-wrote from the Liberty of commit 4b05ed4. Our cell is 7% smaller, and at the
-table centre 5% slower at tt and 9% at ss. Its worst imbalance is a sixth of
-the composition's.
+wrote from the Liberty of commit 0b02bc8. Our cell is 7% smaller, and at the
+table centre 5% slower at tt and 9% at ss. Its worst imbalance is a fifth of
+the composition's at tt and a sixth at ss.
 
 ## Delay element
 
