@@ -392,6 +392,7 @@ blocks built from our cells alone.
                  # extraction, Liberty, Verilog and the routed block into build/
     make test    # build, run pytest, then signoff run signoff/atslice.toml
     make benchmark   # time characterisation against REFERENCE (default b78af23)
+    make accuracy    # every table point again at a 1 ps step limit, compared with ours
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 files after a deliberate change. Signoff's `rebuilt` check compares them on
