@@ -3,17 +3,17 @@
 .SUBCKT atslice_fa_1 A B CI S CO VDD VSS VSUB
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B VSUB:B
 * NOR2 of A and B
-MN_NA NAB A VSS VSUB sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-MN_NB NAB B VSS VSUB sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-MP_NA VDD A PA VDD sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
-MP_NB PA B NAB VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN_NA NAB A VSS VSUB sg13_lv_nmos w=0.31u l=0.13u ng=1 m=1
+MN_NB NAB B VSS VSUB sg13_lv_nmos w=0.31u l=0.13u ng=1 m=1
+MP_NA VDD A PA VDD sg13_lv_pmos w=0.87u l=0.13u ng=1 m=1
+MP_NB PA B NAB VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 * AOI21: P = !(A B + NAB) = A ^ B
 MN_XN P NAB VSS VSUB sg13_lv_nmos w=0.31u l=0.13u ng=1 m=1
-MN_XB P B NX VSUB sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
-MN_XA NX A VSS VSUB sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MN_XB P B NX VSUB sg13_lv_nmos w=0.56u l=0.13u ng=1 m=1
+MN_XA NX A VSS VSUB sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
 MP_XN P NAB PX VDD sg13_lv_pmos w=1.06u l=0.13u ng=1 m=1
 MP_XB PX B VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1 m=1
-MP_XA VDD A PX VDD sg13_lv_pmos w=1.06u l=0.13u ng=1 m=1
+MP_XA VDD A PX VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * inverses of P and CI
 MN_PB PB P VSS VSUB sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP_PB PB P VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
@@ -45,5 +45,5 @@ MP_AB2 P4 B VDD VDD sg13_lv_pmos w=1.03u l=0.13u ng=1 m=1
 MP_BC1 P5 B VDD VDD sg13_lv_pmos w=1.15u l=0.13u ng=1 m=1
 MP_BC2 COB CI P5 VDD sg13_lv_pmos w=1.15u l=0.13u ng=1 m=1
 MN_CO CO COB VSS VSUB sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
-MP_CO CO COB VDD VDD sg13_lv_pmos w=0.99u l=0.13u ng=1 m=1
+MP_CO CO COB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 .ENDS

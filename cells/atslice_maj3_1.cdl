@@ -17,5 +17,5 @@ MP_BC1 P2 B VDD VDD sg13_lv_pmos w=1.15u l=0.13u ng=1 m=1
 MP_BC2 XB C P2 VDD sg13_lv_pmos w=1.15u l=0.13u ng=1 m=1
 * output inverter
 MN_X X XB VSS VSUB sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
-MP_X X XB VDD VDD sg13_lv_pmos w=0.99u l=0.13u ng=1 m=1
+MP_X X XB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 .ENDS

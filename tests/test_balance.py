@@ -15,18 +15,7 @@ CORNERS = load_corners()
 
 # Listed misses: arcs that do not meet the limit yet. Each stays on
 # signoff/pending under plan:spec:balance until it is met.
-XOR2_TT = ("10.2% (A when !B), 11.3% (A when B) and 11.1% (B when A) at tt on the Liberty (8.8% at most at "
-           "ss): in the AOI21 stage B ends the NMOS stack at the output and the PMOS stack at the rail, and no "
-           "width choice within the cell's track plan centres the slew dependence that follows")
-CARRY_TT = ("10.2% in MAJ3 and 10.3% in the full adder's carry at tt, 0.02 ns and 5 fF, since each falling "
-            "edge is simulated from its own operating point: the fall is the slower edge")
-MISSES = {
-    ("tt", "atslice_xor2_1", "A", "X", "!B"): XOR2_TT,
-    ("tt", "atslice_xor2_1", "A", "X", "B"): XOR2_TT,
-    ("tt", "atslice_xor2_1", "B", "X", "A"): XOR2_TT,
-    ("tt", "atslice_maj3_1", "A", "X", "!B&C"): CARRY_TT,
-    ("tt", "atslice_fa_1", "A", "CO", "!B&CI"): CARRY_TT,
-}
+MISSES = {}
 
 
 def cases(direct=False):

@@ -8,9 +8,9 @@ Delays are the slowest arc at slew 0.1 ns and load 20 fF. Imbalance is the worst
 
 | design | area (um2) | corner | slowest delay (ns) | worst imbalance | worst arc |
 | --- | --- | --- | --- | --- | --- |
-| atslice_fa_1 | 48.99 | tt | 0.365 | 10.3% | A->CO when !B&CI |
+| atslice_fa_1 | 48.99 | tt | 0.369 | 7.6% | A->CO when !B&CI |
 | kit composition | 52.62 | tt | 0.347 | 49.6% | CI->S when !A&!B |
-| atslice_fa_1 | 48.99 | ss | 0.574 | 7.7% | A->CO when B&!CI |
+| atslice_fa_1 | 48.99 | ss | 0.581 | 7.6% | CI->S when !A&B |
 | kit composition | 52.62 | ss | 0.528 | 47.8% | CI->S when !A&!B |
 
 ## Delay element
