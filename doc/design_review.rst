@@ -187,9 +187,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        state that sensitises the input, over the stated slews and loads at
        both corners.
      - The balance invariant run by side state.
-     - Done for XOR2 and MAJ3, whose every sensitising side state has its own
-       timing group and full table. Three XOR2 arcs miss the limit at tt
-       (10.5 to 10.7%) and are listed in ``signoff/pending``.
+     - Done for XOR2, MAJ3 and the full adder, whose every sensitising side
+       state has its own timing group and full table. Since commit 6614bae
+       every arc is within the limit at tt and ss (8.5% at most), on the
+       Liberty and in its direct run.
    * - S3
      - An ion that reaches FA's S drain and TSDLY's output drain in row 0
        sets DP and DN wrong together. Pairs are listed per cell, and neither

@@ -111,8 +111,10 @@ up to 4.5% fast, against its limit of 5% (the full adder's CI->CO when !A&B at
 tt, 0.05 ns and 5 fF: 144.4 ps in the table, 151.2 ps in its ngspice run). The
 Liberty of commit 0b02bc8 gives 151.1 ps there and 74.8 ps for the XOR2 point
 above. In signoff's run on the build of that commit, each of the 232 delays and
-slews that its arcs check simulates lies within 0.5% of its table. The slower second edges put the full adder's carry and MAJ3 at 10.3%
-and 10.2% of imbalance at tt (see Balance).
+slews that its arcs check simulates lies within 0.5% of its table. With the
+widths of that commit, the slower second edges put the full adder's carry and
+MAJ3 at 10.3% and 10.2% of imbalance at tt, until the widths of commit
+6614bae (see Balance).
 
 With the kit's PSP models, which are OSDI modules, ngspice keeps its step at
 the step limit through an edge unless a breakpoint asks for less (a full adder
@@ -210,43 +212,70 @@ agree with the direct run within 1%.
 
 | cell | worst at tt | worst at ss | kit cell beside it | its worst at tt | at ss |
 | --- | --- | --- | --- | --- | --- |
-| `atslice_xor2_1` | 11.3% | 8.8% | `sg13g2_xor2_1` | 49.6% | 47.8% |
-| `atslice_maj3_1` | 10.2% | 7.7% | `sg13g2_a21o_1` | 44.0% | 45.5% |
-| `atslice_fa_1` | 10.3% | 7.7% | kit composition (see Full adder) | 49.6% | 47.8% |
+| `atslice_xor2_1` | 8.5% | 8.5% | `sg13g2_xor2_1` | 49.6% | 47.8% |
+| `atslice_maj3_1` | 7.7% | 6.2% | `sg13g2_a21o_1` | 44.0% | 45.5% |
+| `atslice_fa_1` | 7.6% | 7.6% | kit composition (see Full adder) | 49.6% | 47.8% |
 | `atslice_tsdly_1` | 1.6% | 2.8% | `sg13g2_inv_1`, for scale | 18.2% | 13.9% |
 
 The figures are from `reports/balance.md`, which `python3 -m atslice.balance`
-writes from the committed Liberty of commit 0b02bc8, the first with every edge
-simulated from its own operating point (see that report for the worst arc of
-each). Kit tables are interpolated at our table points. Five arcs miss the
-limit at tt and stay listed as misses in the test and in `signoff/pending`,
-each on the Liberty and in its direct run:
+writes from the committed Liberty of commit 6614bae (see that report for the
+worst arc of each). Kit tables are interpolated at our table points. Every arc
+of our cells is within the limit, on the Liberty and in its direct run.
 
-| cell | arc | imbalance at tt | slower edge |
+The widths of XOR2, of MAJ3's output inverter and of the full adder's XOR
+and carry inverter come from a search on the extracted layout. Each candidate
+set of widths was drawn, extracted and characterised at tt and ss, and scored
+by its worst imbalance over the box. A first pass changed one width at a time
+to find each width's effect on the lowest and highest imbalance of every arc,
+and a search over that linear model proposed the next set, which was then
+simulated. The XOR2 widths below came from the second round. In XOR2 the
+arcs through the NOR2 (A when !B, B when !A) swing from the fall being slower
+at fast inputs and small loads to the rise being slower at slow inputs and
+large loads, by about 17 points at tt, so their imbalance can't be brought
+much under 8.5%. The NOR2's NMOS are at 0.31 um, and at 0.28 um their drain
+contact no longer fits.
+
+| device | role | before (um) | after (um) |
 | --- | --- | --- | --- |
-| `atslice_xor2_1` | A->X when B | 11.3% | rise |
-| `atslice_xor2_1` | B->X when A | 11.1% | rise |
-| `atslice_xor2_1` | A->X when !B | 10.2% | fall |
-| `atslice_fa_1` | A->CO when !B&CI | 10.3% | fall |
-| `atslice_maj3_1` | A->X when !B&C | 10.2% | fall |
+| MN_NA, MN_NB | NOR2 pull-down | 0.33 | 0.31 |
+| MP_NA | NOR2 PMOS at the rail (A) | 1.05 | 0.87 |
+| MP_NB | NOR2 PMOS at the output (B) | 1.00 | 1.20 |
+| MN_XA | AOI21 NMOS at the rail (A) | 0.60 | 0.55 |
+| MN_XB | AOI21 NMOS at the output (B) | 0.55 | 0.56 |
+| MP_XA | AOI21 PMOS (A) | 1.06 | 1.12 |
+| MP_X (MAJ3), MP_CO (full adder) | carry inverter PMOS | 0.99 | 0.90 |
 
-The Liberty of commit 4b05ed4 had the XOR2 arcs at 9.7 to 12.2% and the
-carries within 8.2%, because its second edges followed the first in the same
-transient (see Characterisation). In XOR2's AOI21 stage, B ends the NMOS stack
-at the output but the PMOS stack at the rail, so its slew dependence differs
-between edges, and no width within the cell's track plan centres it. A split
-NMOS stack would, at the cost of a new layout. The carries need their falling
-edge a little faster at small slews and loads.
+| XOR2 arc | tt before | tt after | ss before | ss after |
+| --- | --- | --- | --- | --- |
+| A->X when !B | 10.2% | 8.5% | 8.8% | 8.3% |
+| A->X when B | 11.3% | 5.5% | 5.4% | 4.3% |
+| B->X when !A | 7.6% | 7.4% | 8.1% | 8.5% |
+| B->X when A | 11.1% | 8.4% | 5.2% | 3.6% |
+
+Before is the Liberty of commit 0b02bc8. The split NMOS stack that the README
+proposed before (A-B in parallel with B-A in the AOI21) was not drawn. It
+would put A and B at both ends of the NMOS stack, which evens out the two
+direct arcs (A when B, B when A), but those are now the better ones, and it
+leaves the NOR2 arcs that set the worst figure as they are. It also adds two
+devices to a cell that is full at 8 sites. The widths keep the cell at 8 sites
+(14.52 um2). A wider MAJ3 output NMOS (0.60 um) balanced MAJ3 as well as the
+narrower PMOS, but it broke the kit's Gat.d and Cnt.e rules in the layout.
+
+The full adder's XOR part is the XOR2 circuit, and it takes the same widths.
+It drives only the cell's own AOI22 and inverter, so the XOR2's worst points
+at 40 fF do not occur there, but with the XOR2 widths its worst S arc from A
+or B falls from 5.8% to 4.7% at tt, and one XOR sizing serves both cells.
 
 MAJ3's input C sits at the output end of one series pair and at the rail end
 of the other, so the B-C pairs are sized apart from the others (PMOS 1.15 um
 against 1.03 um) to bring the C arcs in line with A and B.
 
 At the table centre (slew 0.1 ns, load 20 fF) the slowest arc of
-`atslice_xor2_1` is 230 ps at tt and 349 ps at ss, against 223 ps and 332 ps
-for `sg13g2_xor2_1`. `atslice_maj3_1` is 220 ps and 340 ps. These delays were
-read off the Liberty in `lib/` at commit 0b02bc8 and the kit's Liberty at that
-point, with the interpolation `atslice.balance` uses.
+`atslice_xor2_1` is 233 ps at tt and 356 ps at ss, against 223 ps and 332 ps
+for `sg13g2_xor2_1`, and it was 230 and 349 ps with the widths before.
+`atslice_maj3_1` is 219 ps and 338 ps. These delays were read off the Liberty
+in `lib/` at commit 6614bae and the kit's Liberty at that point, with the
+interpolation `atslice.balance` uses.
 
 ## Full adder
 
@@ -274,7 +303,7 @@ counts it once.
 
 | design | area (um2) | slowest arc at 0.1 ns, 20 fF, tt / ss (ns) | worst imbalance, tt / ss |
 | --- | --- | --- | --- |
-| `atslice_fa_1` | 48.99 | 0.365 / 0.574 | 10.3% / 7.7% |
+| `atslice_fa_1` | 48.99 | 0.369 / 0.581 | 7.6% / 7.6% |
 | kit composition | 52.62 | 0.347 / 0.528 | 49.6% / 47.8% |
 
 The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
@@ -282,9 +311,9 @@ The kit composition is two `sg13g2_xor2_1` for S and `sg13g2_nand2_1`,
 kit's own Liberty (`atslice.compose`). `tests/test_compose.py` checks that
 timing against an ngspice run of the kit's netlists at three points (within
 5%). The figures are from `reports/kit.md`, which `python3 -m atslice.compare`
-wrote from the Liberty of commit 0b02bc8. Our cell is 7% smaller, and at the
-table centre 5% slower at tt and 9% at ss. Its worst imbalance is a fifth of
-the composition's at tt and a sixth at ss.
+wrote from the Liberty of commit 6614bae. Our cell is 7% smaller, and at
+the table centre 6% slower at tt and 10% at ss. Its worst imbalance is about
+a sixth of the composition's.
 
 ## Delay element
 
