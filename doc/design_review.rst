@@ -73,7 +73,12 @@ yet, it is written into that part's row of ``signoff/pending``.
        347 s on all 8 cores (characterisation 35 s, the block 72 s, pytest
        91 s, signoff 140 s) and 632 s under ``taskset -c 0,1``
        (characterisation 138 s, the block 80 s, pytest 84 s, signoff 321 s,
-       of which the spec benches ran 309 s). Strikes, setup and hold
+       of which the spec benches ran 309 s). On a clean clone of commit
+       0874183, with every edge characterised from its own operating point
+       and XOR2, MAJ3 and the full adder resized, ``.ci/run`` took 345 s on
+       all 8 cores (characterisation 29 s, the block 77 s, pytest 99 s,
+       signoff 130 s) and 580 s under ``taskset -c 0,1`` (characterisation
+       105 s, the block 80 s, pytest 84 s, signoff 300 s). Strikes, setup and hold
        searches and the other faults are not written yet, so the whole
        budget is not yet tested.
    * - R2

@@ -138,11 +138,12 @@ beyond their bounds, all of them energies at 0.02 ns and 5 fF (the full
 adder's CI->S when !A&!B at tt and at ss, XOR2's A->X when B and B->X when A
 at ss), the worst 0.06 fJ off, 1.4 times its bound. Every delay and slew was
 within its bound, the worst at 0.87 of it (the delay element's rise at tt).
-These four stay listed in `signoff/pending`. `tests/test_characterise.py` runs the
-same comparison at three points (0.02 ns and 5 fF, 0.1 ns and 10 fF, 0.6 ns and
-40 fF) of XOR2's A->X when !B and when B at tt, and checks that the delays and
-slews of the same points move by no more than that when the windows are four
-times as long.
+On commit 6614bae, with the resized XOR2, MAJ3 and full adder, it found the
+same four. They stay listed in `signoff/pending`. `tests/test_characterise.py`
+runs the same comparison at three points (0.02 ns and 5 fF, 0.1 ns and 10 fF,
+0.6 ns and 40 fF) of XOR2's A->X when !B and when B at tt, and checks that the
+delays and slews of the same points move by no more than that when the
+windows are four times as long.
 
 The probe of every cell and corner runs first on one worker pool (one worker
 per core by default). As each probe ends, the cell's stimuli are cut into jobs
@@ -435,7 +436,7 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 4e29c89, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec; not applicable: lock, goals`.
+On a clean clone at commit 0874183, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec; not applicable: lock, goals`.
 Every open item is the flip-flop's, which is listed with no layout yet so that
 signoff judges its benches on the schematic (see Flip-flop), and each is on
 `signoff/pending`. At commit 8316dbf, before the flip-flop was listed, the

@@ -150,7 +150,7 @@ in `doc/design_review.rst` ("A change that was reviewed and not taken").
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 4e29c89, on all 8
+These come from `.ci/run` on a clean clone of commit 0874183, on all 8
 cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`,
 the flow's logs and `build/signoff/atslice/report.json` of that run).
 
@@ -158,22 +158,24 @@ the flow's logs and `build/signoff/atslice/report.json` of that run).
 | --- | --- |
 | our cells | 62: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 1 `atslice_tsdly_1`, 45 `atslice_tap_1` |
 | kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
-| fill cells | 433 (`sg13g2_fill_1` and `_2`) |
+| fill cells | 431 (`sg13g2_fill_1` and `_2`) |
 | core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
 | utilisation | 58.8% (cells other than fill, by LEF size, over the core) |
 | taps | 45: 5 in each end row, 3 in each even inner row, 2 in each odd inner row |
 | worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at `atslice_tsdly_1`), against 7.5 um |
-| worst setup slack, ss | 1.274 ns |
-| worst hold slack, ss | 0.523 ns |
-| worst setup slack, tt | 2.702 ns |
-| worst hold slack, tt | 0.329 ns |
+| worst setup slack, ss | 1.164 ns |
+| worst hold slack, ss | 0.532 ns |
+| worst setup slack, tt | 2.633 ns |
+| worst hold slack, tt | 0.335 ns |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 64 s (its `make block` stage took 72 s) |
+| flow, all 8 cores | 69 s (its `make block` stage took 77 s) |
 | signoff `routed` | LVS 1312 devices match, and KLayout DRC finds no violation. Its one open item is `atslice_tsdff_1`, which has no layout yet and is on `signoff/pending` |
 
-The clean-clone run of commit 8316dbf, with the Liberty of the earlier
-characteriser, had the same cells and taps, 1.228 ns of setup slack at ss and
-`routed` passing whole.
+The clean-clone run of commit 4e29c89, before each edge was characterised
+from its own operating point and before XOR2, MAJ3 and the full adder were
+resized, had the same cells and taps and 1.274 ns of setup slack at ss. That
+of commit 8316dbf, with the Liberty of the earlier characteriser, had
+1.228 ns and `routed` passing whole.
 
 Before the stagger, the block of commit b78af23 held 80 taps, a column every
 31 sites in every row, and no delay element. We ran that commit's flow on
@@ -185,8 +187,8 @@ by 0.13 um, still inside 7.5 um.
 The worst ss register path runs from the carry-in register through the carry
 out of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2,
 then through `atslice_tsdly_1` to bit 7's register. Each full adder's carry
-takes 0.27 to 0.29 ns and each MAJ3 0.29 ns, at 10 to 13 fF, and the delay
-element adds 1.020 ns. `tests/test_block.py` sums that path again, stage by stage, from
+takes 0.28 to 0.32 ns and each MAJ3 0.30 to 0.31 ns, at 10 to 15 fF, and the
+delay element adds 1.019 ns (run of commit 0874183). `tests/test_block.py` sums that path again, stage by stage, from
 the Liberty tables. It takes each stage's input slew and load from the
 report, interpolates bilinearly and extrapolates linearly, as OpenSTA does,
 and must agree within 0.3%. On the run of commit b3cc817, with MAJ3 and XOR2
