@@ -437,6 +437,7 @@ def test_agreement_names_the_worst_of_unequal_misses_in_either_order(order):
     changed(result(), 0, "cell_rise", [[0.1]]),
     changed(result(), 0, "cell_rise", [[0.1, "x"]]),
     changed(result(), 0, "capacitance", {"rise": 0.005}),
+    changed(result(), 0, "when", "!B"),
 ])
 def test_agreement_with_other_cells_tables_or_values_fails(ours):
     from atslice.characterise.benchmark import BenchmarkError, agreement

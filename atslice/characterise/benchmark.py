@@ -162,6 +162,8 @@ def agreement(reference, ours):
             vdd, loads = old["vdd"], old["loads"]
             pairs = list(zip(old["arcs"], new["arcs"], strict=True))
             for before, after in pairs:
+                if any(before[key] != after[key] for key in ("input", "output", "when")):
+                    raise BenchmarkError(f"{name}: the two results list other arcs")
                 label = f"{name} {before['input']}->{before['output']}"
                 label += f" when {before['when']}" if before["when"] else ""
                 for kind in TIME_TABLES + ENERGY_TABLES:
