@@ -204,6 +204,16 @@ TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_POINTS = [(0, 0), (2, 1), (4, 4)]
 
 
+def times_agree(ours, wanted_tables, chosen):
+    """Every delay and slew of the reference points within 0.5 ps or 0.5%."""
+    for index, _ in chosen:
+        for i, j in REFERENCE_POINTS:
+            for name in TIMES:
+                found, wanted = ours[index][name][i][j], wanted_tables[index][name][i][j]
+                assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), \
+                    f"arc {index} {name} at {i},{j}: {found} against {wanted}"
+
+
 def test_step_control_against_one_picosecond(xor2, tmp_path):
     # The reference takes a 1 ps step limit in the same windows. Energy is held to
     # 0.5% of the table's value plus the load's C VDD^2, because the table keeps
@@ -215,12 +225,9 @@ def test_step_control_against_one_picosecond(xor2, tmp_path):
     reference = measure_arcs(bench, chosen, estimates, tmp_path / "reference", points=REFERENCE_POINTS,
                              step=0.001)[0]
     vdd = bench.corner.vdd
+    times_agree(ours, reference, chosen)
     for index, _ in chosen:
         for i, j in REFERENCE_POINTS:
-            for name in TIMES:
-                found, wanted = ours[index][name][i][j], reference[index][name][i][j]
-                assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), \
-                    f"arc {index} {name} at {i},{j}: {found} against {wanted}"
             for edge in ("rise", "fall"):
                 found, wanted = ours[index][f"{edge}_energy"][i][j], reference[index][f"{edge}_energy"][i][j]
                 scale = abs(wanted) + LOADS_PF[j] * vdd * vdd
@@ -237,12 +244,7 @@ def test_delays_do_not_depend_on_the_window(xor2, tmp_path):
     bench, chosen, estimates = xor2
     ours = measure_arcs(bench, chosen, estimates, tmp_path / "ours", points=REFERENCE_POINTS)[0]
     longer = measure_arcs(bench, chosen, estimates, tmp_path / "longer", points=REFERENCE_POINTS, stretch=4.0)[0]
-    for index, _ in chosen:
-        for i, j in REFERENCE_POINTS:
-            for name in TIMES:
-                found, wanted = ours[index][name][i][j], longer[index][name][i][j]
-                assert abs(found - wanted) <= max(0.0005, 0.005 * wanted), \
-                    f"arc {index} {name} at {i},{j}: {found} against {wanted}"
+    times_agree(ours, longer, chosen)
 
 
 def settling_times(bench, arc, estimate, tmp_path):
