@@ -85,6 +85,31 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
         run(DIVIDER.format(extra=""), tmp_path / "run", ["half"])
 
 
+RAMP_INTO_CAPACITOR = """* characteriser's ramp into 10 fF
+va a 0 pwl(0 0 1 0)
+c1 a 0 10f
+.control
+save va#branch
+{control}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("number,sign", [(1, -1), (2, 1)])
+def test_integral_holds_the_charge_of_a_fast_ramp(tmp_path, number, sign):
+    # The source supplies C dV on the rise and takes it back on the fall: 10.8 fC.
+    # meas integ read 10.56 fC here, because the window starts on the ramp's corner.
+    from atslice.characterise.arcs import integral, ramp_ns, timing, tran_line, wave
+    times = timing(0.02, (0.3, 0.3), 0.0073)[number - 1]
+    low, high = (0, 1.08) if number == 1 else (1.08, 0)
+    control = [f"alter @va[pwl] = [ {wave(times, low, high)} ]", tran_line(times.step, times.stop),
+               *integral("charge", "va#branch", times.start, times.end)]
+    assert times.end > times.start + ramp_ns(0.02)
+    values = run(RAMP_INTO_CAPACITOR.format(control="\n".join(control)), tmp_path / "run", ["charge"])
+    assert values["charge"] * 1e15 == pytest.approx(sign * 10 * 1.08, rel=1e-4)
+
+
 def test_full_adder_outputs_that_move_together():
     from atslice.characterise.arcs import switching
     from atslice.logic import FUNCTIONS, arcs

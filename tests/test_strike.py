@@ -55,7 +55,7 @@ def test_source_integrates_to_the_charge():
         "* strike source alone", header(corner).rstrip(), "rnode node 0 1", line, ".control",
         "tran 0.1p 11n", "meas tran charge integ v(node) from=9n to=11n", ".endc", ".end", ""])
     charge = run(deck, RUNS / "source", ["charge"])["charge"]
-    assert -charge == pytest.approx(100e-15, rel=0.01)
+    assert -charge * 1e15 == pytest.approx(100, rel=0.01)
 
 
 # --- reading an upset ---

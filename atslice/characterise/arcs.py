@@ -208,6 +208,21 @@ def check_settled(bench, arc, tag, values, where):
                                       f"{output} has not settled inside the window after the input's {edge}")
 
 
+def integral(name, vector, begin, finish):
+    """Control lines that print the integral of a saved vector from begin to finish (ns) as name.
+
+    ngspice's meas integ loses part of the interval that holds its from time. Our
+    windows start on the ramp's first corner, where the supply current jumps, so it
+    read XOR2's charge at ss, 0.02 ns and 5 fF 10% low at the point's step and 1.2%
+    low at 1 ps. integ() sums trapezoids over the saved points and is read at both
+    ends, which keeps the charge at any step.
+    """
+    return [f"let {name}_sum = integ({vector})",
+            f"meas tran {name}_from find {name}_sum at={begin:.6g}n",
+            f"meas tran {name}_to find {name}_sum at={finish:.6g}n",
+            f"let {name} = {name}_to - {name}_from", f"print {name}"]
+
+
 def transient(bench, group, tag, load, pair):
     """One stimulus at one point: for both edges, the delay and slew of each arc's output,
     the supply and input charge, and every output's level when the window ends."""
@@ -229,8 +244,8 @@ def transient(bench, group, tag, load, pair):
                 f"targ v({out}) val={end:g} {after} {out_edge}=1",
             ]
             names += [f"{tag}_d{number}{out}", f"{tag}_s{number}{out}"]
-        lines += [f"meas tran {tag}_q{number} integ i(vvdd) from={begin:.6g}n to={finish:.6g}n",
-                  f"meas tran {tag}_c{number} integ i(v{pin}) from={begin:.6g}n to={finish:.6g}n"]
+        lines += integral(f"{tag}_q{number}", "vvdd#branch", begin, finish)
+        lines += integral(f"{tag}_c{number}", f"v{pin}#branch", begin, finish)
         names += [f"{tag}_q{number}", f"{tag}_c{number}"]
         for output in bench.outputs:
             lines.append(f"meas tran {tag}_v{number}{output.lower()} find v({output.lower()}) at={finish:.6g}n")
@@ -336,10 +351,7 @@ def table_control(bench, cell_arcs, estimates, points=None, step=None, stretch=1
         for i, j in chosen:
             slew, load = SLEWS_NS[i], LOADS_PF[j]
             windows = tuple(stretch * window for window in estimate.windows(slew, load))
-            # Pin capacitance integrates the input current over the ramp, which the
-            # output's slew says nothing about, so its point takes the shortest limit.
-            limit = estimate.step(slew, load) if (i, j) != CAPACITANCE_POINT else STEP_MIN_NS
-            pair = timing(slew, windows, step or limit)
+            pair = timing(slew, windows, step or estimate.step(slew, load))
             tag = f"a{number}_{i}_{j}"
             lines, names = transient(bench, group, tag, load, pair)
             control += lines

@@ -76,7 +76,14 @@ Internal energy is the supply charge of each edge's window times the supply,
 less the leakage of the DC operating points before and after the edge, less
 the CV2 of every loaded output that rises. Samples of the transient current at
 the ends of the window would catch ngspice's ringing and the slow tails of
-internal nodes instead. A rising output that ends its window short of the
+internal nodes instead. The charge is the trapezoid sum of the supply current
+over the saved time points (ngspice's `integ()`, read at both ends of the
+window), the same rule by which the simulator charges its capacitors. We don't
+use `meas integ`, because it loses part of the interval that holds its `from`
+time, and each window starts on the ramp's first corner, where the supply
+current jumps. For the characteriser's 0.02 ns ramp into 10 fF at 1.08 V, it
+gives 10.56 fC in place of 10.8 fC (`tests/test_characterise.py`), and it read
+XOR2's supply charge at ss, 0.02 ns and 5 fF 10% low. A rising output that ends its window short of the
 supply still owes its load that charge, and it is added. Where two outputs
 switch together, each of the two arcs carries half. Pin capacitance is the
 input charge over the swing at 0.1 ns and 10 fF, and leakage comes from an
@@ -123,10 +130,7 @@ must be chosen. Each point's limit is 1/14 of its estimated output slew,
 between 5 and 25 ps, and never above 3/14 of the stimulus's fastest probed
 output slew, because the stages inside a cell (the 24 inverters of the delay
 element, for instance) switch about that fast whatever the load. Each input
-ramp is drawn as two straight pieces, so its middle is a breakpoint too. The
-point of the pin capacitance (0.1 ns, 10 fF) takes the 5 ps limit, because the
-input current is integrated over the ramp, which the output slew says nothing
-about.
+ramp is drawn as two straight pieces, so its middle is a breakpoint too.
 
 `make accuracy` simulates every table point again with a 1 ps limit in the
 same windows (`python3 -m atslice.characterise --step-ps 1`) and compares the
