@@ -417,7 +417,7 @@ def result(delay=0.1, energy=0.002, capacitance=0.005, arcs=1):
     """A one-cell result whose tables are 1 by 2 (loads 5 and 40 fF) and hold one value each."""
     tables = {name: [[delay, delay]] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     tables.update({name: [[energy, energy]] for name in ("rise_energy", "fall_energy")})
-    arc = {"input": "A", "output": "X", "when": "B", **tables,
+    arc = {"input": "A", "output": "X", "when": "B", "sense": "negative_unate", **tables,
            "capacitance": {"rise": capacitance, "fall": capacitance}}
     return {"cell.tt.json": {"vdd": 1.2, "loads": [0.005, 0.04], "arcs": [dict(arc) for _ in range(arcs)]}}
 
@@ -435,6 +435,14 @@ def test_agreement_holds_delays_to_half_a_picosecond_or_half_a_percent(found, be
     reference = result(delay=wanted)
     ours = changed(reference, 0, "cell_rise", [[found, wanted]])
     assert agreement(reference, ours)[0] == beyond
+
+
+@pytest.mark.parametrize("found,beyond", [(0.1009, 0), (0.1011, 1), (0.0991, 0), (0.0989, 1)])
+def test_agreement_at_one_percent(found, beyond):
+    from atslice.characterise.benchmark import agreement
+    reference = result(delay=0.1)
+    ours = changed(reference, 0, "fall_transition", [[0.1, found]])
+    assert agreement(reference, ours, share=0.01)[0] == beyond
 
 
 @pytest.mark.parametrize("shift,beyond", [(0.99, 0), (1.01, 1)])
@@ -455,8 +463,34 @@ def test_agreement_names_the_worst_of_unequal_misses_in_either_order(order):
     ours = changed(ours, order[1], "cell_fall", [[0.1, 0.102]])
     beyond, _, worst = agreement(reference, ours)
     assert beyond == 2
-    share, where = worst["cell_fall"]
-    assert share == pytest.approx(6.0) and where.endswith("cell_fall [0][0]")
+    share, where, missed = worst["cell_fall after the input's rise"]
+    assert share == pytest.approx(6.0) and where.endswith("cell_fall [0][0]") and missed == 2
+
+
+def test_agreement_tells_the_edges_apart():
+    from atslice.characterise.benchmark import agreement
+    reference = result()
+    ours = changed(reference, 0, "cell_fall", [[0.103, 0.1]])
+    ours = changed(ours, 0, "rise_transition", [[0.1, 0.1004]])
+    worst = agreement(reference, ours)[2]
+    assert worst["cell_fall after the input's rise"][2] == 1
+    assert worst["rise_transition after the input's fall"][0] == pytest.approx(0.8)
+    assert worst["rise_transition after the input's fall"][2] == 0
+
+
+@pytest.mark.parametrize("sense,kind,edge", [("positive_unate", "cell_rise", "rise"),
+                                             ("positive_unate", "fall_energy", "fall"),
+                                             ("negative_unate", "rise_transition", "fall"),
+                                             ("negative_unate", "cell_fall", "rise")])
+def test_input_edge_follows_the_sense(sense, kind, edge):
+    from atslice.characterise.benchmark import input_edge
+    assert input_edge(sense, kind) == edge
+
+
+def test_input_edge_of_a_non_unate_arc_fails():
+    from atslice.characterise.benchmark import BenchmarkError, input_edge
+    with pytest.raises(BenchmarkError, match="not unate"):
+        input_edge("non_unate", "cell_rise")
 
 
 @pytest.mark.parametrize("ours", [
@@ -465,6 +499,7 @@ def test_agreement_names_the_worst_of_unequal_misses_in_either_order(order):
     changed(result(), 0, "cell_rise", [[0.1, "x"]]),
     changed(result(), 0, "capacitance", {"rise": 0.005}),
     changed(result(), 0, "when", "!B"),
+    changed(result(), 0, "sense", "positive_unate"),
 ])
 def test_agreement_with_other_cells_tables_or_values_fails(ours):
     from atslice.characterise.benchmark import BenchmarkError, agreement
@@ -478,4 +513,14 @@ def test_agreement_without_results_or_with_a_garbled_one_fails(tmp_path):
         load_results(tmp_path)
     (tmp_path / "cell.tt.json").write_text('{"vdd": 1.2,')
     with pytest.raises(BenchmarkError, match="not readable"):
+        load_results(tmp_path)
+
+
+def test_results_are_found_in_job_folders_once(tmp_path):
+    from atslice.characterise.benchmark import BenchmarkError, load_results
+    (tmp_path / "cell.tt").mkdir()
+    (tmp_path / "cell.tt" / "cell.tt.json").write_text(json.dumps(result()["cell.tt.json"]))
+    assert list(load_results(tmp_path)) == ["cell.tt.json"]
+    (tmp_path / "cell.tt.json").write_text(json.dumps(result()["cell.tt.json"]))
+    with pytest.raises(BenchmarkError, match="two results named cell.tt.json"):
         load_results(tmp_path)

@@ -124,12 +124,15 @@ ENERGY_TABLES = ("rise_energy", "fall_energy")
 
 
 def load_results(folder):
-    """{file name: result} of every characterisation result in a folder."""
-    paths = sorted(Path(folder).glob("*.json"))
+    """{file name: result} of every characterisation result in a folder and those below it,
+    such as the job folders of a benchmark."""
+    paths = sorted(Path(folder).rglob("*.json"))
     if not paths:
         raise BenchmarkError(f"{folder}: no characterisation results")
     found = {}
     for path in paths:
+        if path.name in found:
+            raise BenchmarkError(f"{folder}: two results named {path.name}")
         try:
             found[path.name] = json.loads(path.read_text())
         except json.JSONDecodeError as error:
@@ -137,24 +140,35 @@ def load_results(folder):
     return found
 
 
-def agreement(reference, ours):
-    """(figures beyond the bounds, figures compared, {kind: (share of its bound, where)} of the worst).
+def input_edge(sense, kind):
+    """The input's edge that a table's output edge follows."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise BenchmarkError(f"sense {sense!r} is not unate")
+    return "rise" if ("rise" in kind) == (sense == "positive_unate") else "fall"
 
-    A share above 1 is beyond. Results that hold other cells, arcs or table shapes are an error.
+
+def agreement(reference, ours, share=AGREE_SHARE):
+    """(figures beyond the bounds, figures compared, {kind: (share of its bound, where, beyond)}).
+
+    The bounds are share of each figure, as above. A share of its bound above 1 is beyond.
+    Tables are told apart by the input edge they follow (cell_fall after the input's rise,
+    say), and each keeps its worst figure and its count beyond. Results that hold other
+    cells, arcs or table shapes are an error.
     """
     if set(reference) != set(ours):
         raise BenchmarkError("the two runs hold other cells or corners")
-    beyond, count, worst = 0, 0, {}
+    beyond, count, worst, missed = 0, 0, {}, {}
 
     def judge(kind, found, wanted, bound, where):
         nonlocal beyond, count
         if not all(isinstance(value, (int, float)) for value in (found, wanted)):
             raise BenchmarkError(f"{where}: {kind} is not a number")
-        share = abs(found - wanted) / bound
+        part = abs(found - wanted) / bound
         count += 1
-        beyond += share > 1
-        if kind not in worst or share > worst[kind][0]:
-            worst[kind] = (share, where)
+        beyond += part > 1
+        missed[kind] = missed.get(kind, 0) + (part > 1)
+        if kind not in worst or part > worst[kind][0]:
+            worst[kind] = (part, where)
 
     for name in sorted(reference):
         old, new = reference[name], ours[name]
@@ -162,25 +176,26 @@ def agreement(reference, ours):
             vdd, loads = old["vdd"], old["loads"]
             pairs = list(zip(old["arcs"], new["arcs"], strict=True))
             for before, after in pairs:
-                if any(before[key] != after[key] for key in ("input", "output", "when")):
+                if any(before[key] != after[key] for key in ("input", "output", "when", "sense")):
                     raise BenchmarkError(f"{name}: the two results list other arcs")
                 label = f"{name} {before['input']}->{before['output']}"
                 label += f" when {before['when']}" if before["when"] else ""
                 for kind in TIME_TABLES + ENERGY_TABLES:
+                    table = f"{kind} after the input's {input_edge(before['sense'], kind)}"
                     for i, (line, other) in enumerate(zip(before[kind], after[kind], strict=True)):
                         for j, (wanted, found) in enumerate(zip(line, other, strict=True)):
                             if kind in TIME_TABLES:
-                                bound = max(AGREE_NS, AGREE_SHARE * abs(wanted))
+                                bound = max(AGREE_NS, share * abs(wanted))
                             else:
-                                bound = AGREE_SHARE * (abs(wanted) + loads[j] * vdd * vdd)
-                            judge(kind, found, wanted, bound, f"{label} {kind} [{i}][{j}]")
+                                bound = share * (abs(wanted) + loads[j] * vdd * vdd)
+                            judge(table, found, wanted, bound, f"{label} {kind} [{i}][{j}]")
                 for edge in ("rise", "fall"):
                     wanted = before["capacitance"][edge]
-                    judge("capacitance", after["capacitance"][edge], wanted, AGREE_SHARE * abs(wanted),
+                    judge("capacitance", after["capacitance"][edge], wanted, share * abs(wanted),
                           f"{label} capacitance {edge}")
         except (KeyError, TypeError, ValueError) as error:
             raise BenchmarkError(f"{name}: the two results do not match: {error!r}") from error
-    return beyond, count, worst
+    return beyond, count, {kind: (*found, missed[kind]) for kind, found in worst.items()}
 
 
 def main(argv=None):
@@ -191,12 +206,16 @@ def main(argv=None):
     parser.add_argument("--stages", type=int, nargs="*", default=[2, 8], help="worker counts of the whole stage")
     parser.add_argument("--agreement", nargs=2, metavar=("REFERENCE_RESULTS", "RESULTS"),
                         help="compare two result folders and time nothing")
+    parser.add_argument("--share", type=float, default=AGREE_SHARE,
+                        help="share of each figure that the comparison allows (default 0.005)")
     args = parser.parse_args(argv)
 
     if args.agreement:
-        beyond, count, worst = agreement(*(load_results(folder) for folder in args.agreement))
-        for kind, (share, where) in sorted(worst.items()):
-            print(f"{kind}: worst {share:.2f} of its bound, {where}")
+        if not 0 < args.share < 1:
+            parser.error("--share must lie between 0 and 1")
+        beyond, count, worst = agreement(*(load_results(folder) for folder in args.agreement), args.share)
+        for kind, (part, where, missed) in sorted(worst.items()):
+            print(f"{kind}: {missed} beyond, worst {part:.2f} of its bound, {where}")
         print(f"{beyond} of {count} figures beyond their bounds")
         sys.exit(1 if beyond else 0)
 

@@ -137,13 +137,12 @@ same windows (`python3 -m atslice.characterise --step-ps 1`) and compares the
 two results. Each delay and slew must agree within 0.5 ps or 0.5%, each pin
 capacitance within 0.5%, and each energy within 0.5% of its value plus the
 load's C VDD^2, because the table keeps what is left after the load's CV2,
-which can be near zero. On commit 0b02bc8 it found 4 of the 8816 figures
-beyond their bounds, all of them energies at 0.02 ns and 5 fF (the full
-adder's CI->S when !A&!B at tt and at ss, XOR2's A->X when B and B->X when A
-at ss), the worst 0.06 fJ off, 1.4 times its bound. Every delay and slew was
-within its bound, the worst at 0.87 of it (the delay element's rise at tt).
-On commit 6614bae, with the resized XOR2, MAJ3 and full adder, it found the
-same four. They stay listed in `signoff/pending`. `tests/test_characterise.py`
+which can be near zero. On commit 7e4e8c2 all 8816 figures were within their
+bounds. The worst delay was at 0.87 of its bound (the delay element's rise at
+tt), the worst slew at 0.62, the worst energy at 0.25 and the worst pin
+capacitance at 0.23. On commits 0b02bc8 and 6614bae, which took the charge
+with `meas integ`, 4 of the figures were beyond, all of them energies at 0.02 ns and 5 fF,
+the worst 0.06 fJ off and 1.4 times its bound. `tests/test_characterise.py`
 runs the same comparison at three points (0.02 ns and 5 fF, 0.1 ns and 10 fF,
 0.6 ns and 40 fF) of XOR2's A->X when !B and when B at tt, and checks that the
 delays and slews of the same points move by no more than that when the
@@ -204,6 +203,30 @@ without them, only energies at 0.02 ns and 5 fF were beyond their bounds
 (five without, six with). The second
 operating point of each table point costs about 14 ms of CPU time for the
 full adder (109 operating points of its deck, timed alone).
+
+On commit 7e4e8c2, which changed how charge is integrated (above) and not the
+transients, two runs gave 0.345 (205.1 against 594.9 CPU s, one job at a time)
+and 0.299 (201.2 against 672.8 CPU s, with `--workers 2`, so the two
+characterisers' jobs of a cell and corner ran side by side). One deck that
+holds the whole of the full adder's tt job took 64.7, 75.5 and 68.7 CPU s in
+three runs within half an hour. Of the four benchmark runs at 0b02bc8 and
+7e4e8c2, three are within the third and one is not, so the budget is listed in
+`signoff/pending` again. The stage took 93 to 98 s on 2 workers and 28 to 34 s
+on 8.
+
+`make benchmark` also leaves b78af23's results for our extracted netlists
+under `build/benchmark/runs/reference`, and
+`python3 -m atslice.characterise.benchmark --agreement
+build/benchmark/runs/reference build/benchmark/runs/ours --share 0.01`
+compares them with ours at signoff's `rebuilt` tolerance of 1%. In the run at
+7e4e8c2, every delay and slew that follows the input's rise was within 0.28
+of that bound. Beyond it were 745 of the 1450 delays and 122 of the 1450
+slews that follow the input's fall, which b78af23 ran after the rise in the
+same transient, 484 of the 2900 energies and 31 of the 116 pin capacitances.
+The worst is the full adder's
+CI->S when A&B at tt, 0.02 ns and 5 fF, which falls in 102.7 ps there and in
+109.7 ps here. So the Liberty can't stay within 1% of b78af23's without
+putting the drift back, and this is listed in `signoff/pending` as well.
 
 ## Balance
 
