@@ -524,3 +524,11 @@ def test_results_are_found_in_job_folders_once(tmp_path):
     (tmp_path / "cell.tt.json").write_text(json.dumps(result()["cell.tt.json"]))
     with pytest.raises(BenchmarkError, match="two results named cell.tt.json"):
         load_results(tmp_path)
+
+
+@pytest.mark.parametrize("share", ["0", "1.5"])
+def test_agreement_outside_a_share_of_zero_to_one_fails(tmp_path, share):
+    from atslice.characterise.benchmark import main
+    with pytest.raises(SystemExit) as stop:
+        main(["--agreement", str(tmp_path), str(tmp_path), "--share", share])
+    assert stop.value.code == 2
