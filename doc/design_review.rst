@@ -78,9 +78,19 @@ yet, it is written into that part's row of ``signoff/pending``.
        and XOR2, MAJ3 and the full adder resized, ``.ci/run`` took 345 s on
        all 8 cores (characterisation 29 s, the block 77 s, pytest 99 s,
        signoff 130 s) and 580 s under ``taskset -c 0,1`` (characterisation
-       105 s, the block 80 s, pytest 84 s, signoff 300 s). Strikes, setup and hold
-       searches and the other faults are not written yet, so the whole
-       budget is not yet tested.
+       105 s, the block 80 s, pytest 84 s, signoff 300 s). Commit 7e4e8c2 reads
+       each window's charge with ``integ()`` in place of ``meas integ``, and
+       the pin capacitance's point takes its own step limit, no longer 5 ps.
+       Two runs of ``make benchmark`` on it gave 0.345 (one job at a time) and
+       0.299 (the two characterisers' jobs side by side), so three of the four
+       runs since 0b02bc8 are within the third and one is not, and the row
+       ``plan:budget:characterisation`` is back in the pending list. On a clean
+       clone of commit 9da1da5, ``.ci/run`` took 418 s on all 8 cores
+       (characterisation 31 s, the block 87 s, pytest 106 s, signoff 184 s),
+       and on a clean clone of 7d0237d it took 637 s under ``taskset -c 0,1``
+       (characterisation 126 s, the block 90 s, pytest 88 s, signoff 321 s).
+       Strikes, setup and hold searches and the other faults are not written
+       yet, so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK

@@ -83,11 +83,11 @@ use `meas integ`, because it loses part of the interval that holds its `from`
 time, and each window starts on the ramp's first corner, where the supply
 current jumps. For the characteriser's 0.02 ns ramp into 10 fF at 1.08 V, it
 gives 10.56 fC in place of 10.8 fC (`tests/test_characterise.py`), and it read
-XOR2's supply charge at ss, 0.02 ns and 5 fF 10% low. A rising output that ends its window short of the
-supply still owes its load that charge, and it is added. Where two outputs
-switch together, each of the two arcs carries half. Pin capacitance is the
-input charge over the swing at 0.1 ns and 10 fF, and leakage comes from an
-operating point at each input vector.
+XOR2's supply charge at ss, 0.02 ns and 5 fF 10% low. A rising output that
+ends its window short of the supply still owes its load that charge, and it is
+added. Where two outputs switch together, each of the two arcs carries half.
+Pin capacitance is the input charge over the swing at 0.1 ns and 10 fF, and
+leakage comes from an operating point at each input vector.
 
 Each table point takes two transients, one for the input's rise and one for
 its fall, and each starts from the DC operating point of its input vector.
@@ -204,15 +204,15 @@ without them, only energies at 0.02 ns and 5 fF were beyond their bounds
 operating point of each table point costs about 14 ms of CPU time for the
 full adder (109 operating points of its deck, timed alone).
 
-On commit 7e4e8c2, which changed how charge is integrated (above) and not the
-transients, two runs gave 0.345 (205.1 against 594.9 CPU s, one job at a time)
-and 0.299 (201.2 against 672.8 CPU s, with `--workers 2`, so the two
-characterisers' jobs of a cell and corner ran side by side). One deck that
-holds the whole of the full adder's tt job took 64.7, 75.5 and 68.7 CPU s in
-three runs within half an hour. Of the four benchmark runs at 0b02bc8 and
-7e4e8c2, three are within the third and one is not, so the budget is listed in
-`signoff/pending` again. The stage took 93 to 98 s on 2 workers and 28 to 34 s
-on 8.
+On commit 7e4e8c2, which changed how charge is integrated (above) and gave the
+pin capacitance's point its own step limit in place of 5 ps, two runs gave
+0.345 (205.1 against 594.9 CPU s, one job at a time) and 0.299 (201.2 against
+672.8 CPU s, with `--workers 2`, so the two characterisers' jobs of a cell and
+corner ran side by side). One deck that holds the whole of the full adder's tt
+job took 64.7, 75.5 and 68.7 CPU s in three runs within half an hour. Of the
+four benchmark runs at 0b02bc8 and 7e4e8c2, three are within the third and one
+is not, so the budget is listed in `signoff/pending` again. The stage took 93
+to 98 s on 2 workers and 28 to 34 s on 8.
 
 `make benchmark` also leaves b78af23's results for our extracted netlists
 under `build/benchmark/runs/reference`, and
