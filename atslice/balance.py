@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atslice.cdl import read_ports
-from atslice.characterise.arcs import INSIDE_FACTOR, LOADS_PF, SLEWS_NS, step_ns, timing, wave
+from atslice.characterise.arcs import INSIDE_FACTOR, LOADS_PF, SLEWS_NS, output_edges, step_ns, timing, wave
 from atslice.characterise.pool import cut, devices, run_all, workers
 from atslice.characterise.spice import header, load_corners, netlist, run
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
@@ -156,7 +156,7 @@ def direct_timing(arc, i, j):
         raise BalanceError(f"{arc.name}: no transition tables to size the direct run by")
     if arc.sense not in ("positive_unate", "negative_unate"):
         raise BalanceError(f"{arc.name}: sense {arc.sense!r} has no single output edge per input edge")
-    order = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    order = output_edges(arc.sense)
     tables = {"rise": (arc.rise, arc.rise_slew), "fall": (arc.fall, arc.fall_slew)}
     windows = [DIRECT_MARGIN * (tables[edge][0][i][j] + DIRECT_TAIL * tables[edge][1][i][j]) for edge in order]
     fastest = min(min(min(line) for line in arc.rise_slew), min(min(line) for line in arc.fall_slew))

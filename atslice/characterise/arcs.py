@@ -103,9 +103,13 @@ def constant(value):
     return f"[ 0 {value:g} 1 {value:g} ]"
 
 
+def output_edges(sense):
+    """Output edge on the input's rise, then on its fall, for a unate sense."""
+    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+
 def edge_names(arc):
-    """Output edge on the input's rise, then on its fall."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    return output_edges(arc.sense)
 
 
 def slew_levels(vdd, out_edge):

@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from atslice.characterise.arcs import output_edges
 from atslice.characterise.pool import run_all
 from atslice.characterise.spice import EXTRACTED, load_corners
 from atslice.logic import FUNCTIONS, arcs
@@ -144,7 +145,7 @@ def input_edge(sense, kind):
     """The input's edge that a table's output edge follows."""
     if sense not in ("positive_unate", "negative_unate"):
         raise BenchmarkError(f"sense {sense!r} is not unate")
-    return "rise" if ("rise" in kind) == (sense == "positive_unate") else "fall"
+    return "rise" if output_edges(sense)[0] in kind else "fall"
 
 
 def agreement(reference, ours, share=AGREE_SHARE):
