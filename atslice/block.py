@@ -19,6 +19,7 @@ from atslice.tables import ROOT, load_rules, load_sizing, load_template
 PLATFORM = "ihp-sg13g2"
 DESIGN = "atslice_block"
 CONFIG = ROOT / "signoff" / "atslice.toml"
+PENDING = ROOT / "signoff" / "pending"
 FLOW = ROOT / "flow" / "block"
 KIT_LIBS = {
     "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -43,6 +44,24 @@ def row_cells(config=CONFIG):
         data = tomllib.load(handle)
     undrawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout") == ""}
     return [cell for cell in data["library"]["cells"] if cell not in undrawn]
+
+
+def routed_pending(path=PENDING, name="atslice"):
+    """Cells whose routed item "uses/CELL" stands on the pending list, each with its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no pending list")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise BlockError(f"{path.name}:{number}: row {key} has no reason")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "routed" and parts[2].startswith("uses/"):
+            found[parts[2].removeprefix("uses/")] = reason.strip()
+    return found
 
 
 def our_libs(views):
@@ -217,14 +236,16 @@ def summarise(report, views, flow_home):
         raise BlockError(f"no LEF size for {', '.join(unknown)}")
     fill = {name for name in cells if re.fullmatch(r"sg13g2_fill_\d+", name)}
     placed = sum(areas[name] * count for name, count in cells.items() if name not in fill)
-    missing = sorted(ours - set(cells))
+    absent = ours - set(cells)
+    pending = routed_pending()
     return {
         "slack_ns": slack,
         "cells": cells,
         "ours": sum(count for name, count in cells.items() if name in ours),
         "kit": sum(count for name, count in cells.items() if name not in ours and name not in fill),
         "fill": sum(cells[name] for name in fill),
-        "missing_row_cells": missing,
+        "missing_row_cells": sorted(absent - set(pending)),
+        "pending_row_cells": sorted(absent & set(pending)),
         "core_um": [width, height],
         "core_area_um2": round(width * height, 2),
         "utilisation": round(placed / (width * height), 4),
@@ -284,6 +305,8 @@ def main(argv=None):
     if summary["missing_row_cells"]:
         print(f"make block: the routed block lacks {', '.join(summary['missing_row_cells'])}", file=sys.stderr)
         failed = True
+    if summary["pending_row_cells"]:
+        print(f"not in the block, as signoff/pending lists: {', '.join(summary['pending_row_cells'])}")
     return 1 if failed else 0
 
 

@@ -1,6 +1,7 @@
-"""Our full adder and delay element beside the kit cells that do the same job."""
+"""Our full adder, delay element and flip-flop beside the kit cells that do the same job."""
 
 import argparse
+import subprocess
 from pathlib import Path
 
 from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, arc_label, box_grid, interpolate, kit_library,
@@ -15,6 +16,18 @@ CENTRE = (0.1, 0.02)
 # the D pin of sg13g2_dfrbpq_1 in the kit's typical Liberty, TSDLY's load until TSDFF exists
 FLIP_FLOP_INPUT_PF = 0.00142
 DELAY_KIT_CELL = "sg13g2_dlygate4sd3_1"
+FLIP_FLOP = "atslice_tsdff_1"
+FLIP_FLOP_KIT_CELL = "sg13g2_dfrbpq_1"
+CONFIG = ROOT / "signoff" / "atslice.toml"
+
+# The kit flop in our flip-flop's ports: D on DP, reset held off. It has no QN, so the
+# bench's load on QN hangs on a resistor to ground.
+KIT_WRAPPER = f"""* {FLIP_FLOP_KIT_CELL} in the ports of {FLIP_FLOP}
+.subckt {FLIP_FLOP} DP DN CK Q QN VDD VSS VSUB
+x1 Q CK DP VDD VDD VSS {FLIP_FLOP_KIT_CELL}
+rqn QN VSS 1e9
+.ends
+"""
 
 
 def cell_area(library, cell):
@@ -50,6 +63,36 @@ def kit_chain(library, target_ns):
     raise LibertyError(f"no chain of up to 8 {DELAY_KIT_CELL} reaches {target_ns} ns")
 
 
+def lef_area(path):
+    """Width times height of a LEF macro's SIZE line."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) == 5 and words[2] == "BY":
+            return float(words[1]) * float(words[3])
+    raise LibertyError(f"{path}: no SIZE line")
+
+
+def kit_flip_flop(folder):
+    """The kit flop's netlist as signoff extracts it, and a wrapper in our flip-flop's ports."""
+    done = subprocess.run(["signoff", "extract", str(CONFIG), FLIP_FLOP_KIT_CELL], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise LibertyError(f"signoff extract {FLIP_FLOP_KIT_CELL} failed: {done.stdout}{done.stderr}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "kit_wrapper.spice"
+    wrapper.write_text(KIT_WRAPPER)
+    return [netlist(FLIP_FLOP_KIT_CELL), wrapper]
+
+
+def ck_to_q(corner, netlists, folder):
+    """CK to Q rise and fall (ps) into the function bench's load."""
+    bench = run_bench(ROOT / "benches" / "tsdff_function.sp", corner, netlists, folder, ["function_ok", "ck_q_ps"])
+    if bench["function_ok"] != [1.0] or len(bench["ck_q_ps"]) != 2:
+        raise LibertyError(f"the function bench failed at {corner.name} on {[str(path) for path in netlists]}")
+    return tuple(bench["ck_q_ps"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.compare")
     parser.add_argument("--lib", default="lib")
@@ -58,7 +101,8 @@ def main(argv=None):
 
     corners = load_corners()
     grid = box_grid()
-    adder, delay = {}, {}
+    adder, delay, flop = {}, {}, {}
+    kit_netlists = kit_flip_flop(ROOT / "build" / "compare")
     for name, corner in corners.items():
         library = read(Path(args.lib) / f"{library_name(corner)}.lib")
         kit = kit_library(name)
@@ -70,10 +114,15 @@ def main(argv=None):
         delay[name] = (td, kit_chain(kit, td), cell_area(library, "atslice_tsdly_1"), cell_area(kit, DELAY_KIT_CELL))
         area = (cell_area(library, "atslice_fa_1"),
                 sum(cell_area(kit, instance.cell) for instance in FULL_ADDER.instances.values()))
+        flop[name] = (ck_to_q(corner, [netlist(FLIP_FLOP)], ROOT / "build" / "compare" / f"ours_{name}"),
+                      ck_to_q(corner, kit_netlists, ROOT / "build" / "compare" / f"kit_{name}"))
+        flop_area = (lef_area(ROOT / "lef" / f"{FLIP_FLOP}.lef") + cell_area(library, "atslice_tsdly_1"),
+                     cell_area(kit, FLIP_FLOP_KIT_CELL))
 
     lines = ["# Beside the kit", "",
-             f"Written by atslice.compare from the Liberty in {args.lib}/, the kit's own Liberty and a run of "
-             "benches/tsdly_delay.sp on the extracted TSDLY.", "",
+             f"Written by atslice.compare from the Liberty in {args.lib}/, the kit's own Liberty, and runs of "
+             "benches/tsdly_delay.sp on the extracted TSDLY and of benches/tsdff_function.sp on the extracted "
+             f"TSDFF and {FLIP_FLOP_KIT_CELL}.", "",
              "## Full adder", "",
              f"Delays are the slowest arc at slew {CENTRE[0]} ns and load {CENTRE[1] * 1000:g} fF. Imbalance is "
              f"the worst over slews {BOX_SLEWS_NS[0]} to {BOX_SLEWS_NS[1]} ns and loads {BOX_LOADS_PF[0] * 1000:g} "
@@ -93,6 +142,18 @@ def main(argv=None):
               "| --- | --- | --- | --- | --- | --- |"]
     for name, (td, (count, chain_ns), our_area, kit_area) in delay.items():
         lines.append(f"| {name} | {td:.3f} | {our_area:.2f} | {count} | {chain_ns:.3f} | {count * kit_area:.2f} |")
+    lines += ["", "## Flip-flop", "",
+              f"CK to Q is measured by benches/tsdff_function.sp, CK edge 50 ps (20 to 80%), Q and QN each into "
+              f"5 fF, on the netlists that signoff extract writes. {FLIP_FLOP_KIT_CELL} takes DP on its D, its reset "
+              "held off, and has no QN. Our area is TSDFF's LEF size plus TSDLY's, the pair that stores one bit "
+              "with temporal separation.", "",
+              f"| corner | TSDFF CK to Q rise / fall (ps) | {FLIP_FLOP_KIT_CELL} rise / fall (ps) |",
+              "| --- | --- | --- |"]
+    for name, (mine, theirs) in flop.items():
+        lines.append(f"| {name} | {mine[0]:.0f} / {mine[1]:.0f} | {theirs[0]:.0f} / {theirs[1]:.0f} |")
+    lines += ["", "| design | area (um2) |", "| --- | --- |",
+              f"| {FLIP_FLOP} with atslice_tsdly_1 | {flop_area[0]:.2f} |",
+              f"| {FLIP_FLOP_KIT_CELL} | {flop_area[1]:.2f} |"]
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

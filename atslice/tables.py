@@ -190,12 +190,13 @@ def load_devices(path, where, mapping):
 
 
 def load_sizing(path=SIZING):
-    """Per cell: {'balanced': {device: Device}, 'gate_array': {...} or None, 'stages': int or None}."""
+    """Per cell: {'balanced': {device: Device}, 'gate_array': {...} or None, 'stages': int or None,
+    'sensitive_pairs': ((net, net), ...)}."""
     path = Path(path)
     data = read_yaml(path)
     cells = {}
     for cell, sets in data.items():
-        require_keys(path, cell, sets, {"balanced"}, {"gate_array", "stages"})
+        require_keys(path, cell, sets, {"balanced"}, {"gate_array", "stages", "sensitive_pairs"})
         balanced = load_devices(path, f"{cell}.balanced", sets["balanced"] or {})
         gate_array = None
         if "gate_array" in sets:
@@ -207,8 +208,37 @@ def load_sizing(path=SIZING):
             # a chain of inverters that keeps the sense of its input
             if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2 or stages % 2:
                 fail(path, f"{cell}.stages", f"{stages!r} is not an even stage count of 2 or more")
-        cells[cell] = {"balanced": balanced, "gate_array": gate_array, "stages": stages}
+        pairs = ()
+        if "sensitive_pairs" in sets:
+            pairs = load_pairs(path, f"{cell}.sensitive_pairs", sets["sensitive_pairs"])
+        cells[cell] = {"balanced": balanced, "gate_array": gate_array, "stages": stages,
+                       "sensitive_pairs": pairs}
     return cells
+
+
+def load_pairs(path, where, entries):
+    """Node pairs as a tuple of (net, net), each pair once in either order.
+
+    Net names are compared without case, as SPICE reads them.
+    """
+    if not isinstance(entries, list) or not entries:
+        fail(path, where, "is not a list of [net, net] pairs")
+    pairs, seen = [], set()
+    for index, pair in enumerate(entries):
+        key = f"{where}[{index}]"
+        if not isinstance(pair, list) or len(pair) != 2:
+            fail(path, key, f"{pair!r} is not a pair of two net names")
+        for name in pair:
+            if not isinstance(name, str) or not name or any(c.isspace() for c in name):
+                fail(path, key, f"{name!r} is not a net name")
+        names = frozenset(name.upper() for name in pair)
+        if len(names) == 1:
+            fail(path, key, f"{pair[0]} is paired with itself")
+        if names in seen:
+            fail(path, key, f"pair {pair[0]}, {pair[1]} is listed twice")
+        seen.add(names)
+        pairs.append(tuple(pair))
+    return tuple(pairs)
 
 
 def check_gate_array(path, cell, balanced, gate_array):

@@ -47,7 +47,7 @@ set sample = $&sample
 alterparam wzero=$&ramp
 alterparam wone=$&ramp
 reset
-tran 2p 15n
+tran 10p 15n
 meas tran q_zero find v(q0) at=$sample
 meas tran q_one find v(q1) at=$sample
 let bracket = (q_zero lt $half) * (q_one gt $half)
@@ -55,7 +55,7 @@ set low_end = $&bracket
 alterparam wzero=$&wmax
 alterparam wone=$&wmax
 reset
-tran 2p 15n
+tran 10p 15n
 meas tran q_zero find v(q0) at=$sample
 meas tran q_one find v(q1) at=$sample
 let bracket = $low_end * (q_zero gt $half) * (q_one lt $half)
@@ -74,7 +74,7 @@ if $bracketed
     alterparam wzero=$zero_mid
     alterparam wone=$one_mid
     reset
-    tran 2p 15n
+    tran 10p 15n
     meas tran q_zero find v(q0) at=$sample
     meas tran q_one find v(q1) at=$sample
     if q_zero gt $half

@@ -23,7 +23,7 @@ vd d 0 pwl(0 0 {4.5n-ramp/2} 0 {4.5n+ramp/2} {vdd} {12n-ramp/2} {vdd} {12n+ramp/
 let half = vdd / 2
 let high = 0.9 * vdd
 let low = 0.1 * vdd
-tran 2p 22n
+tran 10p 22n
 meas tran ck_q_rise trig v(ck) val=$&half td=9n rise=1 targ v(q) val=$&half td=9n rise=1
 meas tran ck_q_fall trig v(ck) val=$&half td=16.5n rise=1 targ v(q) val=$&half td=16.5n fall=1
 meas tran q_first find v(q) at=9.4n

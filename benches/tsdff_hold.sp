@@ -55,7 +55,7 @@ let low = 0.1 * vdd
 let loaded = tload + 0.6n
 let closed = tedge + 2.4n
 let last = tedge + 5.4n
-tran 2p 17.5n
+tran 10p 17.5n
 foreach case 1 2 3 4
   meas tran bit find v(dp$case) at=$&loaded
   meas tran q_open find v(q$case) at=$&closed

@@ -39,7 +39,7 @@ let low = 0.1 * vdd
 let agreed = tsecond + 0.4n
 let closed = tedge + 2.4n
 let last = tedge + 5.4n
-tran 2p 18.5n
+tran 10p 18.5n
 foreach case 1 2
   meas tran bit find v(dp$case) at=$&agreed
   meas tran q_open find v(q$case) at=$&closed

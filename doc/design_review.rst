@@ -473,7 +473,8 @@ Faults the flip-flop showed
 
 Drawing TSDFF's circuit from the text of "SEU-Tolerant Circuit Design" and
 simulating its schematic at tt and ss (``doc/tsdff.md``) showed two faults of
-the plan. Neither has a fix yet, and no changed plan has been reviewed.
+the plan. The third plan change (below) fixes both, by building each latch as
+a dual interlocked storage cell.
 
 .. list-table::
    :header-rows: 1
@@ -495,13 +496,16 @@ the plan. Neither has a fix yet, and no changed plan has been reviewed.
        fail a hold case. A pulse shorter than TD makes this split at the
        sampling edge for one polarity.
      - blocker
-     - None yet. The master needs a copy of its bit that survives the slave
-       opening, or another latch. An inverter on QM driving P2_M and N2_M
-       failed on the schematic, because charge sharing with the slave drags
-       QM to about 0.55 V.
-     - ``tsdff_hold`` and ``tsdff_sequence`` rows, and a mismatch run of
-       them (``signoff sim ... --samples 20``).
-     - Open (``plan:cell:atslice_tsdff_1``).
+     - Each latch is a DICE written at A by DP and at C by DN, which keeps
+       its last agreed value while the inputs differ and needs no race
+       (third plan change). An inverter on QM driving P2_M and N2_M had
+       failed on the old schematic, because charge sharing with the slave
+       drags QM to about 0.55 V.
+     - ``tsdff_hold`` and ``tsdff_sequence`` rows, and their rows
+       ``tsdff_hold_mismatch`` and ``tsdff_sequence_mismatch`` with 20
+       mismatch samples at tt and ss.
+     - Closed. On the extracted cell every hold and sequence case is met at
+       tt and ss, and in each of the 20 samples at both corners.
    * - W2
      - R5 expected TSDFF to capture with both inputs wrong in about 100 ps at
        ss. On the schematic the capture time is 2.4 to 2.8 ns at ss, and
@@ -510,8 +514,92 @@ the plan. Neither has a fix yet, and no changed plan has been reviewed.
        then take TD plus about 2.8 ns, which the 5 ns block clock does not
        hold.
      - serious
-     - None yet. It comes with the circuit that fixes W1.
+     - The DICE of W1. Its nodes swing rail to rail.
      - ``tsdff_capture`` (printed row) and ``tsdff_function`` on the
-       schematic.
-     - Open (``plan:cell:atslice_tsdff_1``).
+       extracted cell.
+     - Closed. The capture time is 187 to 208 ps at tt and 298 to 300 ps at
+       ss, and CK to Q 369 and 307 ps at tt and 570 and 499 ps at ss.
+       The capture row keeps the plan's 100 ps as a stretch goal, which it
+       misses, so study 6's step is about 0.2 ns at tt and 0.3 ns at ss.
+
+The third plan change
+---------------------
+
+The plan now builds each of TSDFF's latches as a DICE, written at A by DP and
+at C by DN, and adds a pulse form of the balance rule. Before the review, a
+schematic of the change was run on the five TSDFF benches and struck at every
+internal net. One reviewer, given only the request and the changed plan,
+worked cases through it in ngspice on that schematic. The rows below are its
+findings, each taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - X1
+     - At tt, CK low, Q = 0 and DP = DN = 1, a strike of 40 fC pulls CKP up,
+       opens the slave's NMOS write gates, and Q goes to 1 four nanoseconds
+       before the clock edge. With one clock pair every clock node flips the
+       cell at 28 to 38 fC when D differs from Q, and a strike study that
+       only strikes with D equal to Q reports no upset.
+     - blocker
+     - Separate clock inverter pairs for the A-side and C-side write gates
+       of both latches. The strike study strikes a flip-flop with D equal to
+       Q and with D different.
+     - The strike study on the extracted TSDFF at tt and ss, every internal
+       net, with D equal to Q and different (``reports/tsdff_strike.md``).
+     - Done. With the two clock pairs drawn, no case of the 256 per corner
+       was upset at 100 or 500 fC, at tt or ss, on the extracted cell. A
+       strike on CKN_A or CKP_A with D different from Q only glitches Q.
+   * - X2
+     - TD 0.8 ns, step 0.2 ns at tt: S rises 1.0 ns before CK and a pulse of
+       the old level, 0.6 ns wide, starts 0.4 to 0.8 ns after that edge.
+       DP goes wrong again before DN has the new value, so the inputs never
+       agree on it and the old bit is stored. The exposure after a data edge
+       is about TD, not the capture time plus 150 ps.
+     - serious
+     - The plan states the exposure as about TD and defines the hardened
+       setup (TD + W + 2 capture times), a second setup constraint on the
+       paths into DP in the block and the macro. Study 6 runs the data-edge
+       case at zero slack of the hardened setup and of the plain setup.
+     - Study 6's second case at tt and ss, and the block's report of both
+       setup constraints.
+     - Not built yet (``plan:study:temporal_separation``, and the block's
+       TSDFF registers with TSDFF's Liberty).
+   * - X3
+     - At tt, Q = 0, DP = DN = 1, strikes of 50 fC on both input inverters'
+       outputs (DPB and DNB) 100 ps before CK rises store 0. The pair list
+       named only A with C and B with D, so the spacing rule would let the
+       two input inverters share a diffusion.
+     - serious
+     - TSDFF's sensitive pairs also include DPB with DNB, XA with XC, and
+       the A-side clock pair with the C-side pair. The double-strike bench
+       strikes pairs at offsets before each clock edge.
+     - The pair measurement on TSDFF's GDS (``atslice.pairs``,
+       ``reports/tsdff_pairs.md``) and the ``sensitive_pair`` fault; the
+       double-strike bench.
+     - The ten listed pairs are measured on the GDS, the closest at 2.04 um
+       (B_M with D_M, and B_S with D_S) against 2.0 um, and the fault that
+       draws B_M and D_M 1.26 um apart fails the measurement. The
+       double-strike bench is not written yet
+       (``plan:study:pair_spacing``).
+   * - X4
+     - With the master open and DP = 1, DN = 0 the cell draws 119 uA at tt
+       and 66 uA at ss. The slice is in that state for TD after every change
+       of S, about 100 fC per change at tt, which no Liberty arc carries.
+     - serious
+     - Study 4 gains a slice-level charge per change of S, from the edge of
+       S until TD plus settling, checked once against the split current
+       times TD.
+     - A toggle bench on S in the extracted slice at tt and ss.
+     - The split current on the extracted TSDFF is 83 to 122 uA at tt and
+       47 to 66 uA at ss (``reports/tsdff_strike.md``), checked against a DC
+       operating point within 3%. The slice bench is not built yet
+       (``plan:study:supply_current``).
 

@@ -135,11 +135,39 @@ def summary():
     return json.loads(SUMMARY.read_text())
 
 
-@pytest.mark.parametrize("cell", block.row_cells())
+PENDING_CELLS = block.routed_pending()
+
+
+@pytest.mark.parametrize("cell", [cell for cell in block.row_cells() if cell not in PENDING_CELLS])
 def test_block_holds_every_row_cell(cell):
     found = summary()
     assert cell not in found["missing_row_cells"]
     assert found["cells"].get(cell, 0) >= 1
+
+
+@pytest.mark.parametrize("cell", sorted(PENDING_CELLS))
+def test_cell_left_out_of_the_block_is_on_the_pending_list(cell):
+    assert cell in summary()["pending_row_cells"]
+
+
+def test_pending_routed_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("atslice:routed:uses/cell_a  not placed yet\natslice:drc:cell_b  a reason\n"
+                    "other:routed:uses/cell_c  another design\natslice:routed:drc/cell_e  not a use\n"
+                    "plan:cell:cell_d  not drawn\n\n")
+    assert block.routed_pending(path) == {"cell_a": "not placed yet"}
+
+
+def test_pending_row_without_a_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("atslice:routed:uses/cell_a  a reason\natslice:routed:uses/cell_b\n")
+    with pytest.raises(block.BlockError, match="pending:2: row atslice:routed:uses/cell_b has no reason"):
+        block.routed_pending(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="no pending list"):
+        block.routed_pending(tmp_path / "pending")
 
 
 def test_routed_without_violations():

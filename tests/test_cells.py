@@ -146,7 +146,8 @@ def pin_metal(canvas, name):
 
 
 @pytest.mark.parametrize("name,port", [("atslice_xor2_1", p) for p in ("A", "B", "X")]
-                         + [("atslice_maj3_1", p) for p in ("A", "B", "C", "X")])
+                         + [("atslice_maj3_1", p) for p in ("A", "B", "C", "X")]
+                         + [("atslice_tsdff_1", p) for p in ("DP", "DN", "CK", "Q", "QN")])
 def test_every_signal_pin_has_a_via1_landing_on_a_track(inputs, name, port):
     canvas = draw(name, *inputs)
     found = landings(inputs[0], inputs[1], pin_metal(canvas, port), region(canvas, "Metal2"), canvas.width)

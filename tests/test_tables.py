@@ -133,3 +133,29 @@ def test_stage_count_read(tables):
     path = rewrite(tables / "cells.yaml", lambda d: d["atslice_xor2_1"].update(stages=2))
     assert load_sizing(path)["atslice_xor2_1"]["stages"] == 2
     assert load_sizing(path)["atslice_maj3_1"]["stages"] is None
+
+
+def test_sensitive_pairs_read():
+    sizing = load_sizing()
+    flip_flop = sizing["atslice_tsdff_1"]["sensitive_pairs"]
+    assert flip_flop[0] == ("A_M", "C_M") and ("CKP_A", "CKP_C") in flip_flop
+    assert len(set(flip_flop)) == len(flip_flop) == 10
+    assert sizing["atslice_fa_1"]["sensitive_pairs"] == ()
+
+
+@pytest.mark.parametrize("pairs, says", [
+    ("A_M", r"sensitive_pairs: is not a list of \[net, net\] pairs"),
+    ([], r"sensitive_pairs: is not a list of \[net, net\] pairs"),
+    (["A_M C_M"], r"sensitive_pairs\[0\]: 'A_M C_M' is not a pair of two net names"),
+    ([["A_M"]], r"sensitive_pairs\[0\]: \['A_M'\] is not a pair of two net names"),
+    ([["A_M", "C_M"], ["A_M", "B_M", "C_M"]], r"sensitive_pairs\[1\]: .* is not a pair of two net names"),
+    ([["A_M", 3]], r"sensitive_pairs\[0\]: 3 is not a net name"),
+    ([["A_M", "a_m"]], r"sensitive_pairs\[0\]: A_M is paired with itself"),
+    ([["A_M", "C_M"], ["C_M", "A_M"]], r"sensitive_pairs\[1\]: pair C_M, A_M is listed twice"),
+])
+def test_malformed_sensitive_pairs_fail(tables, pairs, says):
+    def change(data):
+        data["atslice_tsdff_1"]["sensitive_pairs"] = pairs
+    path = rewrite(tables / "cells.yaml", change)
+    with pytest.raises(TableError, match=rf"cells.yaml: atslice_tsdff_1\.{says}"):
+        load_sizing(path)

@@ -6,8 +6,7 @@ import subprocess
 import pytest
 
 from atslice.benches import run_bench
-from atslice.strike import schematic_netlist
-from atslice.characterise.spice import load_corners
+from atslice.characterise.spice import load_corners, netlist
 from atslice.tables import ROOT
 
 CELL = "atslice_tsdff_1"
@@ -61,10 +60,9 @@ def test_short_or_odd_sequence_is_refused(simulator, pairs):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_design_review_r2_sequence_stores_zero_in_ngspice(corner):
-    # The cell is not drawn yet, so this runs on its schematic; the layout's turn comes with it.
     folder = ROOT / "build" / "tests" / "tsdff_r2" / corner
     figures = run_bench(ROOT / "tests" / "cases" / "tsdff_r2_sequence.sp", CORNERS[corner],
-                        [schematic_netlist(folder)], folder / "run", ["q_set", "q_stored"])
+                        [netlist(CELL)], folder / "run", ["q_set", "q_stored"])
     vdd = CORNERS[corner].vdd
     assert figures["q_set"][0] > 0.9 * vdd
     assert figures["q_stored"][0] < 0.1 * vdd

@@ -8,6 +8,7 @@ CELLS = {
     "atslice_maj3_1": "maj3",
     "atslice_fa_1": "fa",
     "atslice_tsdly_1": "tsdly",
+    "atslice_tsdff_1": "tsdff",
 }
 
 

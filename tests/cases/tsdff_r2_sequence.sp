@@ -16,7 +16,7 @@ vdn dn 0 pwl(0 {vdd} 5n {vdd} {5n+edge} 0 10n 0 {10n+edge} {vdd})
 .csparam vdd={vdd}
 
 .control
-tran 1p 16n
+tran 10p 16n
 meas tran q_set find v(q) at=3.5n
 meas tran q_stored find v(q) at=15.5n
 print q_set q_stored

@@ -1,135 +1,170 @@
 # The dual-rail flip-flop
 
 `atslice_tsdff_1` is the paper's SEU-tolerant flip-flop ("SEU-Tolerant Circuit
-Design"): two of its latches, a master that is transparent while CK is low and
-a slave that takes the master on the rising edge. Our copy of the paper lacks
-Figure 2, so the latch in `cells/atslice_tsdff_1.cdl` is rebuilt from the
-section's text, with its device names (P1 to P6, N1 to N6) and nodes (PP, NN,
-QP, QN). The cell has a schematic, a Verilog model and benches. It has no
-layout yet, because the circuit does not hold what the plan asks of it (see
-Faults below).
+Design") with its two data inputs: DP takes S directly and DN takes S through
+the delay element, so a transient shorter than TD never reaches both at once.
+It is a master that is transparent while CK is low and a slave that takes the
+master while CK is high. Each of the two latches is a dual interlocked storage
+cell (DICE, after Calin, Nicolaidis and Velazco, "Upset hardened memory design
+for submicron CMOS technology"), written at node A by DP and at node C by DN.
+The schematic is `cells/atslice_tsdff_1.cdl`, the layout script
+`atslice/cells/tsdff.py` and the Verilog model `cells/atslice_tsdff_1.v`.
+
+| port | direction | role |
+| --- | --- | --- |
+| DP | input | data, the undelayed copy |
+| DN | input | data, the copy delayed by TSDLY |
+| CK | input | clock, stores on the rising edge |
+| Q, QN | output | stored bit and its inverse, buffered |
+| VDD, VSS | supply | rails on Metal1 |
+| VSUB | body | NMOS body, tied by the row's taps |
 
 ## The latch
 
-DP drives the PMOS-only section and DN the NMOS-only section. P1 passes DP to
-PP and N1 passes DN to NN while the clock is asserted. PP turns on P3, which
-pulls QP high, and NN turns on N3, which pulls QN low. P6 and N6 drive the
-latch's output from QP and QN. The keepers take their gates from the other
-section, so one wrong node can't hold itself:
+Each node of a latch is pulled up by one PMOS and down by one NMOS, each gated
+by a neighbouring node:
 
-| device | from | to | gate | role |
-| --- | --- | --- | --- | --- |
-| P2 | VDD | PP | QN | keeper, weak against P1 |
-| P4 | PP | VSS | NN | keeper, weak against P1 |
-| N2 | NN | VSS | QP | keeper, weak against N1 |
-| N4 | VDD | NN | PP | keeper, weak against N1 |
-| P5 | QP | VSS | QN | pulls QP low when QN falls |
-| N5 | VDD | QN | QP | pulls QN high when QP rises |
+| node | pulled up by a PMOS gated by | pulled down by an NMOS gated by | written by |
+| --- | --- | --- | --- |
+| A | D | B | DP (DPB in the master, XA in the slave) |
+| B | A | C | |
+| C | B | D | DN (DNB in the master, XC in the slave) |
+| D | C | A | |
 
-With one input wrong, its section flips and the other holds, so P6 and N6 are
-both off and the output floats at its old level, as the text describes. The
-master's output (QM) feeds both inputs of the slave, so while DP and DN
-disagree QM keeps the master's last agreed bit on its own capacitance. CK is
-buffered inside (CKN, then CKP), and Q and QN are buffered.
+A and C hold one value and B and D the other. If only A is written, it fights
+its own PMOS or NMOS, B and D see one changed gate each and keep their values,
+and C holds. When the write gate closes, A is pulled back by the other three.
+So with DP and DN apart the latch keeps its last agreed value, and with both
+written together it flips. That is the behaviour the Verilog model states as
+the master's second state (design review R2).
 
-The Verilog model (`cells/atslice_tsdff_1.v`) states the master as a second
-state, as design review R2 asks: the master loads only while DP and DN agree.
-`tests/test_tsdff_function.py` replays R2's sequence (Q = 1, then (DP, DN) =
-10, 00, 01 and CK rising) on the model in Icarus and on the schematic in
-ngspice at tt and ss, and both store 0.
+Each input goes through an inverter and a transmission gate: DP to DPB to A_M,
+DN to DNB to C_M in the master, and the master's A_M and C_M through XA and XC
+to A_S and C_S in the slave. A strike on one master node therefore reaches one
+slave input only. The A-side write gates of both latches take their clock
+from one inverter pair (CKN_A, then CKP_A) and the C-side gates from another
+(CKN_C, CKP_C), because a strike on a shared CKN or CKP opened both write gates
+of a latch at once (design review X1). QN is an inverter on A_S, and Q an
+inverter on QN.
 
 ## Sizes
 
-Every gate of this latch sees a level about one threshold short of a rail,
-because a PMOS passes or pulls a 0 and an NMOS passes or pulls a 1. At ss, PP
-sits at 0.45 to 0.6 V when low and NN at 0.6 to 0.7 V when high, so P3, N3, P6
-and N6 have 0.1 to 0.2 V of overdrive. The first sizes (0.84 um PMOS, 0.60 um
-NMOS, 0.15 um keepers) could not load a 1 into the master even at tt: N1 lost
-to N2, whose gate QP rose to 1.33 V. The sizes in the sizing table are the
-smallest found that pass every bench at tt and ss:
+The sizes are in `sizing/cells.yaml`:
 
-| device | master (um, fingers) | slave (um, fingers) |
+| devices | NMOS (um) | PMOS (um) |
 | --- | --- | --- |
-| P1, N1 | 3.0 (3), 2.0 (4) | 3.0 (3), 2.0 (4) |
-| P2, P4, N2, N4 | 0.15 | 0.15 |
-| P3, N3 | 1.5 (2), 1.5 (2) | 4.0 (4), 3.0 (4) |
-| P5, N5 | 1.9 (2), 1.0 (2) | 1.0, 0.8 |
-| P6, N6 | 4.5 (4), 3.0 (4) | 2.0 (2), 1.5 (2) |
+| ring (MN_A_M to MP_D_S) | 0.30, L 0.26 | 0.30, L 0.18 |
+| write gates (MN_WA_M to MP_WC_S) | 0.70 | 1.20 |
+| input and master-to-slave inverters (DPB, DNB, XA, XC) | 0.60 | 1.20 |
+| clock and output inverters | 0.50 | 1.00 |
 
-In the master, P5 and N5 are about as strong as P3 and N3, against the paper's
-ratio. That is what lets the master keep its bit through a closing edge with
-the inputs apart, and the margin is narrow: 10% on MN5_M or MP5_M breaks a
-case at tt or ss. The slave keeps the paper's ratio.
+The ring devices are drawn 0.30 um wide so that their drains take a contact
+without a dogbone. Their channels are longer than the minimum to keep the
+strength of a 0.15 um NMOS and a 0.22 um PMOS at 0.13 um, the sizes the plan's
+review ran. The write gates have one finger each. On the schematic the
+two-finger gates of the plan (1.0 and 1.5 um) gave CK to Q of 265 and 224 ps
+at tt and a capture time of 145 to 154 ps. One finger of 0.70 and 1.20 um
+gave 283 and 228 ps and 148 to 167 ps, and saves eight lines of layout.
 
-## Results on the schematic
+## Layout
 
-The benches in `benches/tsdff_*.sp` are judged by the `tsdff_*` rows of
-`signoff/atslice.limits.toml`. The cell has no layout, so signoff runs them on
-the schematic, and every row stays on `signoff/pending` until it is drawn.
-These figures are from `signoff sim signoff/atslice.toml BENCH --schematic` at
-the sizes above, and the CI run of `signoff run` prints the same rows.
+The cell is one row of 52 sites (24.96 by 3.78 um, 94.35 um2). Its devices
+stand on a grid of lines 0.39 um apart, a Via1 landing plus a Metal1 space,
+so any two neighbouring lines can each take a via. Lines alternate between
+diffusion and gate. From left to right:
+
+| lines | contents |
+| --- | --- |
+| 0 to 4 | A-side clock pair (CK to CKN_A to CKP_A) |
+| 6 to 13 | slave A write gate, XA, DP inverter, master A write gate |
+| 14 to 18 | master ring, A_M and B_M |
+| 19 to 23 | master ring spacer |
+| 24 to 28 | master ring, D_M and C_M |
+| 29 to 41 | master C write gate, DN inverter, C-side clock pair, XC, slave C write gate |
+| 42 to 46 | slave ring, C_S and D_S |
+| 47 to 51 | slave ring spacer |
+| 52 to 56 | slave ring, B_S and A_S |
+| 58 to 62 | QN and Q |
+
+A and C of each latch lie on either side of its spacer, and so do B and D,
+DPB and DNB, XA and XC, and the two clock pairs, which keeps every listed
+sensitive pair at least `sensitive_pair_spacing` apart. The closest pairs
+are B_M with D_M and B_S with D_S, at 2.04 um across the spacers. Each ring
+half's own connections are Metal1 straps, two of the four nets that cross a
+spacer are poly buses under the node lines, and the other two ride Metal2
+tracks that the cell needs anyway. The rest is routed on eight horizontal
+Metal2 tracks 0.41 um apart, the lowest of which lies under the lowest via
+row and is reached by a Metal2 step. Every pin has a Via1 landing on one of
+the router's Metal2 tracks.
+
+At 52 sites the cell fits between two taps of an inner row of the routed
+block (60 sites) but not of its end rows (29 sites), like TSDLY.
+
+## Results
+
+The five benches of `benches/tsdff_*.sp` are judged by the `tsdff_*` rows of
+`signoff/atslice.limits.toml`, on the netlist that `signoff extract` writes.
+The hold, sequence and immunity rows also run 20 mismatch samples at tt and
+at ss, and every sample must hold.
 
 | bench | figure | tt | ss |
 | --- | --- | --- | --- |
 | `tsdff_function` | D flip-flop with DP = DN | met | met |
-| | CK to Q into 5 fF, Q rising / falling | 1091 / 692 ps | 2022 / 1287 ps |
-| `tsdff_hold` | four split cases held for 2.5 ns | 4 of 4 | 4 of 4 |
-| `tsdff_sequence` | R2's sequence and its mirror | 2 of 2 | 2 of 2 |
-| `tsdff_immunity` | one input wrong for 1 ns, or across the edge | 8 of 8 | 8 of 8 |
-| `tsdff_capture` | both inputs wrong before CK: shortest captured, bit 0 / bit 1 | 1053 / 1089 ps | 2783 / 2376 ps |
+| | CK to Q into 5 fF, Q rising / falling | 369 / 307 ps | 570 / 499 ps |
+| `tsdff_hold` | four split cases held for 2.5 ns, 20 samples | met | met |
+| `tsdff_sequence` | R2's sequence and its mirror, 20 samples | met | met |
+| `tsdff_immunity` | one input wrong, eight cases, 20 samples | met | met |
+| `tsdff_capture` | both inputs wrong before CK: shortest captured, bit 0 / bit 1 | 187 / 208 ps | 300 / 298 ps |
 
-With mismatch (`signoff sim ... --samples 20`), the one-input cases held in
-all 20 samples at tt. The split cases did not: at tt 5 of 20 samples failed a
-hold case and 7 of 20 the R2 sequence, and at ss only 3 of 20 passed all four
-hold cases.
+The capture row keeps the plan's expectation of 100 ps as a stretch goal, and
+misses it. Extraction adds about 85 ps to CK to Q at tt. The slave's A_S runs
+on Metal2 from its write gate near the left end to its ring at the right
+(6.9 fF of wiring), and the A-side clock nets carry 4.6 and 2.6 fF.
 
-A layout of the first sizes was drawn and passed signoff's drc, abutment, lvs,
-pex, lef and original checks at 53 sites (96.2 um2). It draws every device
-with one finger, so it can't hold the sizes above, and it is not part of the
-library.
+The benches step at 10 ps. At 2 ps, on the same extracted netlist at tt and
+ss, every held, stored and kept figure was the same, CK to Q moved by at most
+0.14 ps and the capture time by at most 1 ps, one step of its bisection.
 
 ## Strikes
 
-`python3 -m atslice.strike --schematic` strikes each storage node of master
-and slave (PP, NN, QP, QN of each latch, and the outputs QM and QS) with a
-double-exponential current of 100 fC (tau_r 5 ps and tau_f 50 ps, from the
-rule table), in each direction its drains allow, with both stored values and
-in both phases of CK, at tt. Where Q then reads wrong, the charge is bisected
-in 8 steps. The run at the sizes above (`reports/tsdff_strike.md`, on the
-schematic, so with no wiring capacitance) found 4 upsets in 48 cases:
+`python3 -m atslice.strike --corner tt --corner ss` strikes each of the 16
+internal nets (A to D of both latches, DPB, DNB, XA, XC and the four clock
+nets) with a double-exponential current (tau_r 5 ps, tau_f 50 ps, from the
+rule table) of 100 and 500 fC, in each direction its drains allow. Every net
+and direction is struck with Q holding 0 and 1, in both phases of CK, and with
+D equal to Q or changed to the other value before the strike, which is the
+case where a strike on a clock net shows (design review X1). That is 256
+cases per corner and charge. On the extracted netlist no case was upset at
+either charge, at tt or at ss (`reports/tsdff_strike.md`).
 
-| node | pulls | CK | D | upset from |
-| --- | --- | --- | --- | --- |
-| QP_M | up | high | 1 | 19.5 fC |
-| QN_M | down | high | 0 | 14.1 fC |
-| QP_S | up | low | 1 | 10.9 fC |
-| QN_S | down | low | 0 | 23.0 fC |
+Q glitched and came back in 18 cases at 100 fC and in 27 (tt) and 24 (ss) at
+500 fC. Every one is a node that reaches Q while it is struck: the slave's
+A_S, B_S and its write path XA, the master's A_M and DPB while the slave is
+open, and the A-side clock nets with D different from Q. The lowest glitch
+thresholds bisected were 30 fC at tt and 28 fC at ss (A_M pulled up, CK
+high). A glitch on Q is a transient for the next stage, which its own
+temporal separation must filter. The kit's `sg13g2_dfrbpq_1` is reported to
+upset at 8.9 fC at its weakest net in this kind of bench (tt, schematic); we
+have not rerun that figure.
 
-Each is the holding latch's QP or QN, struck towards the other value. Every
-other node held up to 100 fC. The kit's `sg13g2_dfrbpq_1` slave node is
-reported to upset at 10.4 fC in the same kind of bench (tt, schematic
-netlist); we have not rerun that figure. At these sizes our flip-flop is
-therefore not much harder than the kit's at its weakest node, which is a
-third reason for the change W1 asks for.
+With CK low and the inputs apart, the held node fights its ring:
 
-## Faults
+| state | tt (uA) | ss (uA) |
+| --- | --- | --- |
+| DP = DN | 0.0009 | 0.005 |
+| DP = 1, DN = 0 after a stored 0 | 83 | 47 |
+| DP = 1, DN = 0 after a stored 1 | 122 | 66 |
 
-Two faults of the plan show here. `doc/design_review.rst` keeps them as W1
-and W2.
+`tests/test_strike.py` checks the last row against a DC operating point of
+the same state, within 3%.
 
-With DP = 0 and DN = 1, each section is forced by its own input: P3 and N3
-both turn on, QP goes high and QN low, whatever the last agreed bit was. Only
-the floating QM remembers it. When CK rises, the master's keepers race (P2
-pulls PP up, N2 pulls NN down), and the sizes pick the winner, not the
-history. With the paper's ratio, R2's sequence and the hold case "master 1,
-split 01" can't both pass at any sizing, and the balanced master above only
-narrows the race. A strike pulse shorter than TD makes exactly this split at
-the sampling edge for one polarity, so temporal separation in that polarity
-rests on the race. Driving P2_M and N2_M from an inverter on QM was tried on
-the schematic and failed: when the slave opens, charge sharing drags the
-floating QM to about 0.55 V.
+## Why the latch changed
 
-The capture time is the step of study 6, and design review R5 expected about
-100 ps at ss. It is 2.4 to 2.8 ns, which is also about the setup time, so S
-would have to settle TD plus 2.8 ns before the edge. That does not fit the
-5 ns clock of the block.
+The first schematic, commits 37637e8 to c67d1f3, rebuilt the paper's latch
+from the text of its section, with PMOS-only and NMOS-only halves whose
+nodes sit one threshold short of a rail. With DP and DN apart each half
+followed its own input, so the hold on split inputs was decided by a race of
+keepers at the closing edge. At ss 17 of 20 mismatch samples failed a hold
+case, the capture time was 2.4 to 2.8 ns and CK to Q 2.0 ns, and a strike of
+11 to 23 fC on the holding latch flipped it. The plan took the DICE instead
+(design review W1, W2 and the third plan change).

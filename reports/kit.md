@@ -1,6 +1,6 @@
 # Beside the kit
 
-Written by atslice.compare from the Liberty in lib/, the kit's own Liberty and a run of benches/tsdly_delay.sp on the extracted TSDLY.
+Written by atslice.compare from the Liberty in lib/, the kit's own Liberty, and runs of benches/tsdly_delay.sp on the extracted TSDLY and of benches/tsdff_function.sp on the extracted TSDFF and sg13g2_dfrbpq_1.
 
 ## Full adder
 
@@ -21,3 +21,17 @@ TD is the slower edge from A to X at slew 0.1 ns into 1.42 fF, the D pin of the 
 | --- | --- | --- | --- | --- | --- |
 | tt | 0.641 | 70.76 | 2 | 0.774 | 32.66 |
 | ss | 1.019 | 70.76 | 2 | 1.208 | 32.66 |
+
+## Flip-flop
+
+CK to Q is measured by benches/tsdff_function.sp, CK edge 50 ps (20 to 80%), Q and QN each into 5 fF, on the netlists that signoff extract writes. sg13g2_dfrbpq_1 takes DP on its D, its reset held off, and has no QN. Our area is TSDFF's LEF size plus TSDLY's, the pair that stores one bit with temporal separation.
+
+| corner | TSDFF CK to Q rise / fall (ps) | sg13g2_dfrbpq_1 rise / fall (ps) |
+| --- | --- | --- |
+| tt | 369 / 307 | 161 / 171 |
+| ss | 570 / 499 | 247 / 266 |
+
+| design | area (um2) |
+| --- | --- |
+| atslice_tsdff_1 with atslice_tsdly_1 | 165.11 |
+| sg13g2_dfrbpq_1 | 48.99 |
