@@ -89,8 +89,16 @@ yet, it is written into that part's row of ``signoff/pending``.
        (characterisation 31 s, the block 87 s, pytest 106 s, signoff 184 s),
        and on a clean clone of 7d0237d it took 637 s under ``taskset -c 0,1``
        (characterisation 126 s, the block 90 s, pytest 88 s, signoff 321 s).
-       Strikes, setup and hold searches and the other faults are not written
-       yet, so the whole budget is not yet tested.
+       On a clean clone of commit f622c4a, with TSDFF drawn and its hold,
+       sequence and immunity rows run in 20 mismatch samples at tt and ss,
+       ``.ci/run`` took 1550 s under ``taskset -c 0,1`` (characterisation
+       188 s, the block 141 s, pytest 185 s, signoff 1019 s, of which its
+       spec benches ran 1007 s and its three faults 11 s). The TSDFF benches
+       step at 10 ps, which at tt and ss moved CK to Q by at most 0.14 ps and
+       the capture time by one bisection step against 2 ps. The strike study
+       (1250 runs, 1851 CPU s on the extracted cell) is not run in CI.
+       Setup and hold searches and the other faults are not written yet, so
+       the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -505,7 +513,8 @@ a dual interlocked storage cell.
        ``tsdff_hold_mismatch`` and ``tsdff_sequence_mismatch`` with 20
        mismatch samples at tt and ss.
      - Closed. On the extracted cell every hold and sequence case is met at
-       tt and ss, and in each of the 20 samples at both corners.
+       tt and ss, and in each of the 20 samples at both corners (``.ci/run`` on
+       a clean clone of commit f622c4a).
    * - W2
      - R5 expected TSDFF to capture with both inputs wrong in about 100 ps at
        ss. On the schematic the capture time is 2.4 to 2.8 ns at ss, and
@@ -518,7 +527,8 @@ a dual interlocked storage cell.
      - ``tsdff_capture`` (printed row) and ``tsdff_function`` on the
        extracted cell.
      - Closed. The capture time is 187 to 208 ps at tt and 298 to 300 ps at
-       ss, and CK to Q 369 and 307 ps at tt and 570 and 499 ps at ss.
+       ss, and CK to Q 369 and 307 ps at tt and 570 and 499 ps at ss (the
+       same run).
        The capture row keeps the plan's 100 ps as a stretch goal, which it
        misses, so study 6's step is about 0.2 ns at tt and 0.3 ns at ss.
 
@@ -555,7 +565,8 @@ findings, each taken into the plan.
      - The strike study on the extracted TSDFF at tt and ss, every internal
        net, with D equal to Q and different (``reports/tsdff_strike.md``).
      - Done. With the two clock pairs drawn, no case of the 256 per corner
-       was upset at 100 or 500 fC, at tt or ss, on the extracted cell. A
+       was upset at 100 or 500 fC, at tt or ss, on the extracted cell of
+       commit f622c4a. A
        strike on CKN_A or CKP_A with D different from Q only glitches Q.
    * - X2
      - TD 0.8 ns, step 0.2 ns at tt: S rises 1.0 ns before CK and a pulse of
@@ -586,7 +597,8 @@ findings, each taken into the plan.
        double-strike bench.
      - The ten listed pairs are measured on the GDS, the closest at 2.04 um
        (B_M with D_M, and B_S with D_S) against 2.0 um, and the fault that
-       draws B_M and D_M 1.26 um apart fails the measurement. The
+       draws B_M and D_M 1.26 um apart fails the measurement (GDS and
+       ``faults`` check of commit f622c4a). The
        double-strike bench is not written yet
        (``plan:study:pair_spacing``).
    * - X4

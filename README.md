@@ -29,12 +29,14 @@ A value the generators need is added to the tables first. No PCell is used.
 | `atslice_maj3_1` | X = AB + AC + BC (symmetric complex gate and inverter) | 8 | 14.52 |
 | `atslice_fa_1` | S = A ^ B ^ CI, CO = maj(A, B, CI) (see Full adder) | 27 | 48.99 |
 | `atslice_tsdly_1` | X = A after the separation delay TD (see Delay element) | 39 | 70.76 |
+| `atslice_tsdff_1` | dual-rail flip-flop on CK rising, two DICE latches (see Flip-flop) | 52 | 94.35 |
 | `atslice_tap_1` | ntap1 to VDD, ptap1 to VSUB | 2 | 3.63 |
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
 as run by `.ci/run` on a clean clone at commit 82c15ed for the first three
-cells and at commit ea92206 for the full adder and the delay element (also in
-those runs' `build/signoff/atslice/report.json`).
+cells, at commit ea92206 for the full adder and the delay element and at
+commit f622c4a for the flip-flop (also in those runs'
+`build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
 Via1 landing (0.29 by 0.21 um of Metal1) on a 0.48 um Metal2 track, clear of
@@ -362,10 +364,12 @@ it by about a picosecond. Wide devices keep the wiring's share of each node
 small. A first version of 20 stages of 0.30 and 0.62 um met TD but, after
 extraction, swallowed a 150 ps pulse at ss.
 
-TSDFF is not drawn yet, so its DN input is estimated by the D pin of the
-kit's `sg13g2_dfrbpq_1` (1.42 fF in the kit's typical Liberty). The benches
-in `benches/` drive the extracted cell, and signoff judges them by the
-`[[spec]]` rows of `signoff/atslice.limits.toml`:
+The delay's benches load it with the D pin of the kit's `sg13g2_dfrbpq_1`
+(1.42 fF in the kit's typical Liberty), the estimate taken before TSDFF was
+drawn. TSDFF's DN drives its DNB inverter (0.60 and 1.20 um), and the slice's
+temporal-separation study will take TD with that load. The benches in
+`benches/` drive the extracted cell, and signoff judges them by the `[[spec]]`
+rows of `signoff/atslice.limits.toml`:
 
 | row | bench | limit | tt | ss |
 | --- | --- | --- | --- | --- |
@@ -396,15 +400,52 @@ which leave 29 (see Routed block).
 
 ## Flip-flop
 
-`atslice_tsdff_1`, the paper's dual-rail flip-flop, has a schematic rebuilt
-from the text of "SEU-Tolerant Circuit Design", a Verilog model that holds the
-master's last agreed bit as a second state, and five benches. It has no
-layout yet. On the schematic it passes every bench at the nominal tt and ss
-points, but it keeps split inputs only by a narrow race at the closing edge,
-which mismatch breaks, its capture time is 2.4 to 2.8 ns at ss against the
-plan's 100 ps, and a strike of 11 to 23 fC on the holding latch's QP or QN
-flips it. `doc/tsdff.md` gives the circuit, the sizes and the runs, and the
-faults stand as W1 and W2 in `doc/design_review.rst` until the plan changes.
+`atslice_tsdff_1` is the paper's dual-rail flip-flop. DP takes S, and DN takes
+S through the delay element. Each of its two latches is a dual interlocked
+storage cell written at node A by DP and at node C by DN, so with the inputs
+apart it keeps its last agreed bit, and only both inputs together flip it.
+The A-side and C-side write gates have clock inverter pairs of their own. The
+cell is one row of 52 sites (94.35 um2). It fits between two taps of the
+routed block's inner rows, which leave 60 sites, but not in its end rows.
+`doc/tsdff.md` gives the circuit, the sizes, the layout and the runs.
+
+Its five benches are judged by the `tsdff_*` rows of
+`signoff/atslice.limits.toml` on the netlist that `signoff extract` writes,
+and the hold, sequence and immunity rows also run in 20 mismatch samples at
+each corner. The bench figures below are from the `.ci/run` of commit
+f622c4a. The strikes and the supply current are from `python3 -m
+atslice.strike` on the build of that commit (`reports/tsdff_strike.md`).
+
+| figure | tt | ss |
+| --- | --- | --- |
+| function, hold on split inputs, R2's sequence, one-input immunity | met | met |
+| the same in each of 20 mismatch samples | met | met |
+| CK to Q into 5 fF, Q rising / falling | 369 / 307 ps | 570 / 499 ps |
+| capture time with both inputs wrong, bit 0 / bit 1 | 187 / 208 ps | 300 / 298 ps |
+| single-net strikes, 100 and 500 fC, 256 cases each | no upset | no upset |
+| supply current, master open, DP = 1 and DN = 0 | 83 to 122 uA | 47 to 66 uA |
+
+Beside the kit's `sg13g2_dfrbpq_1`, run through the same function bench on
+its own extracted netlist (`reports/kit.md`, written by `python3 -m
+atslice.compare` on the build of commit f622c4a):
+
+| design | area (um2) | CK to Q at tt, rise / fall | at ss |
+| --- | --- | --- | --- |
+| `atslice_tsdff_1` with `atslice_tsdly_1` | 165.11 | 369 / 307 ps | 570 / 499 ps |
+| `sg13g2_dfrbpq_1` | 48.99 | 161 / 171 ps | 247 / 266 ps |
+
+So the hardened bit takes 3.4 times the kit flop's area and about 2.1 to 2.3
+times its CK to Q. Extraction adds about 85 ps to our CK to Q at tt. About
+35 ps of that is in the A-side clock pair and about 50 ps on the slave's A_S,
+which runs most of the length of the cell on Metal2.
+
+The pairs of nodes whose simultaneous upset flips the cell are listed in
+`sizing/cells.yaml`, and `python3 -m atslice.pairs atslice_tsdff_1` measures
+the closest distance between their drains on the GDS, with the layout's nets
+matched to the schematic (`reports/tsdff_pairs.md`). All ten are at least
+2.04 um apart against the rule's 2.0 um. The `sensitive_pair` fault draws the
+master's C side two lines closer, and the measurement reports B_M and D_M at
+1.26 um.
 
 ## Routed block
 
@@ -417,7 +458,10 @@ input. `make block` runs it into `build/block/` (none of which is committed)
 and reports worst setup and hold slack at ss and tt, the cells by kind and
 the tap reach in `build/block/summary.json`. Signoff's `routed` check runs the
 kit's DRC and LVS on its GDS. `doc/block.md` gives its figures and the run
-that made them.
+that made them. TSDFF is drawn but not in the block yet, because it has no
+Liberty. `make block` prints it as left out, as `signoff/pending` lists it
+(`atslice:routed:uses/atslice_tsdff_1`), and fails on any other drawn row
+cell that the block lacks.
 
 Our logic cells carry no taps, so the block holds columns of `atslice_tap_1`.
 Two rows that share a rail share that rail's taps, so the columns of
@@ -454,7 +498,9 @@ blocks built from our cells alone.
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 files after a deliberate change. Signoff's `rebuilt` check compares them on
 every run. The reports in `reports/` are written by `python3 -m
-atslice.balance` and `python3 -m atslice.compare` from the committed Liberty.
+atslice.balance` and `python3 -m atslice.compare` from the committed Liberty,
+and by `python3 -m atslice.pairs atslice_tsdff_1` and `python3 -m
+atslice.strike --corner tt --corner ss` from the build.
 
 The library is signed off by the `signoff` command installed on the machine,
 configured in `signoff/atslice.toml` and `signoff/atslice.limits.toml`. Only a
@@ -463,11 +509,13 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 0874183, `.ci/run` ended with `SIGNOFF OPEN atslice (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec; not applicable: lock, goals`.
-Every open item is the flip-flop's, which is listed with no layout yet so that
-signoff judges its benches on the schematic (see Flip-flop), and each is on
-`signoff/pending`. At commit 8316dbf, before the flip-flop was listed, the
-same run ended `SIGNOFF PASS atslice: 13 passed; not applicable: lock, goals`.
+On a clean clone at commit f622c4a, `.ci/run` under `taskset -c 0,1` took
+1550 s and ended with `SIGNOFF OPEN atslice (not signed off): 10 passed; open:
+routed, liberty, arcs; not applicable: lock, goals`. Every open item is the
+flip-flop's, which has no Liberty yet and so is not in the routed block, and
+each is on `signoff/pending`. At commit 8316dbf, before the flip-flop was
+listed, the same run ended `SIGNOFF PASS atslice: 13 passed; not applicable:
+lock, goals`.
 The library that the plan asks for is not finished: `signoff/pending` still
 lists the cells, studies, checks and faults not built yet. No release is made
 while it holds a row.

@@ -89,7 +89,9 @@ diffusion and gate. From left to right:
 A and C of each latch lie on either side of its spacer, and so do B and D,
 DPB and DNB, XA and XC, and the two clock pairs, which keeps every listed
 sensitive pair at least `sensitive_pair_spacing` apart. The closest pairs
-are B_M with D_M and B_S with D_S, at 2.04 um across the spacers. Each ring
+are B_M with D_M and B_S with D_S, at 2.04 um across the spacers
+(`reports/tsdff_pairs.md`, from `python3 -m atslice.pairs atslice_tsdff_1` on
+the GDS of commit f622c4a). Each ring
 half's own connections are Metal1 straps, two of the four nets that cross a
 spacer are poly buses under the node lines, and the other two ride Metal2
 tracks that the cell needs anyway. The rest is routed on eight horizontal
@@ -105,7 +107,8 @@ block (60 sites) but not of its end rows (29 sites), like TSDLY.
 The five benches of `benches/tsdff_*.sp` are judged by the `tsdff_*` rows of
 `signoff/atslice.limits.toml`, on the netlist that `signoff extract` writes.
 The hold, sequence and immunity rows also run 20 mismatch samples at tt and
-at ss, and every sample must hold.
+at ss, and every sample must hold. The figures below are from the signoff run
+of `.ci/run` on a clean clone of commit f622c4a, where every row was met.
 
 | bench | figure | tt | ss |
 | --- | --- | --- | --- |
@@ -117,9 +120,12 @@ at ss, and every sample must hold.
 | `tsdff_capture` | both inputs wrong before CK: shortest captured, bit 0 / bit 1 | 187 / 208 ps | 300 / 298 ps |
 
 The capture row keeps the plan's expectation of 100 ps as a stretch goal, and
-misses it. Extraction adds about 85 ps to CK to Q at tt. The slave's A_S runs
-on Metal2 from its write gate near the left end to its ring at the right
-(6.9 fF of wiring), and the A-side clock nets carry 4.6 and 2.6 fF.
+misses it. Extraction adds about 85 ps to CK to Q at tt. An ngspice run at tt
+on each netlist that probed the nodes after CK rose (a one-off deck, not kept
+in the project) put 35 ps of it in the clock pair by the time CKP_A switches,
+29 ps more by A_S and 19 ps more by QN. The slave's A_S runs on Metal2 from its
+write gate near the left end to its ring at the right (6.9 fF of wiring), and
+the A-side clock nets carry 4.6 and 2.6 fF.
 
 The benches step at 10 ps. At 2 ps, on the same extracted netlist at tt and
 ss, every held, stored and kept figure was the same, CK to Q moved by at most
@@ -135,7 +141,8 @@ and direction is struck with Q holding 0 and 1, in both phases of CK, and with
 D equal to Q or changed to the other value before the strike, which is the
 case where a strike on a clock net shows (design review X1). That is 256
 cases per corner and charge. On the extracted netlist no case was upset at
-either charge, at tt or at ss (`reports/tsdff_strike.md`).
+either charge, at tt or at ss (`reports/tsdff_strike.md`, written from the
+build of commit f622c4a).
 
 Q glitched and came back in 18 cases at 100 fC and in 27 (tt) and 24 (ss) at
 500 fC. Every one is a node that reaches Q while it is struck: the slave's
