@@ -9,6 +9,7 @@ from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, arc_label, box_grid, in
 from atslice.benches import run_bench
 from atslice.characterise.spice import load_corners, netlist
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, slowest, worst
+from atslice.lef import macro_sizes
 from atslice.liberty import LibertyError, library_name, read
 from atslice.tables import ROOT
 
@@ -63,13 +64,13 @@ def kit_chain(library, target_ns):
     raise LibertyError(f"no chain of up to 8 {DELAY_KIT_CELL} reaches {target_ns} ns")
 
 
-def lef_area(path):
-    """Width times height of a LEF macro's SIZE line."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) == 5 and words[2] == "BY":
-            return float(words[1]) * float(words[3])
-    raise LibertyError(f"{path}: no SIZE line")
+def lef_area(path, cell):
+    """Width times height of a cell's MACRO in a LEF file."""
+    sizes = macro_sizes(path)
+    if cell not in sizes:
+        raise LibertyError(f"{path}: no SIZE for {cell}")
+    width, height = sizes[cell]
+    return width * height
 
 
 def kit_flip_flop(folder):
@@ -116,7 +117,7 @@ def main(argv=None):
                 sum(cell_area(kit, instance.cell) for instance in FULL_ADDER.instances.values()))
         flop[name] = (ck_to_q(corner, [netlist(FLIP_FLOP)], ROOT / "build" / "compare" / f"ours_{name}"),
                       ck_to_q(corner, kit_netlists, ROOT / "build" / "compare" / f"kit_{name}"))
-        flop_area = (lef_area(ROOT / "lef" / f"{FLIP_FLOP}.lef") + cell_area(library, "atslice_tsdly_1"),
+        flop_area = (lef_area(ROOT / "lef" / f"{FLIP_FLOP}.lef", FLIP_FLOP) + cell_area(library, "atslice_tsdly_1"),
                      cell_area(kit, FLIP_FLOP_KIT_CELL))
 
     lines = ["# Beside the kit", "",

@@ -231,9 +231,7 @@ def draw_diffusion(canvas, grid):
 def draw_gates(canvas, grid):
     """Poly columns with their contacts; returns {(line, band): pad Metal1} and the bus gates."""
     endcap = canvas.rule("poly_endcap")
-    half_cont = canvas.rule("cont_size") // 2
-    pad = half_cont + canvas.rule("cont_poly_enclosure")
-    cap = canvas.rule("metal1_cont_endcap")
+    pad = canvas.rule("cont_size") // 2 + canvas.rule("cont_poly_enclosure")
     bottom, top = grid.floor - endcap, grid.ceiling + endcap
     pads, bus_gates = {}, {}
     for line, entry in enumerate(PLAN):
@@ -261,28 +259,21 @@ def draw_gates(canvas, grid):
                 canvas.box("GatPoly", x - half, bottom, x + half, y + pad)
             else:
                 canvas.box("GatPoly", x - half, y - pad, x + half, top)
-            canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
-            canvas.contact(x, y)
-            pads[(line, band)] = canvas.box("Metal1", x - half_cont, y - half_cont - cap, x + half_cont, y + half_cont + cap)
+            pads[(line, band)] = canvas.poly_contact(x, y, vertical=True)
             if shared:
                 pads[(line, "p")] = pads[(line, "n")]
     return pads, bus_gates
 
 
 def draw_buses(canvas, grid, bus_gates):
-    half_cont = canvas.rule("cont_size") // 2
-    pad = half_cont + canvas.rule("cont_poly_enclosure")
     half = canvas.rule("poly_width") // 2
-    cap = canvas.rule("metal1_cont_endcap")
     for row, gate, contact, node in BUSES:
         y = getattr(grid.rows, row)
         if bus_gates.get(gate) != y:
             raise ValueError(f"{CELL}: bus at line {gate} does not meet its gate")
         x_gate, x_contact = grid.x(gate), grid.x(contact)
         canvas.box("GatPoly", min(x_gate, x_contact) - half, y - half, max(x_gate, x_contact) + half, y + half)
-        canvas.box("GatPoly", x_contact - pad, y - pad, x_contact + pad, y + pad)
-        canvas.contact(x_contact, y)
-        canvas.box("Metal1", x_contact - half_cont, y - half_cont - cap, x_contact + half_cont, y + half_cont + cap)
+        canvas.poly_contact(x_contact, y, vertical=True)
         canvas.metal1(x_contact, y, grid.x(node), y)
 
 
