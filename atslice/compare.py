@@ -10,12 +10,14 @@ from atslice.benches import run_bench
 from atslice.characterise.spice import load_corners, netlist
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, slowest, worst
 from atslice.lef import macro_sizes
-from atslice.liberty import LibertyError, library_name, read
+from atslice.liberty import LibertyError, axes, library_name, read, values_of
 from atslice.tables import ROOT
 
 CENTRE = (0.1, 0.02)
-# the D pin of sg13g2_dfrbpq_1 in the kit's typical Liberty, TSDLY's load until TSDFF exists
+# the D pin of sg13g2_dfrbpq_1 in the kit's typical Liberty, the kit chain's load
 FLIP_FLOP_INPUT_PF = 0.00142
+# data and clock slews of the setup and hold compared
+CONSTRAINT_POINT = (0.1, 0.1)
 DELAY_KIT_CELL = "sg13g2_dlygate4sd3_1"
 FLIP_FLOP = "atslice_tsdff_1"
 FLIP_FLOP_KIT_CELL = "sg13g2_dfrbpq_1"
@@ -94,6 +96,43 @@ def ck_to_q(corner, netlists, folder):
     return tuple(bench["ck_q_ps"])
 
 
+def table_at(library, cell, pin, timing_type, kind, first, second):
+    """A Liberty table of a pin's timing group, bilinear at (index_1, index_2)."""
+    groups = [group for group in library.find("cell") if group.args == [cell]]
+    pins = [group for group in (groups[0].find("pin") if groups else []) if group.args == [pin]]
+    timings = [group for group in (pins[0].find("timing") if pins else [])
+               if group.attributes.get("timing_type") == timing_type]
+    tables = [group for group in (timings[0].groups if timings else []) if group.kind == kind]
+    if not tables:
+        raise LibertyError(f"{library.args[0]}: {cell} has no {kind} of {timing_type} on {pin}")
+    rows, columns = axes(library, tables[0])
+    values = values_of(tables[0])
+
+    def bracket(axis, value):
+        if not axis[0] <= value <= axis[-1]:
+            raise LibertyError(f"{cell}: {value} is outside the index {axis[0]} to {axis[-1]} of {kind} on {pin}")
+        k = max(0, min(len(axis) - 2, sum(1 for point in axis if point <= value) - 1))
+        return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+    i, u = bracket(rows, first)
+    j, v = bracket(columns, second)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def flop_tables(library, kit):
+    """CK to Q (ns) at CENTRE, and setup and hold (ns, the worse edge, and of DP and DN the worse
+    pin) at CONSTRAINT_POINT: ours, then the kit flop's."""
+    found = []
+    for lib, cell, clock, data in ((library, FLIP_FLOP, "CK", ("DP", "DN")), (kit, FLIP_FLOP_KIT_CELL, "CLK", ("D",))):
+        delays = tuple(table_at(lib, cell, "Q", "rising_edge", kind, *CENTRE) for kind in ("cell_rise", "cell_fall"))
+        limits = tuple(max(table_at(lib, cell, pin, kind, edge, *CONSTRAINT_POINT) for pin in data
+                           for edge in ("rise_constraint", "fall_constraint"))
+                       for kind in ("setup_rising", "hold_rising"))
+        found.append((delays, limits))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atslice.compare")
     parser.add_argument("--lib", default="lib")
@@ -117,6 +156,7 @@ def main(argv=None):
                 sum(cell_area(kit, instance.cell) for instance in FULL_ADDER.instances.values()))
         flop[name] = (ck_to_q(corner, [netlist(FLIP_FLOP)], ROOT / "build" / "compare" / f"ours_{name}"),
                       ck_to_q(corner, kit_netlists, ROOT / "build" / "compare" / f"kit_{name}"))
+        flop[name] += tuple(flop_tables(library, kit))
         flop_area = (lef_area(ROOT / "lef" / f"{FLIP_FLOP}.lef", FLIP_FLOP) + cell_area(library, "atslice_tsdly_1"),
                      cell_area(kit, FLIP_FLOP_KIT_CELL))
 
@@ -150,8 +190,17 @@ def main(argv=None):
               "with temporal separation.", "",
               f"| corner | TSDFF CK to Q rise / fall (ps) | {FLIP_FLOP_KIT_CELL} rise / fall (ps) |",
               "| --- | --- | --- |"]
-    for name, (mine, theirs) in flop.items():
+    for name, (mine, theirs, _, _) in flop.items():
         lines.append(f"| {name} | {mine[0]:.0f} / {mine[1]:.0f} | {theirs[0]:.0f} / {theirs[1]:.0f} |")
+    lines += ["", f"From the Liberty: CK to Q at CK slew {CENTRE[0]} ns into {CENTRE[1] * 1000:g} fF, and setup and "
+              f"hold at data and clock slews of {CONSTRAINT_POINT[0]} ns, each the worse data edge (and for TSDFF the "
+              f"worse of DP and DN). Ours is the slowest side state, a data pin split from the other at the edge; "
+              f"the kit's figures are its own Liberty's, interpolated.", "",
+              "| corner | design | CK to Q rise / fall (ps) | setup (ps) | hold (ps) |", "| --- | --- | --- | --- | --- |"]
+    for name, (_, _, mine, theirs) in flop.items():
+        for cell, (delays, limits) in ((FLIP_FLOP, mine), (FLIP_FLOP_KIT_CELL, theirs)):
+            lines.append(f"| {name} | {cell} | {delays[0] * 1000:.0f} / {delays[1] * 1000:.0f} | "
+                         f"{limits[0] * 1000:.0f} | {limits[1] * 1000:.0f} |")
     lines += ["", "| design | area (um2) |", "| --- | --- |",
               f"| {FLIP_FLOP} with atslice_tsdly_1 | {flop_area[0]:.2f} |",
               f"| {FLIP_FLOP_KIT_CELL} | {flop_area[1]:.2f} |"]

@@ -165,6 +165,162 @@ def cell_text(cell, result, area):
     return lines + ["  }"]
 
 
+# flip-flops
+
+CONSTRAINTS = (("setup", "setup_rising"), ("hold", "hold_rising"))
+PULSES = (("high", "rise_constraint"), ("low", "fall_constraint"))
+
+
+def grid(values, rows, columns):
+    return (isinstance(values, list) and len(values) == rows
+            and all(isinstance(line, list) and len(line) == columns for line in values)
+            and all(isinstance(value, (int, float)) for line in values for value in line))
+
+
+def check_flop(result):
+    """Refuse a flip-flop result with a missing or garbled arc, naming it."""
+    where = f"{result.get('cell')} {result.get('corner')}"
+    slews, loads = result.get("slews", []), result.get("loads", [])
+    size = len(result.get("constraint_slews", []))
+    if size == 0:
+        raise LibertyError(f"{where}: no constraint slews")
+    outputs = {arc.get("output"): arc for arc in result.get("clock_arcs", [])}
+    for output, expression in FLOP_OUTPUTS[result["cell"]].items():
+        arc = outputs.get(output)
+        if arc is None:
+            raise LibertyError(f"{where}: no arc {result['clock']}->{output}")
+        for name in TABLES + ("rise_energy", "fall_energy"):
+            if not grid(arc.get(name), len(slews), len(loads)):
+                raise LibertyError(f"{where}: {result['clock']}->{output}: table {name} is missing or not "
+                                   f"{len(slews)} by {len(loads)}")
+            if name in TABLES and any(value <= 0 for line in arc[name] for value in line):
+                raise LibertyError(f"{where}: {result['clock']}->{output}: {name} holds a value that is not positive")
+    found = {(item.get("kind"), item.get("pin")): item for item in result.get("constraints", [])}
+    for pin in result.get("data", []):
+        for kind, _ in CONSTRAINTS:
+            item = found.get((kind, pin))
+            if item is None:
+                raise LibertyError(f"{where}: no {kind} of {pin}")
+            for edge in ("rise", "fall"):
+                if not grid(item.get(edge), size, size):
+                    raise LibertyError(f"{where}: {kind} of {pin} {edge} is missing or not {size} by {size}")
+    for label, _ in PULSES:
+        widths = result.get("pulse_width", {}).get(label)
+        if (not isinstance(widths, list) or len(widths) != size
+                or any(not isinstance(value, (int, float)) or value <= 0 for value in widths)):
+            raise LibertyError(f"{where}: {label} pulse width of {result.get('clock')} is missing, "
+                               f"not {size} values or not positive")
+    for pin in [result.get("clock"), *result.get("data", [])]:
+        entry = result.get("pins", {}).get(pin)
+        if (entry is None or any(not isinstance(entry.get("capacitance", {}).get(edge), (int, float))
+                                 for edge in ("rise", "fall"))
+                or any(not isinstance(entry.get(f"{edge}_energy"), list) or len(entry[f"{edge}_energy"]) != len(slews)
+                       for edge in ("rise", "fall"))):
+            raise LibertyError(f"{where}: pin {pin} has no capacitance or energy for both edges")
+    if len(result.get("leakage", [])) != 2 ** (len(result.get("data", [])) + 2):
+        raise LibertyError(f"{where}: {len(result.get('leakage', []))} leakage states, "
+                           f"expected {2 ** (len(result.get('data', [])) + 2)}")
+
+
+# Functions of the flip-flop's outputs, and its master as a statetable: the master
+# follows CK low only while DP and DN agree, and the slave takes it on CK rising.
+FLOP_OUTPUTS = {"atslice_tsdff_1": {"Q": "IQ", "QN": "IQN"}}
+STATETABLE = {"atslice_tsdff_1": ('"CK DP DN", "IQM"', [
+    "H - - : - : N", "L H H : - : H", "L L L : - : L", "L H L : - : N", "L L H : - : N"])}
+
+
+def vector(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def flop_text(cell, result, area):
+    check_flop(result)
+    ports = read_ports(ROOT / "cells" / f"{cell}.cdl", cell)
+    clock, data = result["clock"], result["data"]
+    leakage = result["leakage"]
+    # the cell rests with its data pins agreed; a split pair draws the master's contention
+    resting = [entry for entry in leakage if len({entry["vector"][pin] for pin in data}) == 1]
+    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};",
+             f"    cell_leakage_power : {number(sum(e['power_pw'] for e in resting) / len(resting))};"]
+    for entry in leakage:
+        when = "&".join(pin if value else "!" + pin for pin, value in entry["vector"].items())
+        lines += ["    leakage_power () {", f"      value : {number(entry['power_pw'])};",
+                  f'      when : "{when}";', "    }"]
+    header, rows = STATETABLE[cell]
+    table_rows = ", \\\n".join(" " * 15 + row if index else row for index, row in enumerate(rows))
+    lines += [f"    statetable ({header}) {{", f'      table : "{table_rows}";', "    }",
+              "    pin (IQM) {", "      direction : internal;", '      internal_node : "IQM";', "    }",
+              "    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', '      next_state : "IQM";', "    }"]
+
+    def capacitance(pin):
+        rise, fall = (result["pins"][pin]["capacitance"][edge] for edge in ("rise", "fall"))
+        return [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
+                f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(result['slews'][-1])};"]
+
+    def pin_power(pin, when=None):
+        group = ["      internal_power () {"] + ([f'        when : "{when}";'] if when else [])
+        group += [f"        rise_power (passive_energy_template) {{",
+                  f"          values ({vector(result['pins'][pin]['rise_energy'])});", "        }",
+                  f"        fall_power (passive_energy_template) {{",
+                  f"          values ({vector(result['pins'][pin]['fall_energy'])});", "        }", "      }"]
+        return group
+
+    constraints = {(item["kind"], item["pin"]): item for item in result["constraints"]}
+    for pin in data:
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "      nextstate_type : data;", *capacitance(pin)]
+        for kind, timing_type in CONSTRAINTS:
+            item = constraints[(kind, pin)]
+            lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {timing_type};"]
+            lines += table("rise_constraint", "constraint_template", item["rise"], 8)
+            lines += table("fall_constraint", "constraint_template", item["fall"], 8)
+            lines.append("      }")
+        lines += pin_power(pin, clock) + ["    }"]
+
+    lines += [f"    pin ({clock}) {{", "      direction : input;", "      clock : true;", *capacitance(clock),
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
+    for label, name in PULSES:
+        lines += [f"        {name} (width_template) {{", f"          values ({vector(result['pulse_width'][label])});",
+                  "        }"]
+    lines += ["      }", *pin_power(clock), "    }"]
+
+    for output, expression in FLOP_OUTPUTS[cell].items():
+        if ports.get(output) != "output":
+            raise LibertyError(f"{cell}: {output} is not an output of the schematic")
+        arc = next(item for item in result["clock_arcs"] if item["output"] == output)
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{expression}";',
+                  f"      max_capacitance : {number(result['loads'][-1])};",
+                  "      timing () {", f'        related_pin : "{clock}";', "        timing_type : rising_edge;",
+                  "        timing_sense : non_unate;"]
+        for name in TABLES:
+            lines += table(name, "delay_template", arc[name], 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+        lines += table("rise_power", "energy_template", arc["rise_energy"], 8)
+        lines += table("fall_power", "energy_template", arc["fall_energy"], 8)
+        lines += ["      }", "    }"]
+    return lines + ["  }"]
+
+
+def flop_templates(result):
+    slews = ", ".join(number(value) for value in result["slews"])
+    constraint = ", ".join(number(value) for value in result["constraint_slews"])
+    return [
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{constraint}");',
+        f'    index_2 ("{constraint}");',
+        "  }",
+        "  lu_table_template (width_template) {",
+        "    variable_1 : related_pin_transition;",
+        f'    index_1 ("{constraint}");',
+        "  }",
+        "  power_lut_template (passive_energy_template) {",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{slews}");',
+        "  }",
+    ]
+
+
 def library_text(corner, results, areas):
     first = results[0]
     name = library_name(corner)
@@ -207,13 +363,21 @@ def library_text(corner, results, areas):
         f'    index_2 ("{loads}");',
         "  }",
     ]
+    flops = [result for result in results if "clock_arcs" in result]
+    if flops:
+        lines += flop_templates(flops[0])
     for result in results:
+        if flops and "clock_arcs" in result and result["constraint_slews"] != flops[0]["constraint_slews"]:
+            raise LibertyError(f"{result['cell']} {result['corner']}: constraint axes differ from {flops[0]['cell']}")
         if (result["slews"], result["loads"]) != (first["slews"], first["loads"]):
             raise LibertyError(f"{result['cell']} {result['corner']}: table axes differ from {first['cell']}")
         if abs(result["vdd"] - corner.vdd) > 1e-9 or abs(result["temp"] - corner.temp) > 1e-9:
             raise LibertyError(f"{result['cell']}: characterised at {result['vdd']} V, {result['temp']} C, "
                                f"not at corner {corner.name}")
-        lines += cell_text(result["cell"], result, areas[result["cell"]])
+        if "clock_arcs" in result:
+            lines += flop_text(result["cell"], result, areas[result["cell"]])
+        else:
+            lines += cell_text(result["cell"], result, areas[result["cell"]])
     return "\n".join(lines + ["}", ""])
 
 
@@ -225,7 +389,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
 
-    cells = args.cells or sorted(FUNCTIONS)
+    cells = args.cells or sorted(FUNCTIONS) + sorted(FLOP_OUTPUTS)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     areas = {cell: lef_area(cell, args.lef) for cell in cells}

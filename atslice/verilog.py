@@ -71,17 +71,62 @@ def module_text(cell, library, cell_group):
     return "\n".join(lines + ["endmodule", ""])
 
 
+def constraint_limits(library, cell_group):
+    """Setup, hold and pulse-width limits for a specify block: (kind, pin, edge of CK, ns), each the
+    larger of its rise and fall tables' centre values."""
+    found = []
+    for pin in cell_group.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type")
+            groups = {group.kind: group for group in timing.groups}
+            if kind in ("setup_rising", "hold_rising"):
+                if "rise_constraint" not in groups or "fall_constraint" not in groups:
+                    raise LibertyError(f"{cell_group.args[0]}: {kind} of {pin.args[0]} lacks a rise or fall table")
+                centre = [values_of(groups[name]) for name in ("rise_constraint", "fall_constraint")]
+                middle = [table[len(table) // 2][len(table[0]) // 2] for table in centre]
+                found.append((kind.split("_")[0], pin.args[0], timing.attributes.get("related_pin"), max(middle)))
+            elif kind == "min_pulse_width":
+                for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if name not in groups:
+                        raise LibertyError(f"{cell_group.args[0]}: pulse width of {pin.args[0]} lacks {name}")
+                    widths = values_of(groups[name])[0]
+                    found.append(("width", edge, pin.args[0], widths[len(widths) // 2]))
+    return found
+
+
 def model_text(cell, source, library, groups):
-    """A hand-written model from cells/, with the writer's line after its first comment."""
+    """A hand-written model from cells/, with the writer's line after its first comment, and a
+    specify block of path delays and limits from the tt Liberty."""
     lines = Path(source).read_text().splitlines()
     if not lines or not lines[0].startswith(f"// {cell}:"):
         raise LibertyError(f"{source}: the model does not begin with its '// {cell}:' line")
     if "endmodule" not in lines:
         raise LibertyError(f"{source}: no endmodule")
-    if cell in groups:
-        raise LibertyError(f"{cell}: the tt Liberty has timing for it, which its model does not take yet")
-    note = f"// Written by atslice.verilog from cells/{cell}.v; no path delays, because {library.args[0]} has no {cell}."
-    return "\n".join([lines[0], note, *lines[1:]]) + "\n"
+    if cell not in groups:
+        raise LibertyError(f"{library.args[0]}: no cell {cell}")
+    group = groups[cell]
+    paths, points = [], set()
+    for output in ("Q", "QN"):
+        for related, _, rise, fall, slew, load in path_delays(library, group, output):
+            paths.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+            points.add((slew, load))
+    limits = constraint_limits(library, group)
+    if len(points) != 1 or not limits:
+        raise LibertyError(f"{cell}: the tt Liberty has no clock-to-output tables on one axis, or no limits")
+    for kind, first, second, value in limits:
+        if kind == "setup":
+            paths.append(f"    $setup({first}, posedge {second}, {value:.3f});")
+        elif kind == "hold":
+            paths.append(f"    $hold(posedge {second}, {first}, {value:.3f});")
+        else:
+            paths.append(f"    $width({first} {second}, {value:.3f});")
+    slew, load = points.pop()
+    note = (f"// Written by atslice.verilog from cells/{cell}.v; path delays are {library.args[0]}'s table "
+            f"centres (slew {slew:g} ns, load {load * 1000:g} fF), and setup, hold and widths its constraint "
+            f"tables' centres, the larger of rise and fall.")
+    end = len(lines) - 1 - lines[::-1].index("endmodule")
+    body = lines[1:end] + ["", "  specify", *paths, "  endspecify"] + lines[end:]
+    return "\n".join([lines[0], note, *body]) + "\n"
 
 
 def main(argv=None):

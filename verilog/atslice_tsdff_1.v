@@ -1,5 +1,5 @@
 // atslice_tsdff_1: dual-rail flip-flop on CK rising
-// Written by atslice.verilog from cells/atslice_tsdff_1.v; no path delays, because atslice_tt_1p20V_25C has no atslice_tsdff_1.
+// Written by atslice.verilog from cells/atslice_tsdff_1.v; path delays are atslice_tt_1p20V_25C's table centres (slew 0.1 ns, load 20 fF), and setup, hold and widths its constraint tables' centres, the larger of rise and fall.
 // The master is transparent while CK is low and loads only while DP and DN agree, so
 // with the inputs apart it keeps its last agreed value (IQM). The slave takes the master
 // on CK rising. With DP = DN the cell is a D flip-flop.
@@ -18,4 +18,15 @@ module atslice_tsdff_1 (Q, QN, DP, DN, CK);
 
   assign Q = IQ;
   assign QN = !IQ;
+
+  specify
+    (CK => Q) = (0.460, 0.496);
+    (CK => QN) = (0.480, 0.459);
+    $setup(DP, posedge CK, 0.127);
+    $hold(posedge CK, DP, 0.103);
+    $setup(DN, posedge CK, 0.126);
+    $hold(posedge CK, DN, 0.026);
+    $width(posedge CK, 0.252);
+    $width(negedge CK, 0.201);
+  endspecify
 endmodule

@@ -8,7 +8,7 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from atslice.characterise import pool
+from atslice.characterise import pool, sequential
 from atslice.characterise.arcs import (LOADS_PF, SLEWS_NS, arcs_of, bench_of, measure_arcs, probe,
                                        result_of, stimuli)
 from atslice.characterise.spice import SimulationError, Usage, load_corners, netlist
@@ -60,18 +60,49 @@ class Cell:
         return result
 
 
+class FlipFlop:
+    """A flip-flop at one corner: its searches and tables as jobs, and the result they make."""
+
+    def __init__(self, name, corner, out):
+        self.name, self.corner = name, corner
+        self.folder = out / "run" / f"{name}.{corner.name}"
+        self.work = sequential.jobs(name, corner, out)
+        self.parts = {}
+        self.jobs = []
+
+    def run_job(self, label, job):
+        start = time.monotonic()
+        part, usage = job()
+        return label, part, usage, time.monotonic() - start
+
+    def result(self):
+        result = sequential.result_of(self.name, self.corner, self.parts)
+        usage = Usage()
+        for job in self.jobs:
+            usage.add(Usage(job["cpu_s"], job["wall_s"], job["processes"], job["transients"]))
+        result["jobs"] = self.jobs
+        result["usage"] = {"processes": usage.processes, "transients": usage.transients,
+                           "cpu_s": round(usage.cpu_s, 2)}
+        return result
+
+
 def characterise(cells, corners, out, workers, step=None):
     """Probe every cell and corner, then run its arcs in jobs cut to the pool; returns [Cell].
     A step (ns) replaces the step control at every point, for a reference run."""
-    work = [Cell(name, corner, out, step) for name in cells for corner in corners]
-    for cell in work:
+    work = [Cell(name, corner, out, step) for name in cells if name not in sequential.FLIP_FLOPS
+            for corner in corners]
+    flops = [FlipFlop(name, corner, out) for name in cells if name in sequential.FLIP_FLOPS for corner in corners]
+    for cell in work + flops:
         shutil.rmtree(cell.folder, ignore_errors=True)
     total = sum(cell.cost for cell in work)
     failures = []
     with ThreadPoolExecutor(max_workers=workers) as executor:
-        # probes first, costliest first; each one's jobs follow as soon as it is done
-        waiting = {executor.submit(cell.run_probe): ("probe", cell)
-                   for cell in sorted(work, key=lambda cell: -cell.cost)}
+        # a flip-flop's searches are the longest jobs, so they start first; then the probes,
+        # costliest first, each one's jobs following as soon as it is done
+        waiting = {executor.submit(flop.run_job, label, job): ("flop", flop)
+                   for flop in flops for label, _, job in sorted(flop.work, key=lambda item: -item[1])}
+        waiting.update({executor.submit(cell.run_probe): ("probe", cell)
+                        for cell in sorted(work, key=lambda cell: -cell.cost)})
         while waiting:
             done, _ = wait(waiting, return_when=FIRST_COMPLETED)
             for future in done:
@@ -80,6 +111,12 @@ def characterise(cells, corners, out, workers, step=None):
                     outcome = future.result()
                 except SimulationError as error:
                     failures.append(str(error))
+                    continue
+                if kind == "flop":
+                    label, part, usage, wall = outcome
+                    cell.parts[label] = part
+                    cell.jobs.append({"job": label, "processes": usage.processes, "transients": usage.transients,
+                                      "cpu_s": round(usage.cpu_s, 2), "wall_s": round(wall, 2)})
                     continue
                 if kind == "probe":
                     parts = pool.cut(cell.stimuli, lambda _: cell.weight * POINTS, total, workers) or [[]]
@@ -96,9 +133,9 @@ def characterise(cells, corners, out, workers, step=None):
                                   "wall_s": round(wall, 2)})
     if failures:
         raise SimulationError("\n".join(failures))
-    for cell in work:
-        cell.jobs.sort(key=lambda job: job["job"])
-    return work
+    for cell in work + flops:
+        cell.jobs.sort(key=lambda job: str(job["job"]))
+    return work + flops
 
 
 def main(argv=None):
@@ -117,8 +154,8 @@ def main(argv=None):
     unknown = [name for name in chosen if name not in corners]
     if unknown:
         parser.error(f"no corner {unknown[0]} in the specification")
-    cells = args.cells or sorted(FUNCTIONS)
-    missing = [cell for cell in cells if cell not in FUNCTIONS]
+    cells = args.cells or sorted(FUNCTIONS) + sorted(sequential.FLIP_FLOPS)
+    missing = [cell for cell in cells if cell not in FUNCTIONS and cell not in sequential.FLIP_FLOPS]
     if missing:
         parser.error(f"no function for cell {missing[0]}")
     out = Path(args.out)
@@ -139,8 +176,9 @@ def main(argv=None):
         (out / f"{cell.name}.{cell.corner.name}.json").write_text(json.dumps(result, indent=1) + "\n")
         usage = result["usage"]
         stage.add(Usage(usage["cpu_s"], 0, usage["processes"], usage["transients"]))
+        longest = max((job["wall_s"] for job in cell.jobs), default=0)
         print(f"{cell.name} {cell.corner.name}: {len(cell.jobs)} jobs, {usage['transients']} transients, "
-              f"{usage['cpu_s']:.1f} CPU s")
+              f"{usage['cpu_s']:.1f} CPU s, longest job {longest:.1f} s")
     print(f"characterisation: {stage.processes} ngspice runs, {stage.transients} transients, "
           f"{stage.cpu_s:.1f} CPU s, {wall:.1f} s on {args.workers} workers")
 
