@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -27,7 +28,15 @@ KIT_LIBS = {
 }
 CORNERS = ("ss", "tt")
 CHECKS = ("setup", "hold")
+EDGES = ("rise", "fall")
 PREFIX = "atslice: "
+KIT_PREFIX = "sg13g2_"
+TSDFF = "atslice_tsdff_1"
+
+# TSDLY's delay and TSDFF's capture time: bench, figure and its unit in ns
+DELAY = ("tsdly_delay", "td_ns", 1.0)
+CAPTURE = ("tsdff_capture", "capture_ps", 1e-3)
+BENCH_MINUTES = 30
 
 
 class BlockError(Exception):
@@ -110,6 +119,15 @@ def check_taps(text, views, tap_ties):
     sizes = cell_sizes([views / "lef" / f"{cell}.lef" for cell in row_cells()])
     reach = taps.check_def(text, sizes, measured, tap_ties, template, rules["tap_reach"], nm(rules.grid))
     return reach, reach.taps
+
+
+def unmeasured(cells, measured):
+    """Cells of ours in the block whose instances the tap check did not all measure, each with its counts.
+
+    cells is the block's count per master, measured the tap check's count per master.
+    """
+    return {name: (count, measured.get(name, 0)) for name, count in sorted(cells.items())
+            if not name.startswith(KIT_PREFIX) and name != taps.TAP and measured.get(name, 0) != count}
 
 
 def results(out):
@@ -197,6 +215,9 @@ def parse_report(text):
                 core = (float(words[1]), float(words[2]))
             elif words[0] == "path" and len(words) == 3:
                 pass
+            elif words[0] in ("period", "dp"):
+                # read by parse_setup_checks
+                pass
             else:
                 raise ValueError
         except ValueError:
@@ -212,6 +233,170 @@ def parse_report(text):
     return slack, cells, core
 
 
+def parse_setup_checks(text):
+    """Clock period and the setup checks (pin, edge, slack, Liberty setup) of every DP input per corner."""
+    period, checks = None, {corner: [] for corner in CORNERS}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(PREFIX):
+            continue
+        words = line[len(PREFIX):].split()
+        if words[0] not in ("period", "dp"):
+            continue
+        try:
+            if words[0] == "period" and len(words) == 2 and period is None:
+                period = finite(words[1])
+            elif words[0] == "dp" and len(words) == 6 and words[1] in CORNERS and words[3] in EDGES:
+                checks[words[1]].append((words[2], words[3], finite(words[4]), finite(words[5])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BlockError(f"line {number} of the timing report is not understood: {line!r}") from None
+    if period is None:
+        raise BlockError("the timing report has no clock period")
+    return period, checks
+
+
+def finite(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(word)
+    return value
+
+
+def check_rails(checks, count):
+    """Every one of count TSDFF has a DP check per edge at each corner, and nothing else."""
+    for corner in CORNERS:
+        found = {(pin, edge) for pin, edge, _slack, _setup in checks[corner]}
+        pins = {pin for pin, _edge in found}
+        if len(found) != len(checks[corner]):
+            raise BlockError(f"the timing report lists a DP check twice at {corner}")
+        if len(pins) != count or len(found) != count * len(EDGES):
+            raise BlockError(f"the timing report has {len(found)} DP checks on {len(pins)} pins at {corner}, "
+                             f"where the block's {count} TSDFF need {count * len(EDGES)}")
+
+
+# Figures of our benches, from what `signoff sim` prints: one line
+# "BENCH CORNER: name=value, ..." whose value is a number or a range "least..greatest",
+# then a line for each spec row the figures touch.
+
+def read_figure(text, bench, corner, figure):
+    """The greatest value of one figure in a `signoff sim` report; a missing or garbled figure fails."""
+    head = f"{bench} {corner}:"
+    found = [line for line in text.splitlines() if line.startswith(head)]
+    if len(found) != 1:
+        raise BlockError(f"signoff sim {bench} at {corner}: {len(found)} result lines, expected 1")
+    fields = dict(item.strip().partition("=")[::2] for item in found[0][len(head):].split(","))
+    if figure not in fields:
+        raise BlockError(f"signoff sim {bench} at {corner} printed no {figure}: {found[0]!r}")
+    try:
+        values = [finite(part) for part in fields[figure].split("..")]
+    except ValueError:
+        raise BlockError(f"signoff sim {bench} at {corner}: {figure} is not a number: {fields[figure]!r}") from None
+    if len(values) > 2 or min(values) <= 0:
+        raise BlockError(f"signoff sim {bench} at {corner}: {figure} = {fields[figure]} is not a time")
+    return max(values)
+
+
+ROW_LINE = re.compile(r"row \S+, [^:]+: ")
+MISSED_LINE = re.compile(r"row \S+, missed: ")
+
+
+def check_sim_output(text, returncode, bench, corner):
+    """Every line of a `signoff sim` report understood, and a failed exit owed to a missed spec row alone.
+
+    A row of the limits file can miss at a corner whose bound it does not carry (TD's
+    typical bound at ss), and signoff sim then exits 1. The figure is still measured,
+    so that exit is taken, but no other.
+    """
+    head = f"{bench} {corner}:"
+    lines = [line for line in text.splitlines() if line.strip()]
+    for line in lines:
+        if not (line.startswith(head) or ROW_LINE.match(line) or line.startswith("Not a sign-off.")):
+            raise BlockError(f"signoff sim {bench} at {corner} printed a line not understood: {line!r}")
+    if returncode != 0 and not any(MISSED_LINE.match(line) for line in lines):
+        raise BlockError(f"signoff sim {bench} at {corner} failed (exit {returncode}):\n" + text)
+
+
+def run_bench(bench, corner):
+    """What `signoff sim` prints for one of our benches at one corner, with its exit status."""
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60 * BENCH_MINUTES)
+    except FileNotFoundError:
+        raise BlockError("signoff is not on PATH; it runs the benches of TSDLY's delay and TSDFF's capture") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"signoff sim {bench} at {corner} took more than {BENCH_MINUTES} minutes") from None
+    return done.stdout + done.stderr, done.returncode
+
+
+def measure(bench, figure, unit, corner):
+    text, returncode = run_bench(bench, corner)
+    check_sim_output(text, returncode, bench, corner)
+    return read_figure(text, bench, corner, figure) * unit
+
+
+def bench_figures():
+    """TSDLY's delay TD and TSDFF's capture time C (ns) per corner.
+
+    Each bench prints two values (TSDLY's rising and falling edge, TSDFF's bit 0 and
+    bit 1). We take the greater, which gives the longer hardened setup.
+    """
+    return {corner: {"delay": measure(*DELAY, corner), "capture": measure(*CAPTURE, corner)}
+            for corner in CORNERS}
+
+
+def hardened_setup(delay, capture):
+    """Window W and hardened setup H (ns) from TSDLY's delay TD and TSDFF's capture time C.
+
+    H = TD + W + 2 C with W = TD - step. The step is taken as C, the least that design
+    review R5 allows, so W = TD - C and H = 2 TD + C.
+    """
+    window = delay - capture
+    if window <= 0:
+        raise BlockError(f"TD {delay:.4f} ns is no longer than the capture time {capture:.4f} ns")
+    return window, delay + window + 2 * capture
+
+
+def hardened_slacks(checks, setup):
+    """Slack of each DP check (pin, edge) against the hardened setup in place of its Liberty setup."""
+    return {(pin, edge): slack + liberty - setup for pin, edge, slack, liberty in checks}
+
+
+def worst(slacks):
+    """The least slack of a {key: slack} and its key."""
+    if not slacks:
+        raise BlockError("no slack to take the worst of")
+    key = min(slacks, key=slacks.get)
+    return key, slacks[key]
+
+
+def period_met(period, slack):
+    # Every path is single-cycle, so its slack moves one for one with the period
+    # (the port delays stay at the 1 ns that the constraints give them at 5 ns).
+    return period - slack
+
+
+def setup_figures(report, figures, count):
+    """Clock period, the hardened setup per corner with its worst DP slack, and the period
+    at which the plain and the hardened setup are met."""
+    period, checks = parse_setup_checks(report)
+    slack, _cells, _core = parse_report(report)
+    if count == 0:
+        raise BlockError(f"the block holds no {TSDFF}")
+    check_rails(checks, count)
+    hardened, met = {}, {}
+    for corner in CORNERS:
+        delay, capture = figures[corner]["delay"], figures[corner]["capture"]
+        window, setup = hardened_setup(delay, capture)
+        (pin, edge), least = worst(hardened_slacks(checks[corner], setup))
+        hardened[corner] = {"delay_ns": round(delay, 4), "capture_ns": round(capture, 4),
+                            "window_ns": round(window, 4), "setup_ns": round(setup, 4),
+                            "slack_ns": round(least, 4), "at": f"{pin} {edge}"}
+        met[corner] = {"setup": round(period_met(period, slack[corner]["setup"]), 4),
+                       "hardened": round(period_met(period, least), 4)}
+    return period, hardened, met
+
+
 def cell_sizes(lefs):
     """SIZE (width, height) of each MACRO in the LEF files, in um."""
     sizes = {}
@@ -225,8 +410,11 @@ def cell_areas(lefs):
     return {name: width * height for name, (width, height) in cell_sizes(lefs).items()}
 
 
-def summarise(report, views, flow_home):
+def summarise(report, views, flow_home, figures):
     slack, cells, (width, height) = parse_report(report)
+    period, hardened, met = setup_figures(report, figures, cells.get(TSDFF, 0))
+    for corner in CORNERS:
+        slack[corner]["hardened"] = hardened[corner]["slack_ns"]
     ours = set(row_cells())
     lefs = [views / "lef" / f"{cell}.lef" for cell in ours]
     lefs.append(flow_home / "platforms" / PLATFORM / "lef" / "sg13g2_stdcell.lef")
@@ -239,13 +427,17 @@ def summarise(report, views, flow_home):
     absent = ours - set(cells)
     pending = routed_pending()
     return {
+        "clock_period_ns": period,
         "slack_ns": slack,
+        "period_met_ns": met,
+        "hardened_setup": hardened,
         "cells": cells,
         "ours": sum(count for name, count in cells.items() if name in ours),
         "kit": sum(count for name, count in cells.items() if name not in ours and name not in fill),
         "fill": sum(cells[name] for name in fill),
         "missing_row_cells": sorted(absent - set(pending)),
         "pending_row_cells": sorted(absent & set(pending)),
+        "stale_pending_cells": sorted(ours & set(cells) & set(pending)),
         "core_um": [width, height],
         "core_area_um2": round(width * height, 2),
         "utilisation": round(placed / (width * height), 4),
@@ -265,11 +457,16 @@ def main(argv=None):
             raise BlockError("FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder")
         check_inputs(views, netlist, flow_home)
         tap_ties, (interior, end), join = tap_plan()
+        figures = bench_figures()
         start = time.monotonic()
         run_flow(views, netlist, flow_home, out, (interior, end), join)
         seconds = round(time.monotonic() - start)
-        summary = summarise(run_sta(views, flow_home, out), views, flow_home)
+        summary = summarise(run_sta(views, flow_home, out), views, flow_home, figures)
         reach, tap_count = check_taps(taps.read_def_file(results(out) / "6_final.def"), views, tap_ties)
+        skipped = unmeasured(summary["cells"], reach.measured)
+        if skipped:
+            raise BlockError("the tap check measured only some instances of our cells: "
+                             + ", ".join(f"{name} {done} of {count}" for name, (count, done) in skipped.items()))
         route_log = logs(out) / "5_2_route.log"
         if not route_log.is_file():
             raise BlockError(f"the flow left no {route_log}")
@@ -281,20 +478,31 @@ def main(argv=None):
     summary["route_violations"] = violations
     summary["taps"] = {
         "count": tap_count,
+        "measured": dict(sorted(reach.measured.items())),
         "pitch_sites": {"interior": interior, "end": end},
         "worst_reach_um": {"nmos": round(reach.worst_nm["n"] / 1000, 3), "pmos": round(reach.worst_nm["p"] / 1000, 3)},
         "worst_at": {"nmos": reach.where["n"], "pmos": reach.where["p"]},
     }
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    period = summary["clock_period_ns"]
     for corner in CORNERS:
-        print(f"{corner}: worst setup slack {summary['slack_ns'][corner]['setup']:.3f} ns, "
-              f"hold {summary['slack_ns'][corner]['hold']:.3f} ns")
+        slack, met = summary["slack_ns"][corner], summary["period_met_ns"][corner]
+        hardened = summary["hardened_setup"][corner]
+        print(f"{corner}: worst setup slack {slack['setup']:.3f} ns (met at {met['setup']:.3f} ns), "
+              f"hold {slack['hold']:.3f} ns")
+        print(f"{corner}: hardened setup {hardened['setup_ns']:.3f} ns (TD {hardened['delay_ns']:.3f}, "
+              f"capture {hardened['capture_ns']:.3f}, W {hardened['window_ns']:.3f} ns), "
+              f"worst DP slack {slack['hardened']:.3f} ns at {hardened['at']} (met at {met['hardened']:.3f} ns)")
+        for name, label in (("setup", "setup"), ("hardened", "hardened setup")):
+            if slack[name] < 0:
+                print(f"{corner}: the {label} misses the {period:g} ns clock by {-slack[name]:.3f} ns")
     print(f"cells: {summary['ours']} ours, {summary['kit']} kit, {summary['fill']} fill; "
           f"core {summary['core_um'][0]:g} x {summary['core_um'][1]:g} um, "
           f"utilisation {100 * summary['utilisation']:.1f}%; flow {seconds} s")
     print(f"taps: {tap_count}, columns every {interior} sites (every {end} in the end rows); "
           f"worst reach {summary['taps']['worst_reach_um']['nmos']:.3f} um NMOS, "
-          f"{summary['taps']['worst_reach_um']['pmos']:.3f} um PMOS")
+          f"{summary['taps']['worst_reach_um']['pmos']:.3f} um PMOS; measured "
+          + ", ".join(f"{count} {name}" for name, count in summary["taps"]["measured"].items()))
     failed = False
     if reach.problems:
         print("make block: devices out of tap reach:\n" + "\n".join(reach.problems), file=sys.stderr)
@@ -307,6 +515,8 @@ def main(argv=None):
         failed = True
     if summary["pending_row_cells"]:
         print(f"not in the block, as signoff/pending lists: {', '.join(summary['pending_row_cells'])}")
+    for name in summary["stale_pending_cells"]:
+        print(f"the block holds {name}, so the row atslice:routed:uses/{name} must leave signoff/pending")
     return 1 if failed else 0
 
 

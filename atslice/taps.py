@@ -1,7 +1,8 @@
 """Tap reach: every device band of a tapless cell lies within tap_reach of a tie of its own kind."""
 
 import re
-from dataclasses import dataclass, replace
+from collections import Counter
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 import numpy
@@ -32,6 +33,7 @@ class Reach:
     where: dict
     problems: list
     taps: int = 0
+    measured: dict = field(default_factory=dict)
 
 
 # cell geometry
@@ -235,7 +237,10 @@ def shapes_of(instances, sizes, measured, tap_ties, template):
 
 
 def check_def(text, sizes, measured, tap_ties, template, limit_um, grid_nm):
-    """The reach of every measured cell in a placed DEF, with its tap count; a DEF with no tap or no measured cell fails."""
+    """The reach of every measured cell in a placed DEF, with its tap count and measured instances per master.
+
+    A DEF with no tap or no measured cell fails.
+    """
     _rows, instances = read_def(text)
     found_bands, found_ties = shapes_of(instances, sizes, measured, tap_ties, template)
     if not found_ties:
@@ -243,7 +248,8 @@ def check_def(text, sizes, measured, tap_ties, template, limit_um, grid_nm):
     if not found_bands:
         raise TapError("the DEF holds none of the cells to measure")
     reach = judge(found_bands, found_ties, limit_um, grid_nm)
-    return replace(reach, taps=sum(1 for inst in instances if inst.master == TAP))
+    return replace(reach, taps=sum(1 for inst in instances if inst.master == TAP),
+                   measured=dict(Counter(inst.master for inst in instances if inst.master in measured)))
 
 
 def empty_sites(text, sizes):

@@ -109,11 +109,17 @@ yet, it is written into that part's row of ``signoff/pending``.
        reason if OpenSTA or Yosys can't read the exact form.
      - ``signoff run --only logic,liberty`` on TSDFF at tt and ss; a pytest
        replaying 10, 00, 01, CK rising; the hold-on-disagree bench.
-     - The Verilog model holds the master as a second state, and
+     - Done. The Verilog model holds the master as a second state, and
        ``tests/test_tsdff_function.py`` replays the sequence on it and on the
-       schematic at tt and ss, storing 0 in both. The hold-on-disagree bench
-       passes on the schematic at the nominal points only (W1). No layout
-       and no Liberty yet (pending).
+       extracted cell at tt and ss, storing 0 in both. The Liberty states the
+       master as a statetable driving an internal pin IQM, which an ff takes
+       on CK rising. A latch group in its place, before or after the ff, made
+       OpenSTA warn that ``next_state`` names an unknown port; the statetable
+       reads without a warning in OpenSTA and Yosys, so the configuration has
+       no ``legal`` line. Signoff's logic check at tt and ss agreed with the
+       Liberty and the model on every step, split inputs included, on the
+       build of commit 07f2959, and the hold-on-disagree bench holds in all
+       four split cases in 20 mismatch samples at tt and ss (W1).
    * - R3
      - Gate-array sizing as widest NMOS and widest PMOS per type leaves inv,
        nand3 and nor3 equal to their balanced cells, so the carry-through
@@ -581,8 +587,11 @@ findings, each taken into the plan.
        case at zero slack of the hardened setup and of the plain setup.
      - Study 6's second case at tt and ss, and the block's report of both
        setup constraints.
-     - Not built yet (``plan:study:temporal_separation``, and the block's
-       TSDFF registers with TSDFF's Liberty).
+     - The block's half is in place: its eight sum registers are TSDFF with
+       TSDLY on DN, and ``atslice.block`` reports the plain and the hardened
+       setup slack of the paths into DP at tt and ss, with the period at
+       which each is met (``doc/block.md``, "Two setup constraints"). Study 6
+       is not built yet (``plan:study:temporal_separation``).
    * - X3
      - At tt, Q = 0, DP = DN = 1, strikes of 50 fC on both input inverters'
        outputs (DPB and DNB) 100 ps before CK rises store 0. The pair list

@@ -1,4 +1,5 @@
-"""The routed block: its input check, its report reader, its slack, its taps and a hand sum of its worst path."""
+"""The routed block: its input check, its report reader, its bench figures and hardened setup, its slack, its taps
+and a hand sum of its worst path."""
 
 import json
 import os
@@ -127,6 +128,171 @@ def test_cell_areas_from_lef(tmp_path):
     assert areas["two"] == pytest.approx(14.5152)
 
 
+# --- figures of our benches, as signoff sim prints them ---
+
+DELAY_SS = """\
+tsdly_delay ss: rise=1.0185e-09, fall=1.0183e-09, td_ns=1.0183..1.0185
+row tsdly_td, missed: 1.018502 ns (at least 0.6, at most 0.95) at ss; 2 values from 1.0183 to 1.0185, 2 outside
+row tsdly_td_ss, met: 1.018502 ns (at most 1.45) at ss; 2 values from 1.0183 to 1.0185
+Not a sign-off. Extracted netlists; runs in build/signoff/atslice.sim.tsdly_delay/spec
+"""
+
+CAPTURE_TT = """\
+tsdff_capture tt: q_zero=6.8725e-08..1.2, q_one=3.2585e-08..1.2, capture_ps=186.6..207.64
+row tsdff_capture, missed: 207.642 ps (at most 100) at tt; 2 values from 186.6 to 207.64, 2 outside
+Not a sign-off. Extracted netlists; runs in build/signoff/atslice.sim.tsdff_capture/spec
+"""
+
+
+def test_figure_is_the_greater_of_a_range():
+    assert block.read_figure(DELAY_SS, "tsdly_delay", "ss", "td_ns") == 1.0185
+    assert block.read_figure(CAPTURE_TT, "tsdff_capture", "tt", "capture_ps") == 207.64
+
+
+def test_single_figure_is_read():
+    assert block.read_figure("tsdly_delay tt: td_ns=0.64\n", "tsdly_delay", "tt", "td_ns") == 0.64
+
+
+@pytest.mark.parametrize("text,message", [
+    ("tsdff_capture tt: no line 'name = number' was printed\n", "printed no capture_ps"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps=186.6..2O7.64"), "not a number"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps=abc"), "not a number"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps="), "not a number"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps=nan"), "not a number"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps=0..0"), "not a time"),
+    (CAPTURE_TT.replace("capture_ps=186.6..207.64", "capture_ps=-5"), "not a time"),
+    (CAPTURE_TT.replace("tsdff_capture tt:", "tsdff_capture ss:"), "0 result lines"),
+    ("", "0 result lines"),
+])
+def test_missing_or_garbled_figure_fails(text, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.read_figure(text, "tsdff_capture", "tt", "capture_ps")
+
+
+def test_exit_owed_to_a_missed_row_is_taken():
+    block.check_sim_output(DELAY_SS, 1, "tsdly_delay", "ss")
+    block.check_sim_output(CAPTURE_TT, 0, "tsdff_capture", "tt")
+
+
+@pytest.mark.parametrize("text,returncode,message", [
+    (DELAY_SS.replace("row tsdly_td, missed", "row tsdly_td, met"), 1, "failed"),
+    ("tsdly_delay ss: atslice_tsdly_1 can't be extracted\n", 1, "failed"),
+    (DELAY_SS + "Traceback (most recent call last):\n", 1, "not understood"),
+    (DELAY_SS + "ngspice: error\n", 0, "not understood"),
+])
+def test_failed_or_unread_sim_fails(text, returncode, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.check_sim_output(text, returncode, "tsdly_delay", "ss")
+
+
+def test_block_stops_on_a_missing_figure_before_the_flow(tmp_path, monkeypatch, capsys):
+    views, netlist, gone = views_without(tmp_path, "netlist")
+    gone.write_text("")
+    monkeypatch.setattr(block, "run_bench", lambda bench, corner: (f"{bench} {corner}: no line 'name = number' "
+                                                                   "was printed\n", 0))
+    monkeypatch.setattr(block, "run_flow", lambda *args: pytest.fail("the flow ran"))
+    assert block.main(["--views", str(views), "--netlist", str(netlist), "--out", str(tmp_path / "out")]) == 1
+    assert "printed no td_ns" in capsys.readouterr().err
+
+
+# --- the hardened setup ---
+
+def test_hardened_setup_by_hand():
+    # TD 1.0 ns, C 0.3 ns: W = 1.0 - 0.3 = 0.7, H = 1.0 + 0.7 + 2 * 0.3 = 2.3 ns
+    window, setup = block.hardened_setup(1.0, 0.3)
+    assert window == pytest.approx(0.7)
+    assert setup == pytest.approx(2.3)
+    # plain slack 1.5 ns under a Liberty setup of 0.25 ns: 1.5 + 0.25 - 2.3 = -0.55 ns, met at 5.55 ns
+    slacks = block.hardened_slacks([("reg/DP", "rise", 1.5, 0.25)], setup)
+    assert slacks[("reg/DP", "rise")] == pytest.approx(-0.55)
+    assert block.period_met(5.0, slacks[("reg/DP", "rise")]) == pytest.approx(5.55)
+
+
+def test_capture_as_long_as_the_delay_fails():
+    with pytest.raises(block.BlockError, match="no longer than the capture time"):
+        block.hardened_setup(0.3, 0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slack_in_either_order(order):
+    slacks = dict(list({"a/DP rise": 0.4, "b/DP fall": -0.2, "c/DP rise": 0.1}.items())[::order])
+    assert block.worst(slacks) == ("b/DP fall", -0.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(block.BlockError):
+        block.worst({})
+
+
+RAILS = GOOD + """\
+atslice: period 5.0000
+atslice: dp ss sum_bit[0].reg_s/DP rise 2.0000 0.2500
+atslice: dp ss sum_bit[0].reg_s/DP fall 1.8000 0.2000
+atslice: dp ss sum_bit[1].reg_s/DP rise 1.9000 0.2500
+atslice: dp ss sum_bit[1].reg_s/DP fall 2.1000 0.2500
+atslice: dp tt sum_bit[0].reg_s/DP rise 3.0000 0.2500
+atslice: dp tt sum_bit[0].reg_s/DP fall 3.1000 0.2500
+atslice: dp tt sum_bit[1].reg_s/DP rise 2.9000 0.2500
+atslice: dp tt sum_bit[1].reg_s/DP fall 3.2000 0.2500
+"""
+FIGURES = {"ss": {"delay": 1.0, "capture": 0.3}, "tt": {"delay": 0.65, "capture": 0.2}}
+
+
+def test_setup_figures_by_hand():
+    period, hardened, met = block.setup_figures(RAILS, FIGURES, 2)
+    assert period == 5.0
+    # ss: H = 2.3; 1.8 + 0.2 - 2.3 = -0.3 against 1.9 + 0.25 - 2.3 = -0.15
+    assert hardened["ss"]["setup_ns"] == pytest.approx(2.3)
+    assert hardened["ss"]["slack_ns"] == pytest.approx(-0.3)
+    assert hardened["ss"]["at"] == "sum_bit[0].reg_s/DP fall"
+    assert met["ss"] == {"setup": pytest.approx(5 - 2.2405), "hardened": pytest.approx(5.3)}
+    # tt: W = 0.45, H = 0.65 + 0.45 + 0.4 = 1.5; 2.9 + 0.25 - 1.5 = 1.65
+    assert hardened["tt"]["window_ns"] == pytest.approx(0.45)
+    assert hardened["tt"]["slack_ns"] == pytest.approx(1.65)
+    assert met["tt"] == {"setup": pytest.approx(5 - 3.2977), "hardened": pytest.approx(3.35)}
+
+
+@pytest.mark.parametrize("spoil,message", [
+    (lambda text: text.replace("atslice: period 5.0000\n", ""), "no clock period"),
+    (lambda text: text.replace("rise 2.0000 0.2500", "rise 2.0000"), "not understood"),
+    (lambda text: text.replace("rise 2.0000 0.2500", "rise 2.0000 abc"), "not understood"),
+    (lambda text: text.replace("dp ss sum_bit[0].reg_s/DP fall", "dp ss sum_bit[0].reg_s/DP edge"), "not understood"),
+    (lambda text: text.replace("atslice: dp tt sum_bit[1].reg_s/DP fall 3.2000 0.2500\n", ""), "3 DP checks on 2 pins at tt"),
+])
+def test_garbled_or_short_setup_checks_fail(spoil, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.setup_figures(spoil(RAILS), FIGURES, 2)
+
+
+def test_fewer_dp_checks_than_tsdff_fails():
+    with pytest.raises(block.BlockError, match="block's 3 TSDFF need 6"):
+        block.setup_figures(RAILS, FIGURES, 3)
+
+
+def test_block_without_tsdff_fails():
+    with pytest.raises(block.BlockError, match="holds no atslice_tsdff_1"):
+        block.setup_figures(GOOD + "atslice: period 5.0000\n", FIGURES, 0)
+
+
+# --- every cell of ours measured for tap reach ---
+
+def test_tap_check_measures_tsdff_and_tsdly(tmp_path):
+    # TSDFF in an interior row's 60-site gap, TSDLY in the row above, taps as tapcell.tcl puts them
+    (tmp_path / "lef").symlink_to(ROOT / "lef")
+    tap_ties, _pitches, _join = block.tap_plan()
+    reach, count = block.check_taps((ROOT / "tests" / "cases" / "block_sum_bit.def").read_text(), tmp_path, tap_ties)
+    assert reach.problems == []
+    assert count == 15
+    assert reach.measured == {"atslice_tsdff_1": 1, "atslice_tsdly_1": 1}
+
+
+def test_cell_of_ours_left_unmeasured_is_found():
+    cells = {"atslice_tsdff_1": 8, "atslice_tsdly_1": 8, "atslice_tap_1": 45, "sg13g2_dfrbpq_1": 18}
+    assert block.unmeasured(cells, {"atslice_tsdff_1": 8, "atslice_tsdly_1": 8}) == {}
+    assert block.unmeasured(cells, {"atslice_tsdly_1": 8}) == {"atslice_tsdff_1": (8, 0)}
+    assert block.unmeasured(cells, {"atslice_tsdff_1": 7, "atslice_tsdly_1": 8}) == {"atslice_tsdff_1": (8, 7)}
+
+
 # --- the routed block as built ---
 
 def summary():
@@ -145,9 +311,13 @@ def test_block_holds_every_row_cell(cell):
     assert found["cells"].get(cell, 0) >= 1
 
 
-@pytest.mark.parametrize("cell", sorted(PENDING_CELLS))
-def test_cell_left_out_of_the_block_is_on_the_pending_list(cell):
-    assert cell in summary()["pending_row_cells"]
+def test_cells_left_out_of_the_block_are_on_the_pending_list():
+    # none at present; a pending routed row then stands for a cell the block lacks
+    found = summary()
+    for cell in sorted(PENDING_CELLS):
+        assert cell not in found["cells"], f"the block holds {cell}: its routed row must leave signoff/pending"
+        assert cell in found["pending_row_cells"]
+    assert not found["stale_pending_cells"]
 
 
 def test_pending_routed_rows_are_read(tmp_path):

@@ -240,3 +240,8 @@ def test_band_edge_off_the_grid_is_sampled():
 
 def test_check_counts_the_taps(tap, sizes, template):
     assert check("taps_staggered.def", tap, sizes, template, {"case_wide40"}).taps == 15
+
+
+def test_check_counts_the_measured_instances(tap, sizes, template):
+    reach = check("taps_staggered.def", tap, sizes, template, {"case_wide40"})
+    assert reach.measured == {"case_wide40": 1}

@@ -154,8 +154,12 @@ def main(argv=None):
     unknown = [name for name in chosen if name not in corners]
     if unknown:
         parser.error(f"no corner {unknown[0]} in the specification")
-    cells = args.cells or sorted(FUNCTIONS) + sorted(sequential.FLIP_FLOPS)
-    missing = [cell for cell in cells if cell not in FUNCTIONS and cell not in sequential.FLIP_FLOPS]
+    # a reference run's step limit is the combinational characteriser's; the flip-flop has its own
+    flops = [] if args.step_ps is not None else sorted(sequential.FLIP_FLOPS)
+    cells = args.cells or sorted(FUNCTIONS) + flops
+    missing = [cell for cell in cells if cell not in FUNCTIONS and cell not in flops]
+    if missing and missing[0] in sequential.FLIP_FLOPS:
+        parser.error(f"--step-ps is for the combinational cells, and {missing[0]} is a flip-flop")
     if missing:
         parser.error(f"no function for cell {missing[0]}")
     out = Path(args.out)

@@ -22,10 +22,14 @@ export ADDITIONAL_TYP_LIBS = $(ATSLICE_VIEWS)/lib/atslice_tt_1p20V_25C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # The core's corners lie on both track pitches (0.48 and 0.42 um) and, in y, on
-# whole rows from the die's origin, where the floorplan snaps them: 126 sites by
-# 16 rows. The platform's power ring needs about 17 um between core and die.
-export DIE_AREA = 0 0 100.8 98.28
-export CORE_AREA = 20.16 18.9 80.64 79.38
+# whole rows from the die's origin, where the floorplan snaps them: 154 sites by
+# 20 rows. The platform's power ring needs about 17 um between core and die.
+# TSDFF (52 sites) and TSDLY (39 sites) fit only the 60-site gaps between the
+# taps of the inner rows, so the cells are kept to about half of the core
+# before the taps. Fuller, legalising moves them far from where global
+# placement put them.
+export DIE_AREA = 0 0 114.24 113.4
+export CORE_AREA = 20.16 18.9 94.08 94.5
 
 # platform files that change for our cells, copied here, and our own steps
 export PRE_FLOORPLAN_TCL = $(ATSLICE_ROOT)/flow/block/keep.tcl

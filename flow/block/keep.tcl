@@ -7,9 +7,15 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 add_global_connection -net {VSS} -pin_pattern {^VSUB$} -ground
 global_connect
 
+# TSDFF is not kept: clock tree synthesis must move its CK pin onto a clock
+# buffer, which it refuses on a dont-touch instance. The resizer has no other
+# cell of TSDFF's function to put in its place.
+set clocked {atslice_tsdff_1}
+
 set count 0
 foreach inst [[ord::get_db_block] getInsts] {
-  if { [string match "atslice_*" [[$inst getMaster] getName]] } {
+  set name [[$inst getMaster] getName]
+  if { [string match "atslice_*" $name] && [lsearch -exact $clocked $name] < 0 } {
     $inst setDoNotTouch 1
     incr count
   }

@@ -1,5 +1,6 @@
 # Worst setup and hold slack of the routed atslice_block at ss and tt, with
-# the parasitics that the flow extracted, and the cells of the block by master.
+# the parasitics that the flow extracted, the setup of every TSDFF DP input,
+# and the cells of the block by master.
 # Run by atslice.block: openroad -exit -no_init -threads 1 sta.tcl, with the
 # environment naming the block's files.
 
@@ -18,9 +19,28 @@ read_sdc $::env(ATSLICE_SDC)
 read_spef -corner ss $::env(ATSLICE_SPEF)
 read_spef -corner tt $::env(ATSLICE_SPEF)
 
+puts "atslice: period [format %.4f [get_property [get_clocks clk] period]]"
 foreach corner {ss tt} {
   puts "atslice: slack $corner setup [format %.4f [sta::worst_slack -max -corner $corner]]"
   puts "atslice: slack $corner hold [format %.4f [sta::worst_slack -min -corner $corner]]"
+}
+
+# every TSDFF DP input, each edge with the Liberty setup of its check
+foreach corner {ss tt} {
+  foreach cell [get_cells -filter "ref_name == atslice_tsdff_1" *] {
+    set pin [get_pins -of_objects $cell -filter "lib_pin_name == DP"]
+    foreach edge {rise fall} {
+      set ends [find_timing_paths -${edge}_to $pin -path_delay max -corner $corner]
+      if { [llength $ends] != 1 || ![[lindex $ends 0] is_check] } {
+        puts "atslice: error: no setup check at [get_full_name $pin] ($edge) at $corner"
+        exit 1
+      }
+      set end [lindex $ends 0]
+      set slack [format %.4f [sta::time_sta_ui [$end slack]]]
+      set setup [format %.4f [sta::time_sta_ui [$end margin]]]
+      puts "atslice: dp $corner [get_full_name $pin] $edge $slack $setup"
+    }
+  }
 }
 
 set block [ord::get_db_block]

@@ -439,6 +439,29 @@ times its CK to Q. Extraction adds about 85 ps to our CK to Q at tt. About
 35 ps of that is in the A-side clock pair and about 50 ps on the slave's A_S,
 which runs most of the length of the cell on Metal2.
 
+`python3 -m atslice.characterise` also runs the flip-flop's timing on the
+extracted netlist at tt and ss, and its Liberty states the master as a
+statetable feeding an ff, which OpenSTA and Yosys read without a warning.
+CK to Q is the slowest side state, with one data pin back at the old bit at
+the edge. Setup, hold and the pulse widths are bracketed bisections run
+inside ngspice, each table point starting from its neighbour's figure.
+Signoff's liberty, logic and arcs checks pass on it at both corners.
+`doc/tsdff.md` gives the method, and `tests/test_constraints.py` checks setup
+and hold at one point against a second, separately written bench. From the
+characterisation in the build of commit 07f2959, at slews of 0.1 ns and a
+load of 20 fF, beside the kit flop's own Liberty at the same slews and load
+(`reports/kit.md`):
+
+| figure | `atslice_tsdff_1` tt | ss | `sg13g2_dfrbpq_1` tt | ss |
+| --- | --- | --- | --- | --- |
+| CK to Q, Q rising / falling | 460 / 496 ps | 719 / 788 ps | 251 / 240 ps | 374 / 363 ps |
+| setup, worse pin and edge | 127 ps | 211 ps | 127 ps | 208 ps |
+| hold, worse pin and edge | 103 ps | 143 ps | -43 ps | -58 ps |
+| pulse width of CK, high / low | 252 / 201 ps | 381 / 339 ps | | |
+
+The characterisation took 804 CPU s at tt and 687 CPU s at ss (1109 and 1121
+transients).
+
 The pairs of nodes whose simultaneous upset flips the cell are listed in
 `sizing/cells.yaml`, and `python3 -m atslice.pairs atslice_tsdff_1` measures
 the closest distance between their drains on the GDS, with the layout's nets
@@ -451,17 +474,22 @@ master's C side two lines closer, and the measurement reports B_M and D_M at
 
 `flow/block/` is an OpenROAD-flow-scripts configuration for the ihp-sg13g2
 platform under `$FLOW_HOME`: a registered 8-bit adder whose bits 0 to 3 are
-our full adder and whose bits 4 to 7 are our MAJ3 and XOR2, with the kit's
-`sg13g2_dfrbpq_1` registers, buffers and fill. Bit 7's sum reaches its
-register through the delay element, where the slice will feed TSDFF's DN
-input. `make block` runs it into `build/block/` (none of which is committed)
-and reports worst setup and hold slack at ss and tt, the cells by kind and
-the tap reach in `build/block/summary.json`. Signoff's `routed` check runs the
-kit's DRC and LVS on its GDS. `doc/block.md` gives its figures and the run
-that made them. TSDFF is drawn but not in the block yet, because it has no
-Liberty. `make block` prints it as left out, as `signoff/pending` lists it
-(`atslice:routed:uses/atslice_tsdff_1`), and fails on any other drawn row
-cell that the block lacks.
+our full adder and whose bits 4 to 7 are our MAJ3 and XOR2. Each sum bit is
+stored by our TSDFF, with the bit on DP and through its own TSDLY on DN, as
+in the slice. The operands, the carry in and the carry out are stored by the
+kit's `sg13g2_dfrbpq_1`, and the flow adds the kit's buffers and fill. `make
+block` runs it into `build/block/` (none of which is committed) and reports
+worst setup and hold slack at ss and tt, the cells by kind and the tap reach
+in `build/block/summary.json`. Signoff's `routed` check runs the kit's DRC and
+LVS on its GDS. `doc/block.md` gives its figures and the run that made them.
+`make block` fails on any drawn row cell that the block lacks, unless
+`signoff/pending` lists it.
+
+The block also checks the hardened setup on the paths into DP, H = 2 TD + C
+with TD from the `tsdly_delay` bench and C, TSDFF's capture time, from the
+`tsdff_capture` bench, both run through `signoff sim` at tt and ss. It reports
+the worst slack of each setup and the clock period at which each is met
+(`doc/block.md`, "Two setup constraints").
 
 Our logic cells carry no taps, so the block holds columns of `atslice_tap_1`.
 Two rows that share a rail share that rail's taps, so the columns of

@@ -9,10 +9,12 @@ kit's DRC and LVS on the GDS it leaves.
 
 `atslice_block` is a registered 8-bit adder with a carry in, written as
 structural Verilog (`flow/block/atslice_block.v`). Kit flip-flops
-(`sg13g2_dfrbpq_1`) register A, B, the carry in, the sum and the carry out.
-Bits 0 to 3 are our `atslice_fa_1`. In bits 4 to 7 our `atslice_maj3_1`
-carries the chain on and two `atslice_xor2_1` form each sum. Synthesis leaves
-these instances as they are. The flow adds the
+(`sg13g2_dfrbpq_1`) register A, B, the carry in and the carry out. Bits 0 to
+3 are our `atslice_fa_1`. In bits 4 to 7 our `atslice_maj3_1` carries the
+chain on and two `atslice_xor2_1` form each sum. Each sum bit is registered
+by our `atslice_tsdff_1`, which takes the bit on DP and through its own
+`atslice_tsdly_1` on DN, as the slice will. TSDFF has no reset, and its QN is
+left open. Synthesis leaves these instances as they are. The flow adds the
 clock tree, input and output buffers and fill (`sg13g2_fill_1` and `_2`
 only). The clock is 5 ns at ss (`flow/block/constraint.sdc`), and ports get
 a fifth of the period.
@@ -83,9 +85,12 @@ there, and two steps of our own are added. `$FLOW_HOME` is not edited.
   stands on the tap's side of the rail. The flow's final power check
   (PSM-0069) needs the `VSUB` pin itself on a special wire, which the Metal2
   wire gives.
-- `keep.tcl` (before the floorplan) marks our cells as not to be touched. The
-  delay element's Liberty function is X = A, so the floorplan's timing repair
-  took it for a buffer and removed it on an earlier run. `global_connect`
+- `keep.tcl` (before the floorplan) marks our cells other than TSDFF as not
+  to be touched. The delay element's Liberty function is X = A, so the
+  floorplan's timing repair took it for a buffer and removed it on an earlier
+  run. TSDFF is left free, because clock tree synthesis must move its CK pin
+  onto a clock buffer and stopped on a kept instance ("Attempt to disconnect
+  term CK of dont_touch instance"). `global_connect`
   skips an instance that is not to be touched, so the script joins the supply
   pins first. A run without that failed signoff's LVS, with the supply pins of
   our cells (the first named were those of the MAJ3 in bits 4 and 5) off `VDD`
@@ -138,15 +143,40 @@ Device sizes are unchanged. After re-characterisation, every worst imbalance
 in `reports/balance.md` is the same to 0.1%, and the table-centre delays
 moved by 1 ps or less.
 
-## The delay element
+## The flip-flop and the delay element
 
-`atslice_tsdly_1` sits in front of bit 7's sum register, where the slice
-will feed TSDFF's DN input. At 39 sites it fits between two taps of an inner
-row (60 sites), not in the first or last row (29 sites), and detailed
-placement puts it in an inner row. Before the stagger every row had a tap
+Each sum bit has an `atslice_tsdly_1` (39 sites) in front of its
+`atslice_tsdff_1` (52 sites). Both fit between two taps of an inner row (60
+sites), not in the first or last row (29 sites), and detailed placement puts
+them in inner rows. With sixteen such cells the core grew from 126 sites by
+16 rows to 154 by 20, so that the cells fill about half of it before the taps.
+In the smaller core the block routed, but global placement could not hold its
+density and legalisation moved cells by up to 62 um to reach the inner rows'
+gaps. In the larger core the largest move was 13.9 um. Before the stagger every row had a tap
 every 31 sites, and the cell could not be placed at all (DPL-0036). A TSDLY
 with a tap of its own (45 sites) was tried then and not taken. Its review is
 in `doc/design_review.rst` ("A change that was reviewed and not taken").
+
+## Two setup constraints
+
+The plain setup is TSDFF's own, from its Liberty, and the block is built to
+meet 5 ns at ss with it. The hardened setup is a second constraint on the
+paths into DP. A strike that pulls S back to its old level for W, shortly
+after S changed, keeps DP and DN from agreeing on the new bit until the
+pulse has passed through TSDLY too, so the new bit is safe only when S
+settles TD + W + 2 capture times before CK rises (the plan's "Row cells").
+We take W as TD minus one step and the step as the capture time C, the least
+that design review R5 allows, so the hardened setup is H = 2 TD + C.
+
+`atslice.block` runs our own benches through `signoff sim` before the flow:
+`tsdly_delay` for TD (the slower edge) and `tsdff_capture` for C (the slower
+bit), at tt and ss. After the flow, `sta.tcl` prints the setup slack and the
+Liberty setup of each TSDFF's DP pin for each edge, and the hardened slack of
+a pin is its slack plus that setup less H. Every path is single-cycle, so
+each constraint is met at the clock period less its worst slack, with the
+ports' delays held at 1 ns. Note that the bench's TD drives 1.42 fF, the kit
+flop's D pin, where in the block TSDLY drives TSDFF's DN (3.0 to 3.1 fF) and
+its wire, so the block's own TD is somewhat longer than the figure used.
 
 ## Figures
 

@@ -131,6 +131,91 @@ The benches step at 10 ps. At 2 ps, on the same extracted netlist at tt and
 ss, every held, stored and kept figure was the same, CK to Q moved by at most
 0.14 ps and the capture time by at most 1 ps, one step of its bisection.
 
+## Timing
+
+`python3 -m atslice.characterise` runs the flip-flop's timing on the netlist
+that `signoff extract` writes, at tt and ss, and `python3 -m atslice.liberty`
+writes it into the Liberty (`atslice/characterise/sequential.py` holds the
+benches). Every transient starts from an operating point with CK low and both
+data pins at the old bit, then loads the slave with a first clock pulse, so
+no latch starts undefined.
+
+The Liberty states the master as a second state. A statetable on CK, DP and
+DN drives an internal pin IQM, which holds while the two inputs differ, and
+an ff takes IQM on CK rising (design review R2). A latch group in place of
+the statetable, placed before or after the ff, made OpenSTA warn that the
+ff's `next_state` names an unknown port, so the statetable is the form we
+keep. OpenSTA and Yosys read it without a warning, and signoff's logic check
+agrees with it and with the Verilog model on every step, split inputs
+included, so the cell has no `legal` restriction.
+
+| figure | how it is found |
+| --- | --- |
+| CK to Q and CK to QN, delay and slew | CK slew by load, 5 by 5, the other output unloaded |
+| setup and hold of DP and DN, rise and fall | data slew by CK slew, 3 by 3 (0.02, 0.1 and 0.6 ns) |
+| pulse width of CK, high and low | CK slew, 3 points |
+| pin capacitance of DP, DN and CK | charge over swing of an edge at 0.1 ns that moves no output |
+| leakage | each of the 16 states of CK, DP, DN and Q, after 20 ns of settling |
+| energy | from the supply over each edge's window, less its DC current and the load's CV2 |
+
+CK to Q depends on the data pins at the edge. With DP and DN apart, the
+master keeps its bit but one of its nodes is held wrong until CK rises, and
+the slave only takes the bit once that node is restored. We measure three
+side states at two table points (both pins at the bit, or one of them back
+at the old bit) and run the full tables for the slowest, which at both
+corners is DP back at the old bit. The energy tables come from the state with both pins
+agreed, because a split pair draws the master's contention current (about
+120 uA at tt) for as long as it lasts, which no per-edge figure can carry.
+Q and QN switch on the same edge, so each carries half of it.
+
+A constraint is the least setup, hold or width at which the cell works,
+which means that Q and QN end on the right bit, neither glitches, and each
+crosses 50% within 1% of its delay with the data far from the edge. That is
+signoff's own rule. Setup of DP is taken with DN already at the new bit,
+so the master loads only when DP arrives, and hold of DP with DN already
+back at the old bit, so the master loses the stored bit if DP follows too
+early. DN is the mirror. Each search is a bisection inside one ngspice
+process. The first point of a table starts from a bracket of -0.6 to 1.2 ns
+and takes 11 steps. Every later point, in an order where each neighbours
+the one before, starts 60 ps either side of its neighbour's figure, widens
+that bracket up to three times if an end is wrong, and takes 7 steps, so the
+figure is within 1 ps above the boundary. A point whose bracket can't be
+found stops the run.
+
+The figures below are from the characterisation in the build of commit
+07f2959, at slews of 0.1 ns and a load of 20 fF (delays) or 5 fF (constraints),
+with the kit's `sg13g2_dfrbpq_1` from its own Liberty at the same slews and
+load (`reports/kit.md`):
+
+| figure | tt | ss | `sg13g2_dfrbpq_1` tt | ss |
+| --- | --- | --- | --- | --- |
+| CK to Q, Q rising / falling | 460 / 496 ps | 719 / 788 ps | 251 / 240 ps | 374 / 363 ps |
+| setup of DP, rise / fall | 127 / 93 ps | 211 / 139 ps | 127 ps (D, worse edge) | 208 ps |
+| setup of DN, rise / fall | 126 / 101 ps | 204 / 152 ps | | |
+| hold of DP, rise / fall | 103 / 44 ps | 143 / 79 ps | -43 ps (D, worse edge) | -58 ps |
+| hold of DN, rise / fall | -55 / 26 ps | -72 / 43 ps | | |
+| pulse width of CK, high / low | 252 / 201 ps | 381 / 339 ps | | |
+| pin capacitance of DP / DN / CK | 3.07 / 3.10 / 9.75 fF | 2.96 / 2.99 / 9.57 fF | | |
+| leakage with DP = DN | 0.83 to 1.06 nW | 4.9 to 7.0 nW | | |
+
+The bench figure of CK to Q above (369 and 307 ps at tt) has both pins
+agreed, a 50 ps edge and 5 fF, so it is the cell's normal case. The Liberty
+gives the slowest side state, whose table entry at 50 ps and 5 fF is 390 ps
+for Q rising and 426 ps for Q falling at tt. Hold of DP
+is positive where the kit flop's is negative, and longer than hold of DN.
+The A-side clock nets carry more wiring than the C side (above), but we have
+not traced which delay sets it. Every path into DP in the routed block
+starts at a kit flip-flop, whose own CK to Q is longer.
+
+The characterisation took 804 CPU s at tt and 687 CPU s at ss, 1109 and 1121
+transients, 270 s on 6 workers. Signoff's arcs check then ran each
+constraint, the pulse widths, the delays, the capacitances, three leakage
+states and the energies again at one table point and found each within its
+bound (the same build). `tests/test_constraints.py` runs a second, separately
+written bench (`tests/cases/tsdff_setup_trial.sp` and `tsdff_hold_trial.sp`)
+at the middle point, for setup of DN and hold of DP at both edges, and checks
+that the cell works 5 ps above each figure and fails 5 ps below it.
+
 ## Strikes
 
 `python3 -m atslice.strike --corner tt --corner ss` strikes each of the 16
