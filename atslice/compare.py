@@ -120,17 +120,19 @@ def table_at(library, cell, pin, timing_type, kind, first, second):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def flop_figures(library, cell, data):
+    """CK to Q rise and fall (ns) at CENTRE, and setup and hold (ns) at CONSTRAINT_POINT, each the
+    greatest over the data pins and both data edges."""
+    delays = tuple(table_at(library, cell, "Q", "rising_edge", kind, *CENTRE) for kind in ("cell_rise", "cell_fall"))
+    limits = tuple(max(table_at(library, cell, pin, kind, edge, *CONSTRAINT_POINT) for pin in data
+                       for edge in ("rise_constraint", "fall_constraint"))
+                   for kind in ("setup_rising", "hold_rising"))
+    return delays, limits
+
+
 def flop_tables(library, kit):
-    """CK to Q (ns) at CENTRE, and setup and hold (ns, the worse edge, and of DP and DN the worse
-    pin) at CONSTRAINT_POINT: ours, then the kit flop's."""
-    found = []
-    for lib, cell, clock, data in ((library, FLIP_FLOP, "CK", ("DP", "DN")), (kit, FLIP_FLOP_KIT_CELL, "CLK", ("D",))):
-        delays = tuple(table_at(lib, cell, "Q", "rising_edge", kind, *CENTRE) for kind in ("cell_rise", "cell_fall"))
-        limits = tuple(max(table_at(lib, cell, pin, kind, edge, *CONSTRAINT_POINT) for pin in data
-                           for edge in ("rise_constraint", "fall_constraint"))
-                       for kind in ("setup_rising", "hold_rising"))
-        found.append((delays, limits))
-    return found
+    """Our flip-flop's figures from our Liberty, then the kit flop's from the kit's."""
+    return flop_figures(library, FLIP_FLOP, ("DP", "DN")), flop_figures(kit, FLIP_FLOP_KIT_CELL, ("D",))
 
 
 def main(argv=None):

@@ -97,8 +97,14 @@ yet, it is written into that part's row of ``signoff/pending``.
        step at 10 ps, which at tt and ss moved CK to Q by at most 0.14 ps and
        the capture time by one bisection step against 2 ps. The strike study
        (1250 runs, 1851 CPU s on the extracted cell) is not run in CI.
-       Setup and hold searches and the other faults are not written yet, so
-       the whole budget is not yet tested.
+       With TSDFF's sequential characterisation (setup and hold searches
+       bracketed from the neighbouring point, inside one ngspice process per
+       table) and TSDFF in the routed block, on a clean clone of commit
+       8bc13b6, ``.ci/run`` took 2410 s under ``taskset -c 0,1``
+       (characterisation 812 s, of which TSDFF 644 CPU s at tt and 717 at ss,
+       the block 246 s, pytest 200 s, signoff 1135 s, of which its spec
+       benches ran 1122 s). Critical-charge bisection and most faults of the
+       plan are not written yet, so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -273,7 +279,11 @@ yet, it is written into that part's row of ``signoff/pending``.
        is a setup constraint on the DP endpoints in the macro and block
        timing, stated in the datasheet.
      - Signoff's arcs on TSDFF; the block's timing constraints.
-     - Not built yet (pending). TSDLY is drawn, TSDFF is not.
+     - TSDFF's Liberty holds its own setup and hold, and signoff's arcs
+       check passed them at tt and ss in the CI run of commit 8bc13b6. The
+       block checks the hardened setup on its DP endpoints as a second
+       constraint (X2). The datasheet and the macro are not built yet
+       (``plan:view:datasheets``, ``plan:cell:atslice_dp8``).
    * - T3
      - With S1's longer setup, a TD of 1.3 ns at tt (about 2 ns at ss by
        the kit's tt-to-ss delay ratio) gives an 8-bit path of about 6 ns
@@ -288,6 +298,10 @@ yet, it is written into that part's row of ``signoff/pending``.
        columns (``atslice:routed`` on pending), and TSDFF, whose setup
        adds to the path, is not drawn. The full adders' carry takes 0.27 to
        0.30 ns a bit at ss in the block, where 2.25 ns of the 5 ns are left.
+       Since then TSDLY and TSDFF store every sum bit of the block. In the
+       CI run of commit 8bc13b6 its worst ss path ran through the carry
+       chain, bit 7's TSDLY (1.050 ns) and TSDFF's setup on DN (0.175 ns),
+       and met 5 ns with 1.108 ns of slack.
    * - T4
      - S2 with full tables for every sensitising side state needs about
        9,000 runs for CMP42 alone, 55 to 68 minutes on 2 workers.

@@ -15,7 +15,7 @@ CORNER = load_corners()["tt"]
 MARGIN_NS = 0.005
 PUSH_OUT = 0.01
 REFERENCE_NS = 1.2
-# At the 0.6 ns slews the push-out stays near 1% over tens of picoseconds, so a figure there
+# At the 0.6 ns slews the push-out can stay near 1% for about 25 ps, so a figure there
 # says little about the search; the middle point changes QN by about 1 mV/ps at its boundary.
 POINT = (1, 1)
 
@@ -68,3 +68,33 @@ def test_constraint_agrees_with_a_second_simulation(kind, pin, edge, tmp_path):
     assert works(value + MARGIN_NS, "above"), f"{kind} of {pin} {edge}: fails {MARGIN_NS * 1000:g} ps above {value} ns"
     assert not works(value - MARGIN_NS, "below"), \
         f"{kind} of {pin} {edge}: still works {MARGIN_NS * 1000:g} ps below {value} ns"
+
+
+def test_high_pulse_width_agrees_with_a_second_simulation(tmp_path):
+    library = read(ROOT / "lib" / f"{library_name(CORNER)}.lib")
+    cell = [group for group in library.find("cell") if group.args == [CELL]][0]
+    clock = [group for group in cell.find("pin") if group.args == ["CK"]][0]
+    timing = [group for group in clock.find("timing") if group.attributes.get("timing_type") == "min_pulse_width"][0]
+    table = [group for group in timing.groups if group.kind == "rise_constraint"][0]
+    template = [group for group in library.groups if group.kind == "lu_table_template" and group.args == table.args][0]
+    slews = [float(value) for value in template.complex["index_1"][0][0].split(",")]
+    width, slew = values_of(table)[0][POINT[0]], slews[POINT[0]]
+    deck = ROOT / "tests" / "cases" / "tsdff_pulse_trial.sp"
+    vdd = CORNER.vdd
+
+    def run(name, pulse, judge=None):
+        params = {"width": f"{pulse:.6g}n", "ckslew": f"{slew:g}n", "reference": 0 if judge else 1,
+                  "judge": f"{judge[0] if judge else 4:.6g}n", "judgen": f"{judge[1] if judge else 4:.6g}n"}
+        names = ["q_judge", "qn_judge", "q_end", "qn_end"] if judge else ["q_delay", "qn_delay"]
+        return run_bench(deck, CORNER, [netlist(CELL)], tmp_path / name, names, params)
+
+    reference = run("reference", REFERENCE_NS)
+    judge = [3.2 + reference[f"{output}_delay"][0] * 1e9 * (1 + PUSH_OUT) for output in ("q", "qn")]
+
+    def works(pulse, name):
+        found = run(name, pulse, judge)
+        return (found["q_judge"][0] > vdd / 2 and found["q_end"][0] > 0.9 * vdd
+                and found["qn_judge"][0] < vdd / 2 and found["qn_end"][0] < 0.1 * vdd)
+
+    assert works(width + MARGIN_NS, "above"), f"high pulse fails {MARGIN_NS * 1000:g} ps above {width} ns"
+    assert not works(width - MARGIN_NS, "below"), f"high pulse still works {MARGIN_NS * 1000:g} ps below {width} ns"

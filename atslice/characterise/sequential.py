@@ -2,8 +2,9 @@
 
 import itertools
 from dataclasses import dataclass
+from functools import partial
 
-from atslice.characterise.arcs import (DELAY_SHARE, LOADS_PF, SLEWS_NS, Bench, integral, ramp_ns, slew_levels,
+from atslice.characterise.arcs import (DELAY_SHARE, LOADS_PF, SLEWS_NS, bench_of, integral, ramp_ns, slew_levels,
                                        tran_line)
 from atslice.characterise.spice import SimulationError, run_counted
 
@@ -334,12 +335,15 @@ def constraint_job(bench, kind, pin, edge, folder):
     return found_table(bench, f"{kind} of {pin} {edge}", points, values, "c"), usage
 
 
+def pulse_at(flop, level, clock_ramp, x):
+    return pulse_stimulus(flop, level, x, clock_ramp)
+
+
 def pulse_job(bench, level, folder):
     """The least clock pulse width, high (level 1) or low (level 0): {(j,): ns}."""
     flop = FLIP_FLOPS[bench.cell]
     points = [(j,) for j in range(len(CONSTRAINT_SLEWS_NS))]
-    makes = [(point, (lambda slew: lambda x: pulse_stimulus(flop, level, x, ramp_ns(slew)))(CONSTRAINT_SLEWS_NS[point[0]]))
-             for point in points]
+    makes = [(point, partial(pulse_at, flop, level, ramp_ns(CONSTRAINT_SLEWS_NS[point[0]]))) for point in points]
     lines = loads_lines(bench, {output: LOADS_PF[0] for output in flop.outputs})
     control, names = table_search(bench, makes, "w", PULSE_BRACKET_NS)
     values, usage = counted(bench, lines + control, folder, names)
@@ -584,19 +588,17 @@ def clock_tables(bench, new, folder):
 def jobs(name, corner, out):
     """(label, weight, callable) of every job of a flip-flop at one corner; each callable returns
     (part, Usage)."""
-    from atslice.characterise.arcs import bench_of
     bench = bench_of(name, corner)
     folder = out / "run" / f"{name}.{corner.name}"
     found = []
     for kind, pin, edge in SETUP_HOLD:
         label = f"{kind}_{pin}_{edge}"
-        found.append((label, 9, (lambda k, p, e, f: lambda: constraint_job(bench, k, p, e, f))(
-            kind, pin, edge, folder / label)))
+        found.append((label, 9, partial(constraint_job, bench, kind, pin, edge, folder / label)))
     for level, label in ((1, "pulse_high"), (0, "pulse_low")):
-        found.append((label, 3, (lambda v, f: lambda: pulse_job(bench, v, f))(level, folder / label)))
+        found.append((label, 3, partial(pulse_job, bench, level, folder / label)))
     for new, label in ((1, "clock_rise"), (0, "clock_fall")):
-        found.append((label, 6, (lambda v, f: lambda: clock_tables(bench, v, f))(new, folder / label)))
-    found.append(("pins", 4, lambda: pins_job(bench, folder / "pins")))
+        found.append((label, 6, partial(clock_tables, bench, new, folder / label)))
+    found.append(("pins", 4, partial(pins_job, bench, folder / "pins")))
     return found
 
 

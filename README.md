@@ -460,7 +460,8 @@ load of 20 fF, beside the kit flop's own Liberty at the same slews and load
 | pulse width of CK, high / low | 252 / 201 ps | 381 / 339 ps | | |
 
 The characterisation took 804 CPU s at tt and 687 CPU s at ss (1109 and 1121
-transients).
+transients) on 6 workers, and 644 and 717 CPU s in the 2-core CI run of
+commit 8bc13b6.
 
 The pairs of nodes whose simultaneous upset flips the cell are listed in
 `sizing/cells.yaml`, and `python3 -m atslice.pairs atslice_tsdff_1` measures
@@ -537,13 +538,14 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit f622c4a, `.ci/run` under `taskset -c 0,1` took
-1550 s and ended with `SIGNOFF OPEN atslice (not signed off): 10 passed; open:
-routed, liberty, arcs; not applicable: lock, goals`. Every open item is the
-flip-flop's, which has no Liberty yet and so is not in the routed block, and
-each is on `signoff/pending`. At commit 8316dbf, before the flip-flop was
-listed, the same run ended `SIGNOFF PASS atslice: 13 passed; not applicable:
-lock, goals`.
+On a clean clone at commit 8bc13b6, `.ci/run` under `taskset -c 0,1` took
+2410 s and ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock,
+goals`. Its stages took 812 s for characterisation (the flip-flop 644 CPU s
+at tt and 717 CPU s at ss), 246 s for the block, 200 s for pytest and 1135 s
+for signoff, whose spec benches ran 1122 s. The routed block met its 5 ns
+clock at ss with 1.108 ns of plain setup slack (met at 3.892 ns), and the
+hardened setup missed it by 8 ps (met at 5.008 ns), as `doc/block.md` sets
+out.
 The library that the plan asks for is not finished: `signoff/pending` still
 lists the cells, studies, checks and faults not built yet. No release is made
 while it holds a row.

@@ -180,32 +180,34 @@ its wire, so the block's own TD is somewhat longer than the figure used.
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 0874183, on all 8
-cores, with an empty HOME (`build/block/summary.json`, `build/block/sta.txt`,
-the flow's logs and `build/signoff/atslice/report.json` of that run).
+These come from `.ci/run` on a clean clone of commit 8bc13b6 under
+`taskset -c 0,1`, with an empty HOME (`build/block/summary.json`,
+`build/block/sta.txt`, the flow's logs and `build/signoff/atslice/report.json`
+of that run).
 
 | figure | value |
 | --- | --- |
-| our cells | 62: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 1 `atslice_tsdly_1`, 45 `atslice_tap_1` |
-| kit cells | 63: 26 `sg13g2_dfrbpq_1`, 30 `sg13g2_buf_1`, 5 `sg13g2_buf_2`, 2 `sg13g2_inv_1` |
-| fill cells | 431 (`sg13g2_fill_1` and `_2`) |
-| core | 60.48 by 60.48 um (3658 um2), 16 rows, die 100.8 by 98.28 um |
-| utilisation | 58.8% (cells other than fill, by LEF size, over the core) |
-| taps | 45: 5 in each end row, 3 in each even inner row, 2 in each odd inner row |
-| worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at `atslice_tsdly_1`), against 7.5 um |
-| worst setup slack, ss | 1.164 ns |
-| worst hold slack, ss | 0.532 ns |
-| worst setup slack, tt | 2.633 ns |
-| worst hold slack, tt | 0.335 ns |
+| our cells | 98: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 8 `atslice_tsdly_1`, 8 `atslice_tsdff_1`, 66 `atslice_tap_1` |
+| kit cells | 54: 18 `sg13g2_dfrbpq_1`, 29 `sg13g2_buf_1`, 5 `sg13g2_buf_4`, 2 `sg13g2_inv_8` |
+| fill cells | 701 (`sg13g2_fill_1` and `_2`) |
+| core | 73.92 by 75.6 um (5588 um2), 20 rows, die 114.24 by 113.4 um |
+| utilisation | 56.0% (cells other than fill, by LEF size, over the core) |
+| taps | 66, a column every 62 sites in the inner rows and every 31 in the end rows |
+| worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at a full adder), against 7.5 um, with all 8 TSDFF and 8 TSDLY measured |
+| worst setup slack, ss / tt | 1.108 / 2.593 ns, met at 3.892 / 2.407 ns |
+| worst hold slack, ss / tt | 0.400 / 0.246 ns |
+| hardened setup H, ss / tt | 2.337 ns (TD 1.018, C 0.300) / 1.490 ns (TD 0.641, C 0.208) |
+| worst hardened slack, ss / tt | -0.008 / 1.858 ns, met at 5.008 / 3.142 ns, both at bit 7's DP for a falling edge |
 | detailed routing | 0 violations |
-| flow, all 8 cores | 69 s (its `make block` stage took 77 s) |
-| signoff `routed` | LVS 1312 devices match, and KLayout DRC finds no violation. Its one open item is `atslice_tsdff_1`, which has no layout yet and is on `signoff/pending` |
+| flow, 2 cores | 118 s (its `make block` stage took 246 s, most of the rest in the four bench runs) |
+| signoff `routed` | passed: LVS 1740 devices match, KLayout DRC finds no violation, and the block uses every row cell, TSDFF included, as now drawn |
 
-The clean-clone run of commit 4e29c89, before each edge was characterised
-from its own operating point and before XOR2, MAJ3 and the full adder were
-resized, had the same cells and taps and 1.274 ns of setup slack at ss. That
-of commit 8316dbf, with the Liberty of the earlier characteriser, had
-1.228 ns and `routed` passing whole.
+So the plain setup meets the 5 ns clock at ss with 1.1 ns to spare, and the
+hardened setup misses it by 8 ps. In the block, bit 7's TSDLY takes 1.050 ns
+at ss from A to X, 32 ps more than the bench's TD, where it drives TSDFF's
+DN and a wire in place of the bench's 1.42 fF. With that TD, H would be 2.401 ns, the hardened slack at ss
+-0.072 ns and the period at which it is met 5.072 ns. The block does not take
+its own TD yet.
 
 Before the stagger, the block of commit b78af23 held 80 taps, a column every
 31 sites in every row, and no delay element. We ran that commit's flow on
@@ -216,16 +218,18 @@ by 0.13 um, still inside 7.5 um.
 
 The worst ss register path runs from the carry-in register through the carry
 out of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2,
-then through `atslice_tsdly_1` to bit 7's register. Each full adder's carry
-takes 0.28 to 0.32 ns and each MAJ3 0.30 to 0.31 ns, at 10 to 15 fF, and the
-delay element adds 1.019 ns (run of commit 0874183). `tests/test_block.py` sums that path again, stage by stage, from
-the Liberty tables. It takes each stage's input slew and load from the
+then through bit 7's `atslice_tsdly_1` to its TSDFF's DN. Each full adder's
+carry takes 0.28 to 0.30 ns and each MAJ3 0.30 to 0.31 ns, the delay element
+1.050 ns, and TSDFF's setup on DN is 0.175 ns (run of commit 8bc13b6).
+`tests/test_block.py` sums that path again, stage by stage, from the Liberty
+tables. It takes each stage's input slew and load from the
 report, interpolates bilinearly and extrapolates linearly, as OpenSTA does,
 and must agree within 0.3%. On the run of commit b3cc817, with MAJ3 and XOR2
 only, taking the other edge at every stage moved the sum by -0.51%, so the
 bound catches a swapped edge, and it would catch a factor of 2.
 
 Signoff notes that `routed` does not judge the block's timing, antennas or
-density. The flow's own antenna check found no violation. The flow adds
+density. The flow's own antenna check found no violation (GRT-0012, run of
+commit 8bc13b6). The flow adds
 metal fill (`USE_FILL`), and the block's DRC ran with it, but no density
 rule was run on the block.

@@ -166,7 +166,11 @@ at the old bit) and run the full tables for the slowest, which at both
 corners is DP back at the old bit. The energy tables come from the state with both pins
 agreed, because a split pair draws the master's contention current (about
 120 uA at tt) for as long as it lasts, which no per-edge figure can carry.
-Q and QN switch on the same edge, so each carries half of it.
+Q and QN switch on the same edge, so each carries half of it. The internal
+power of DP and DN is given for CK high only (`when : "CK"`), with the
+master shut. While CK is low an edge of one data pin either writes the
+master or starts that contention, and the tables carry neither, so a power
+analysis under-counts the data pins there.
 
 A constraint is the least setup, hold or width at which the cell works,
 which means that Q and QN end on the right bit, neither glitches, and each
@@ -208,13 +212,21 @@ not traced which delay sets it. Every path into DP in the routed block
 starts at a kit flip-flop, whose own CK to Q is longer.
 
 The characterisation took 804 CPU s at tt and 687 CPU s at ss, 1109 and 1121
-transients, 270 s on 6 workers. Signoff's arcs check then ran each
+transients, 270 s on 6 workers. In the CI run of commit 8bc13b6 under
+`taskset -c 0,1` it took 644 and 717 CPU s, and the whole stage, with the
+other cells, 812 s. Signoff's arcs check then ran each
 constraint, the pulse widths, the delays, the capacitances, three leakage
 states and the energies again at one table point and found each within its
-bound (the same build). `tests/test_constraints.py` runs a second, separately
-written bench (`tests/cases/tsdff_setup_trial.sp` and `tsdff_hold_trial.sp`)
-at the middle point, for setup of DN and hold of DP at both edges, and checks
-that the cell works 5 ps above each figure and fails 5 ps below it.
+bound (the same build). `tests/test_constraints.py` runs second, separately
+written benches (`tests/cases/tsdff_setup_trial.sp`, `tsdff_hold_trial.sp`
+and `tsdff_pulse_trial.sp`) at the middle point at tt, for setup of DN and
+hold of DP at both edges and for the high pulse width, and checks that the
+cell works 5 ps above each figure and fails 5 ps below it. The rise and fall
+figures it takes lie at least 25 ps apart, so a swapped pair of tables fails
+it, and so does a figure off by a factor of 2. At the 0.6 ns slews the
+push-out can stay near 1% for about 25 ps of offset (QN for setup of DN
+falling at tt), so there a figure is less sharply defined than the search's
+1 ps suggests.
 
 ## Strikes
 
