@@ -89,7 +89,7 @@ def pwl_lines(source, start, events, vdd, tag):
 
 
 def pulse_lines(source, start, centre, width, ramp, vdd, tag):
-    """A clock pulse from level start whose 50% edges are centre - width / 2 apart either side.
+    """A clock pulse away from level start whose 50% crossings lie width / 2 either side of centre.
 
     A pulse narrower than its ramp is a triangle whose 50% width is still the width.
     """
@@ -416,7 +416,7 @@ def edge_energy(values, tag, vdd, window, rising_loads):
 
 def clock_job(bench, new, runs, folder):
     """Clock-to-output transients: runs is [(side, i, j, output whose load is swept)]. Returns
-    {(side, i, j, output): {output: (delay, slew), "energy": fJ}}."""
+    {(side, i, j, output): {output: (delay, slew) in ns, "energy": pJ}}."""
     flop = FLIP_FLOPS[bench.cell]
     vdd = bench.corner.vdd
     lines, names, plan = [], [], []
