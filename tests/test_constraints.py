@@ -10,7 +10,7 @@ from atslice.liberty import axes, library_name, read, values_of
 from atslice.tables import ROOT
 
 CELL = "atslice_tsdff_1"
-CORNER = load_corners()["tt"]
+CORNERS = load_corners()
 # the least and greatest offsets of a trial either side of the table's figure
 MARGIN_NS = 0.005
 PUSH_OUT = 0.01
@@ -20,9 +20,9 @@ REFERENCE_NS = 1.2
 POINT = (1, 1)
 
 
-def constraint(kind, pin, edge):
-    """(table value, data slew, clock slew) at POINT of the committed tt Liberty."""
-    library = read(ROOT / "lib" / f"{library_name(CORNER)}.lib")
+def constraint(corner, kind, pin, edge):
+    """(table value, data slew, clock slew) at POINT of the committed Liberty of a corner."""
+    library = read(ROOT / "lib" / f"{library_name(corner)}.lib")
     cell = [group for group in library.find("cell") if group.args == [CELL]][0]
     pins = [group for group in cell.find("pin") if group.args == [pin]][0]
     timing = [group for group in pins.find("timing") if group.attributes.get("timing_type") == f"{kind}_rising"][0]
@@ -32,30 +32,32 @@ def constraint(kind, pin, edge):
     return values_of(table)[i][j], data_slews[i], clock_slews[j]
 
 
-def trial(deck, folder, bit, offset, data_slew, clock_slew, judge=None):
+def trial(corner, deck, folder, bit, offset, data_slew, clock_slew, judge=None):
     params = {"bit": bit, "offset": f"{offset:.6g}n", "dslew": f"{data_slew:g}n", "ckslew": f"{clock_slew:g}n",
               "reference": 0 if judge else 1, "judge": f"{judge[0] if judge else 4:.6g}n",
               "judgen": f"{judge[1] if judge else 4:.6g}n"}
     names = ["q_judge", "qn_judge", "q_end", "qn_end"] if judge else ["q_delay", "qn_delay"]
-    return run_bench(deck, CORNER, [netlist(CELL)], folder, names, params)
+    return run_bench(deck, corner, [netlist(CELL)], folder, names, params)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("kind, pin, edge", [("setup", "DN", "rise"), ("setup", "DN", "fall"),
                                              ("hold", "DP", "rise"), ("hold", "DP", "fall")])
-def test_constraint_agrees_with_a_second_simulation(kind, pin, edge, tmp_path):
-    value, data_slew, clock_slew = constraint(kind, pin, edge)
-    other = constraint(kind, pin, "fall" if edge == "rise" else "rise")[0]
+def test_constraint_agrees_with_a_second_simulation(corner, kind, pin, edge, tmp_path):
+    corner = CORNERS[corner]
+    value, data_slew, clock_slew = constraint(corner, kind, pin, edge)
+    other = constraint(corner, kind, pin, "fall" if edge == "rise" else "rise")[0]
     # with the two edges this far apart a swapped pair of tables fails one of them
     assert abs(value - other) > 2 * MARGIN_NS
     deck = ROOT / "tests" / "cases" / f"tsdff_{kind}_trial.sp"
     bit = 1 if edge == "rise" else 0
     stored = bit if kind == "setup" else 1 - bit
-    vdd = CORNER.vdd
-    reference = trial(deck, tmp_path / "reference", bit, REFERENCE_NS, data_slew, clock_slew)
+    vdd = corner.vdd
+    reference = trial(corner, deck, tmp_path / "reference", bit, REFERENCE_NS, data_slew, clock_slew)
     judge = [3.2 + reference[f"{output}_delay"][0] * 1e9 * (1 + PUSH_OUT) for output in ("q", "qn")]
 
     def works(offset, name):
-        found = trial(deck, tmp_path / name, bit, offset, data_slew, clock_slew, judge)
+        found = trial(corner, deck, tmp_path / name, bit, offset, data_slew, clock_slew, judge)
         right = True
         for output, level in (("q", stored), ("qn", 1 - stored)):
             at, end = found[f"{output}_judge"][0], found[f"{output}_end"][0]
@@ -70,8 +72,10 @@ def test_constraint_agrees_with_a_second_simulation(kind, pin, edge, tmp_path):
         f"{kind} of {pin} {edge}: still works {MARGIN_NS * 1000:g} ps below {value} ns"
 
 
-def test_high_pulse_width_agrees_with_a_second_simulation(tmp_path):
-    library = read(ROOT / "lib" / f"{library_name(CORNER)}.lib")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_high_pulse_width_agrees_with_a_second_simulation(corner, tmp_path):
+    corner = CORNERS[corner]
+    library = read(ROOT / "lib" / f"{library_name(corner)}.lib")
     cell = [group for group in library.find("cell") if group.args == [CELL]][0]
     clock = [group for group in cell.find("pin") if group.args == ["CK"]][0]
     timing = [group for group in clock.find("timing") if group.attributes.get("timing_type") == "min_pulse_width"][0]
@@ -80,13 +84,13 @@ def test_high_pulse_width_agrees_with_a_second_simulation(tmp_path):
     slews = [float(value) for value in template.complex["index_1"][0][0].split(",")]
     width, slew = values_of(table)[0][POINT[0]], slews[POINT[0]]
     deck = ROOT / "tests" / "cases" / "tsdff_pulse_trial.sp"
-    vdd = CORNER.vdd
+    vdd = corner.vdd
 
     def run(name, pulse, judge=None):
         params = {"width": f"{pulse:.6g}n", "ckslew": f"{slew:g}n", "reference": 0 if judge else 1,
                   "judge": f"{judge[0] if judge else 4:.6g}n", "judgen": f"{judge[1] if judge else 4:.6g}n"}
         names = ["q_judge", "qn_judge", "q_end", "qn_end"] if judge else ["q_delay", "qn_delay"]
-        return run_bench(deck, CORNER, [netlist(CELL)], tmp_path / name, names, params)
+        return run_bench(deck, corner, [netlist(CELL)], tmp_path / name, names, params)
 
     reference = run("reference", REFERENCE_NS)
     judge = [3.2 + reference[f"{output}_delay"][0] * 1e9 * (1 + PUSH_OUT) for output in ("q", "qn")]

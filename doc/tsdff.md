@@ -219,10 +219,10 @@ constraint, the pulse widths, the delays, the capacitances, three leakage
 states and the energies again at one table point and found each within its
 bound (the same build). `tests/test_constraints.py` runs second, separately
 written benches (`tests/cases/tsdff_setup_trial.sp`, `tsdff_hold_trial.sp`
-and `tsdff_pulse_trial.sp`) at the middle point at tt, for setup of DN and
-hold of DP at both edges and for the high pulse width, and checks that the
-cell works 5 ps above each figure and fails 5 ps below it. The rise and fall
-figures it takes lie at least 25 ps apart, so a swapped pair of tables fails
+and `tsdff_pulse_trial.sp`) at the middle point at tt and ss, for setup of
+DN and hold of DP at both edges and for the high pulse width, and checks that
+the cell works 5 ps above each figure and fails 5 ps below it. The rise and fall
+figures it takes lie at least 24 ps apart, so a swapped pair of tables fails
 it, and so does a figure off by a factor of 2. At the 0.6 ns slews the
 push-out can stay near 1% for about 25 ps of offset (QN for setup of DN
 falling at tt), so there a figure is less sharply defined than the search's
