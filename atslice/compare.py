@@ -9,8 +9,7 @@ from atslice.balance import (BOX_LOADS_PF, BOX_SLEWS_NS, arc_label, box_grid, in
 from atslice.benches import run_bench
 from atslice.characterise.spice import load_corners, netlist
 from atslice.compose import FULL_ADDER, Composition, Instance, arc_delays, slowest, worst
-from atslice.lef import macro_sizes
-from atslice.liberty import LibertyError, axes, library_name, read, values_of
+from atslice.liberty import LibertyError, axes, lef_area, library_name, read, values_of
 from atslice.tables import ROOT
 
 CENTRE = (0.1, 0.02)
@@ -64,15 +63,6 @@ def kit_chain(library, target_ns):
         if delay >= target_ns:
             return count, delay
     raise LibertyError(f"no chain of up to 8 {DELAY_KIT_CELL} reaches {target_ns} ns")
-
-
-def lef_area(path, cell):
-    """Width times height of a cell's MACRO in a LEF file."""
-    sizes = macro_sizes(path)
-    if cell not in sizes:
-        raise LibertyError(f"{path}: no SIZE for {cell}")
-    width, height = sizes[cell]
-    return width * height
 
 
 def kit_flip_flop(folder):
@@ -159,7 +149,7 @@ def main(argv=None):
         flop[name] = (ck_to_q(corner, [netlist(FLIP_FLOP)], ROOT / "build" / "compare" / f"ours_{name}"),
                       ck_to_q(corner, kit_netlists, ROOT / "build" / "compare" / f"kit_{name}"))
         flop[name] += tuple(flop_tables(library, kit))
-        flop_area = (lef_area(ROOT / "lef" / f"{FLIP_FLOP}.lef", FLIP_FLOP) + cell_area(library, "atslice_tsdly_1"),
+        flop_area = (lef_area(FLIP_FLOP, ROOT / "lef") + cell_area(library, "atslice_tsdly_1"),
                      cell_area(kit, FLIP_FLOP_KIT_CELL))
 
     lines = ["# Beside the kit", "",

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from atslice.cdl import read_ports
 from atslice.characterise.arcs import DELAY_SHARE, SLEW_HIGH, SLEW_LOW
+from atslice.characterise.sequential import FLIP_FLOPS
 from atslice.characterise.spice import load_corners
 from atslice.lef import macro_sizes
 from atslice.logic import FUNCTIONS
@@ -224,7 +225,8 @@ def check_flop(result):
 
 # Functions of the flip-flop's outputs, and its master as a statetable: the master
 # follows CK low only while DP and DN agree, and the slave takes it on CK rising.
-FLOP_OUTPUTS = {"atslice_tsdff_1": {"Q": "IQ", "QN": "IQN"}}
+FLOP_OUTPUTS = {cell: {output: "IQ" if follows else "IQN" for output, follows in flop.outputs.items()}
+                for cell, flop in FLIP_FLOPS.items()}
 STATETABLE = {"atslice_tsdff_1": ('"CK DP DN", "IQM"', [
     "H - - : - : N", "L H H : - : H", "L L L : - : L", "L H L : - : N", "L L H : - : N"])}
 
@@ -389,7 +391,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
 
-    cells = args.cells or sorted(FUNCTIONS) + sorted(FLOP_OUTPUTS)
+    cells = args.cells or sorted(FUNCTIONS) + sorted(FLIP_FLOPS)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     areas = {cell: lef_area(cell, args.lef) for cell in cells}

@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from atslice.characterise.sequential import FLIP_FLOPS
 from atslice.characterise.spice import load_corners
 from atslice.liberty import LibertyError, axes, library_name, read, values_of
 from atslice.logic import FUNCTIONS, parse, verilog
@@ -72,8 +73,8 @@ def module_text(cell, library, cell_group):
 
 
 def constraint_limits(library, cell_group):
-    """Setup, hold and pulse-width limits for a specify block: (kind, pin, edge of CK, ns), each the
-    larger of its rise and fall tables' centre values."""
+    """Setup and hold limits as (kind, data pin, clock pin, ns), each the larger of its rise and fall
+    tables' middle values, and pulse widths as ("width", edge, clock pin, ns) at the middle slew."""
     found = []
     for pin in cell_group.find("pin"):
         for timing in pin.find("timing"):
@@ -106,7 +107,7 @@ def model_text(cell, source, library, groups):
         raise LibertyError(f"{library.args[0]}: no cell {cell}")
     group = groups[cell]
     paths, points = [], set()
-    for output in ("Q", "QN"):
+    for output in FLIP_FLOPS[cell].outputs:
         for related, _, rise, fall, slew, load in path_delays(library, group, output):
             paths.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
             points.add((slew, load))
