@@ -37,8 +37,11 @@ def figures(output, names):
     return values
 
 
-def run_bench(deck, corner, netlists, folder, names, params=None):
-    """Run a bench deck at one corner on the given netlists and return {name: [values]}."""
+def run_bench(deck, corner, netlists, folder, names, params=None, models=None):
+    """Run a bench deck at one corner on the given netlists and return {name: [values]}.
+
+    models replaces our own model and corner lines, for a header that signoff wrote.
+    """
     deck = Path(deck)
     if not deck.is_file():
         raise SimulationError(f"{deck}: bench not found")
@@ -48,6 +51,7 @@ def run_bench(deck, corner, netlists, folder, names, params=None):
         if not Path(path).is_file():
             raise SimulationError(f"{path}: netlist not found")
         includes.append(f".include {Path(path).resolve()}")
-    text = "\n".join([title, header(corner).rstrip(), *includes, with_params(body, params or {})])
+    head = header(corner) if models is None else models
+    text = "\n".join([title, head.rstrip(), *includes, with_params(body, params or {})])
     run(text, folder, [])
     return figures((Path(folder) / "ngspice.out").read_text(), names)
