@@ -53,9 +53,11 @@ MP_C_S C_S B_S VDD VDD sg13_lv_pmos w=0.30u l=0.18u ng=1 m=1
 MN_C_S C_S D_S VSS VSUB sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
 MP_D_S D_S C_S VDD VDD sg13_lv_pmos w=0.30u l=0.18u ng=1 m=1
 MN_D_S D_S A_S VSS VSUB sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
-* outputs: QN from the slave's A, Q from QN
+* outputs: QN and QI each an inverter on the slave's A, Q from QI, so a load on QN stays off Q's path
 MN_QN QN A_S VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP_QN QN A_S VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN_Q Q QN VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP_Q Q QN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN_QI QI A_S VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_QI QI A_S VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN_Q Q QI VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_Q Q QI VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 .ENDS

@@ -638,3 +638,24 @@ findings, each taken into the plan.
        operating point within 3%. The slice bench is not built yet
        (``plan:study:supply_current``).
 
+
+A fault found in the drawn flip-flop
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - Y1
+     - With QN at 40 fF, CK to Q into 5 fF was 994 ps at ss against the
+       Liberty's 646 ps (3ebb5d1), because Q was driven from QN.
+     - serious
+     - Q from its own inverters on A_S.
+     - ``tsdff_qn_load``
+     - Met.

@@ -23,10 +23,21 @@ def test_diffusion_and_gate_lines_alternate():
         assert not isinstance(entry, tuple if line % 2 == 0 else str), f"line {line}: {entry}"
 
 
-def test_plan_draws_in_52_sites(inputs):
+def test_plan_draws_in_55_sites(inputs):
     rules, template, devices = inputs
     canvas = tsdff.draw(tsdff.CELL, rules, template, devices)
-    assert canvas.width == 52 * round(template.site_width * 1000)
+    assert canvas.width == 55 * round(template.site_width * 1000)
+
+
+def test_outer_lines_keep_half_an_activ_space_from_the_edges(inputs):
+    rules, template, devices = inputs
+    canvas = Canvas("case", rules, template)
+    grid = tsdff.Grid(canvas, devices)
+    site = round(template.site_width * 1000)
+    half_space = canvas.rule("activ_space") // 2
+    assert grid.x(0) - grid.reach >= half_space
+    right = grid.x(len(tsdff.PLAN) - 1) + grid.reach + half_space
+    assert (grid.sites - 1) * site < right <= grid.sites * site
 
 
 def test_via_on_another_nets_line_is_refused(inputs):

@@ -20,12 +20,12 @@ module atslice_tsdff_1 (Q, QN, DP, DN, CK);
   assign QN = !IQ;
 
   specify
-    (CK => Q) = (0.460, 0.496);
-    (CK => QN) = (0.480, 0.459);
+    (CK => Q) = (0.475, 0.512);
+    (CK => QN) = (0.494, 0.472);
     $setup(DP, posedge CK, 0.127);
-    $hold(posedge CK, DP, 0.103);
+    $hold(posedge CK, DP, 0.101);
     $setup(DN, posedge CK, 0.126);
-    $hold(posedge CK, DN, 0.026);
+    $hold(posedge CK, DN, 0.027);
     $width(posedge CK, 0.252);
     $width(negedge CK, 0.201);
   endspecify

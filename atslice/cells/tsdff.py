@@ -28,7 +28,8 @@ PLAN = (
     "C_S", ("MN_C_S", "MP_C_S"), "rails", ("MN_D_S", "MP_D_S"), "D_S",
     None, None, None, None, None,
     "B_S", ("MN_B_S", "MP_B_S"), "rails", ("MN_A_S", "MP_A_S"), "A_S", None,
-    "QN", ("MN_QN", "MP_QN"), "rails", ("MN_Q", "MP_Q"), "Q",
+    "QN", ("MN_QN", "MP_QN"), "rails", ("MN_QI", "MP_QI"), "QI", None,
+    "rails", ("MN_Q", "MP_Q"), "Q",
 )
 
 # the net on each gate, as drawn
@@ -43,7 +44,7 @@ GATES = {
     "MN_XC": "C_M", "MP_XC": "C_M", "MN_WC_S": "CKP_C", "MP_WC_S": "CKN_C",
     "MN_C_S": "D_S", "MP_C_S": "B_S", "MN_D_S": "A_S", "MP_D_S": "C_S",
     "MN_B_S": "C_S", "MP_B_S": "A_S", "MN_A_S": "B_S", "MP_A_S": "D_S",
-    "MN_QN": "A_S", "MP_QN": "A_S", "MN_Q": "QN", "MP_Q": "QN",
+    "MN_QN": "A_S", "MP_QN": "A_S", "MN_QI": "A_S", "MP_QI": "A_S", "MN_Q": "QI", "MP_Q": "QI",
 }
 
 # Where a gate is contacted, by row name (see Rows). Split gates list both devices,
@@ -57,7 +58,7 @@ CONTACTS = {
     "MN_XC": "gap", "MN_WC_S": "low", "MP_WC_S": "high",
     "MN_C_S": "strap_low", "MP_C_S": "bus", "MN_D_S": "cross", "MP_D_S": "strap_high",
     "MN_B_S": "cross", "MP_B_S": "strap_high", "MN_A_S": "strap_low", "MP_A_S": "bus",
-    "MN_QN": "low", "MN_Q": "gap",
+    "MN_QN": "low", "MN_QI": "low", "MN_Q": "gap",
 }
 
 # local Metal1: net, row, from line, to line
@@ -66,7 +67,7 @@ STRAPS = (
     ("D_M", "strap_low", 24, 27), ("C_M", "strap_high", 28, 25),
     ("C_S", "strap_high", 42, 45), ("D_S", "strap_low", 46, 43),
     ("B_S", "strap_low", 52, 55), ("A_S", "strap_high", 56, 53),
-    ("QN", "gap", 58, 61),
+    ("QI", "gap", 62, 65),
 )
 
 # Poly buses across the ring spacers: gate line, contact line (in the spacer) and the
@@ -88,12 +89,12 @@ ROUTES = (
     ("CKN_C", 2, (29, 34)), ("CKN_C", 5, (34, 37, 41)),
     ("CKP_C", 6, (29, 36)), ("CKP_C", 0, (36, 41)),
     ("C_S", 4, (42, 53)),
-    ("A_S", 7, (6, 56)), ("A_S", 3, (45, 56)), ("A_S", 0, (56, 59)),
+    ("A_S", 7, (6, 56)), ("A_S", 3, (45, 56)), ("A_S", 0, (56, 59, 61)),
 )
 
 # pins: the line, the track of the router's Via1 landing, and the side of the line it
 # lies on (0: the router's track nearest the line)
-PINS = {"DP": (11, 3, -1), "DN": (31, 4, 0), "CK": (1, 3, 1), "QN": (58, 5, 1), "Q": (62, 5, -1)}
+PINS = {"DP": (11, 3, -1), "DN": (31, 4, 0), "CK": (1, 3, 1), "QN": (58, 5, 1), "Q": (66, 5, -1)}
 
 
 @dataclass(frozen=True)
@@ -148,10 +149,12 @@ class Grid:
         self.pitch = 2 * (half_via + canvas.rule("metal1_via1_enclosure")) + canvas.rule("metal1_space")
         self.reach = canvas.rule("cont_size") // 2 + canvas.rule("cont_activ_enclosure")
         margin = self.reach + canvas.rule("activ_space") // 2
-        used = (len(PLAN) - 1) * self.pitch + 2 * margin
-        sites = canvas.sites_for(used - canvas.rule("activ_space"))
-        self.sites = sites
-        self.origin = canvas.snap((sites * nm(canvas.template.site_width) - used) // 2 + margin)
+
+        # Lines stand on whole pitches from the cell's left edge, so a line's place against the
+        # router's tracks, and with it each pin's landing, depends on its index alone.
+        self.origin = -(-margin // self.pitch) * self.pitch
+        used = self.origin + (len(PLAN) - 1) * self.pitch + margin
+        self.sites = canvas.sites_for(used - canvas.rule("activ_space"))
         self.floor = canvas.row("nmos_floor")
         self.ceiling = canvas.row("pmos_ceiling")
         self.rows = rows(canvas, devices)

@@ -146,7 +146,7 @@ moved by 1 ps or less.
 ## The flip-flop and the delay element
 
 Each sum bit has an `atslice_tsdly_1` (39 sites) in front of its
-`atslice_tsdff_1` (52 sites). Both fit between two taps of an inner row (60
+`atslice_tsdff_1` (55 sites). Both fit between two taps of an inner row (60
 sites), not in the first or last row (29 sites), and detailed placement puts
 them in inner rows. With sixteen such cells the core grew from 126 sites by
 16 rows to 154 by 20, so that the cells fill about half of it before the taps.

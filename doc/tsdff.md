@@ -44,8 +44,9 @@ to A_S and C_S in the slave. A strike on one master node therefore reaches one
 slave input only. The A-side write gates of both latches take their clock
 from one inverter pair (CKN_A, then CKP_A) and the C-side gates from another
 (CKN_C, CKP_C), because a strike on a shared CKN or CKP opened both write gates
-of a latch at once (design review X1). QN is an inverter on A_S, and Q an
-inverter on QN.
+of a latch at once (design review X1). QN is an inverter on A_S. Q has a
+stage of its own, an inverter QI on A_S and then the output inverter, so a
+load on QN never lies on Q's path.
 
 ## Sizes
 
@@ -56,7 +57,7 @@ The sizes are in `sizing/cells.yaml`:
 | ring (MN_A_M to MP_D_S) | 0.30, L 0.26 | 0.30, L 0.18 |
 | write gates (MN_WA_M to MP_WC_S) | 0.70 | 1.20 |
 | input and master-to-slave inverters (DPB, DNB, XA, XC) | 0.60 | 1.20 |
-| clock and output inverters | 0.50 | 1.00 |
+| clock and output inverters (QN, QI, Q) | 0.50 | 1.00 |
 
 The ring devices are drawn 0.30 um wide so that their drains take a contact
 without a dogbone. Their channels are longer than the minimum to keep the
@@ -68,10 +69,12 @@ gave 283 and 228 ps and 148 to 167 ps, and saves eight lines of layout.
 
 ## Layout
 
-The cell is one row of 52 sites (24.96 by 3.78 um, 94.35 um2). Its devices
+The cell is one row of 55 sites (26.40 by 3.78 um, 99.79 um2). Its devices
 stand on a grid of lines 0.39 um apart, a Via1 landing plus a Metal1 space,
-so any two neighbouring lines can each take a via. Lines alternate between
-diffusion and gate. From left to right:
+so any two neighbouring lines can each take a via. Line 0 lies one pitch
+from the left edge, so a line's place against the router's tracks depends
+on its index alone. Lines alternate between diffusion and gate. From left
+to right:
 
 | lines | contents |
 | --- | --- |
@@ -84,7 +87,8 @@ diffusion and gate. From left to right:
 | 42 to 46 | slave ring, C_S and D_S |
 | 47 to 51 | slave ring spacer |
 | 52 to 56 | slave ring, B_S and A_S |
-| 58 to 62 | QN and Q |
+| 58 to 62 | QN and QI |
+| 64 to 66 | Q |
 
 A and C of each latch lie on either side of its spacer, and so do B and D,
 DPB and DNB, XA and XC, and the two clock pairs, which keeps every listed
@@ -99,7 +103,7 @@ Metal2 tracks 0.41 um apart, the lowest of which lies under the lowest via
 row and is reached by a Metal2 step. Every pin has a Via1 landing on one of
 the router's Metal2 tracks.
 
-At 52 sites the cell fits between two taps of an inner row of the routed
+At 55 sites the cell fits between two taps of an inner row of the routed
 block (60 sites) but not of its end rows (29 sites), like TSDLY.
 
 ## Results

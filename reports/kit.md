@@ -28,19 +28,19 @@ CK to Q is measured by benches/tsdff_function.sp, CK edge 50 ps (20 to 80%), Q a
 
 | corner | TSDFF CK to Q rise / fall (ps) | sg13g2_dfrbpq_1 rise / fall (ps) |
 | --- | --- | --- |
-| tt | 369 / 307 | 161 / 171 |
-| ss | 570 / 499 | 247 / 266 |
+| tt | 343 / 279 | 161 / 171 |
+| ss | 525 / 455 | 247 / 266 |
 
 From the Liberty: CK to Q at CK slew 0.1 ns into 20 fF, and setup and hold at data and clock slews of 0.1 ns, each the worse data edge (and for TSDFF the worse of DP and DN). Ours is the slowest side state, a data pin split from the other at the edge; the kit's figures are its own Liberty's, interpolated.
 
 | corner | design | CK to Q rise / fall (ps) | setup (ps) | hold (ps) |
 | --- | --- | --- | --- | --- |
-| tt | atslice_tsdff_1 | 460 / 496 | 127 | 103 |
+| tt | atslice_tsdff_1 | 475 / 512 | 127 | 101 |
 | tt | sg13g2_dfrbpq_1 | 251 / 240 | 127 | -43 |
-| ss | atslice_tsdff_1 | 719 / 788 | 211 | 143 |
+| ss | atslice_tsdff_1 | 744 / 813 | 210 | 142 |
 | ss | sg13g2_dfrbpq_1 | 374 / 363 | 208 | -58 |
 
 | design | area (um2) |
 | --- | --- |
-| atslice_tsdff_1 with atslice_tsdly_1 | 165.11 |
+| atslice_tsdff_1 with atslice_tsdly_1 | 170.55 |
 | sg13g2_dfrbpq_1 | 48.99 |

@@ -21,9 +21,9 @@ With CK low, each state of DP and DN is held for 10 ns and the current from VDD 
 
 | state | DP | DN | tt (uA) | ss (uA) |
 | --- | --- | --- | --- | --- |
-| equal 0 | 0 | 0 | 0.000868 (0.000868) | 0.00529 (0.00529) |
+| equal 0 | 0 | 0 | 0.000921 (0.000921) | 0.00568 (0.00568) |
 | split after 0 | 1 | 0 | 83.2 (84.1) | 46.8 (47.5) |
-| equal 1 | 1 | 1 | 0.000716 (0.000717) | 0.00462 (0.00462) |
+| equal 1 | 1 | 1 | 0.00077 (0.00077) | 0.00501 (0.00501) |
 | split after 1 | 1 | 0 | 122 (122) | 66.4 (66.5) |
 
 ## Summary
@@ -32,8 +32,8 @@ The runs and CPU seconds of each corner include the split deck and the step chec
 
 | corner | cases | upsets at 100 fC | upsets at 500 fC | Q glitches at 100 fC | Q glitches at 500 fC | ngspice runs | CPU s |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 256 | 0 | 0 | 18 | 27 | 625 | 948 |
-| ss | 256 | 0 | 0 | 18 | 24 | 625 | 903 |
+| tt | 272 | 0 | 0 | 30 | 38 | 657 | 1104 |
+| ss | 272 | 0 | 0 | 26 | 33 | 657 | 1134 |
 
 ## Upsets
 
@@ -45,8 +45,8 @@ Cases whose Q glitched at either corner, with the lowest charge that glitched it
 
 | node | pulls | Q | CK | D | tt | ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| A_M | down | 0 | high | equal | at 500 fC, not 100 | at 500 fC, not 100 |
-| A_M | down | 0 | high | different | at 500 fC, not 100 | at 500 fC, not 100 |
+| A_M | down | 0 | high | equal | at 100 fC | at 500 fC, not 100 |
+| A_M | down | 0 | high | different | at 100 fC | at 500 fC, not 100 |
 | A_M | up | 1 | high | equal | at 100 fC | at 100 fC |
 | A_M | up | 1 | high | different | at 100 fC | at 100 fC |
 | A_S | down | 1 | high | equal | at 100 fC | at 100 fC |
@@ -57,21 +57,32 @@ Cases whose Q glitched at either corner, with the lowest charge that glitched it
 | A_S | up | 0 | high | different | at 100 fC | at 100 fC |
 | A_S | up | 0 | low | equal | at 100 fC | at 100 fC |
 | A_S | up | 0 | low | different | at 100 fC | at 100 fC |
+| B_S | up | 1 | high | equal | at 500 fC, not 100 | none |
+| B_S | up | 1 | high | different | at 500 fC, not 100 | none |
 | B_S | up | 1 | low | equal | at 100 fC | at 100 fC |
 | B_S | up | 1 | low | different | at 100 fC | at 100 fC |
-| CKN_A | down | 0 | low | different | at 500 fC, not 100 | at 500 fC, not 100 |
+| CKN_A | down | 0 | low | different | at 100 fC | at 500 fC, not 100 |
 | CKN_A | down | 1 | low | different | at 100 fC | at 100 fC |
+| CKP_A | up | 0 | low | different | at 500 fC, not 100 | none |
 | CKP_A | up | 1 | low | different | at 100 fC | at 100 fC |
 | DPB | up | 1 | high | equal | at 500 fC, not 100 | none |
 | DPB | up | 1 | high | different | at 500 fC, not 100 | none |
+| QI | down | 0 | high | equal | at 100 fC | at 100 fC |
+| QI | down | 0 | high | different | at 100 fC | at 100 fC |
+| QI | down | 0 | low | equal | at 100 fC | at 100 fC |
+| QI | down | 0 | low | different | at 100 fC | at 100 fC |
+| QI | up | 1 | high | equal | at 100 fC | at 100 fC |
+| QI | up | 1 | high | different | at 100 fC | at 100 fC |
+| QI | up | 1 | low | equal | at 100 fC | at 100 fC |
+| QI | up | 1 | low | different | at 100 fC | at 100 fC |
 | XA | down | 1 | high | equal | at 100 fC | at 100 fC |
 | XA | down | 1 | high | different | at 100 fC | at 100 fC |
-| XA | down | 1 | low | equal | at 500 fC, not 100 | at 500 fC, not 100 |
+| XA | down | 1 | low | equal | at 100 fC | at 500 fC, not 100 |
 | XA | down | 1 | low | different | at 500 fC, not 100 | at 500 fC, not 100 |
 | XA | up | 0 | high | equal | at 100 fC | at 100 fC |
 | XA | up | 0 | high | different | at 100 fC | at 100 fC |
 | XA | up | 0 | low | equal | at 500 fC, not 100 | at 500 fC, not 100 |
-| XA | up | 0 | low | different | at 500 fC, not 100 | none |
+| XA | up | 0 | low | different | at 500 fC, not 100 | at 500 fC, not 100 |
 
 ## Step check
 
@@ -79,14 +90,14 @@ The runs take a step limit of 10 ps, with breakpoints 0, 2, 4, 6, 8, 10, 15, 20,
 
 | corner | case | threshold | study step | 1 ps | change | outcomes agree |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | A_M up, CK high, Q = 1, D = 1 | Q glitch | 30.25 fC | 30.25 fC | +0.0% | yes |
-| tt | CKN_A down, CK low, Q = 0, D = 1 | Q glitch | 178.83 fC | 177.98 fC | +0.5% | yes |
-| tt | A_S down, CK high, Q = 1, D = 1 | Q glitch | 35.57 fC | 35.57 fC | +0.0% | yes |
-| tt | DPB up, CK high, Q = 1, D = 1 | Q glitch | 331.54 fC | 331.54 fC | +0.0% | yes |
-| ss | A_M up, CK high, Q = 1, D = 1 | Q glitch | 27.73 fC | 27.73 fC | +0.0% | yes |
-| ss | CKN_A down, CK low, Q = 0, D = 1 | Q glitch | 430.05 fC | 429.32 fC | +0.2% | yes |
-| ss | A_S down, CK high, Q = 1, D = 1 | Q glitch | 28.81 fC | 28.81 fC | +0.0% | yes |
-| ss | XA down, CK low, Q = 1, D = 1 | Q glitch | 210.57 fC | 210.57 fC | +0.0% | yes |
+| tt | A_M down, CK high, Q = 0, D = 0 | Q glitch | 72.97 fC | 72.75 fC | +0.3% | yes |
+| tt | B_S up, CK high, Q = 1, D = 1 | Q glitch | 277.83 fC | 275.88 fC | +0.7% | yes |
+| tt | A_S down, CK high, Q = 1, D = 1 | Q glitch | 31.64 fC | 31.62 fC | +0.1% | yes |
+| tt | CKP_A up, CK low, Q = 0, D = 1 | Q glitch | 194.34 fC | 193.48 fC | +0.4% | yes |
+| ss | A_M up, CK high, Q = 1, D = 1 | Q glitch | 24.56 fC | 24.56 fC | +0.0% | yes |
+| ss | CKN_A down, CK low, Q = 0, D = 1 | Q glitch | 113.40 fC | 113.16 fC | +0.2% | yes |
+| ss | A_S down, CK high, Q = 1, D = 1 | Q glitch | 25.32 fC | 25.32 fC | +0.0% | yes |
+| ss | XA down, CK low, Q = 1, D = 1 | Q glitch | 188.84 fC | 188.48 fC | +0.2% | yes |
 
 ## All cases
 
@@ -316,6 +327,22 @@ The runs take a step limit of 10 ps, with breakpoints 0, 2, 4, 6, 8, 10, 15, 20,
 | D_S | up | 0 | low | different | no upset up to 500 fC | no upset up to 500 fC |
 | D_S | up | 1 | low | equal | no upset up to 500 fC | no upset up to 500 fC |
 | D_S | up | 1 | low | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 0 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 0 | high | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 1 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 1 | high | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 0 | low | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 0 | low | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 1 | low | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | down | 1 | low | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 0 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 0 | high | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 1 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 1 | high | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 0 | low | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 0 | low | different | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 1 | low | equal | no upset up to 500 fC | no upset up to 500 fC |
+| QI | up | 1 | low | different | no upset up to 500 fC | no upset up to 500 fC |
 | XA | down | 0 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
 | XA | down | 0 | high | different | no upset up to 500 fC | no upset up to 500 fC |
 | XA | down | 1 | high | equal | no upset up to 500 fC | no upset up to 500 fC |
