@@ -103,8 +103,13 @@ yet, it is written into that part's row of ``signoff/pending``.
        8bc13b6, ``.ci/run`` took 2410 s under ``taskset -c 0,1``
        (characterisation 812 s, of which TSDFF 644 CPU s at tt and 717 at ss,
        the block 246 s, pytest 200 s, signoff 1135 s, of which its spec
-       benches ran 1122 s). Critical-charge bisection and most faults of the
-       plan are not written yet, so the whole budget is not yet tested.
+       benches ran 1122 s). With Q given its own output stage and the
+       ``tsdff_qn_load`` row, on a clean clone of commit 0292ae3, it took
+       3078 s under ``taskset -c 0,1`` (characterisation 1139 s, of which
+       TSDFF 954 CPU s at tt and 923 at ss, the block 280 s, pytest 260 s,
+       signoff 1378 s, of which its spec benches ran 1362 s).
+       Critical-charge bisection and most faults of the plan are not written
+       yet, so the whole budget is not yet tested.
    * - R2
      - TSDFF modelled as one ff with ``IQ`` in its next state stores 1 where
        the circuit stores 0 after Q = 1 and (DP, DN) = 10, 00, 01 then CK
@@ -124,7 +129,7 @@ yet, it is written into that part's row of ``signoff/pending``.
        reads without a warning in OpenSTA and Yosys, so the configuration has
        no ``legal`` line. Signoff's logic check at tt and ss agreed with the
        Liberty and the model on every step, split inputs included, on the
-       build of commit 07f2959, and the hold-on-disagree bench holds in all
+       build of commit 0292ae3, and the hold-on-disagree bench holds in all
        four split cases in 20 mismatch samples at tt and ss (W1).
    * - R3
      - Gate-array sizing as widest NMOS and widest PMOS per type leaves inv,
@@ -534,7 +539,7 @@ a dual interlocked storage cell.
        mismatch samples at tt and ss.
      - Closed. On the extracted cell every hold and sequence case is met at
        tt and ss, and in each of the 20 samples at both corners (``.ci/run`` on
-       a clean clone of commit f622c4a).
+       a clean clone of commit 0292ae3).
    * - W2
      - R5 expected TSDFF to capture with both inputs wrong in about 100 ps at
        ss. On the schematic the capture time is 2.4 to 2.8 ns at ss, and
@@ -584,9 +589,9 @@ findings, each taken into the plan.
        Q and with D different.
      - The strike study on the extracted TSDFF at tt and ss, every internal
        net, with D equal to Q and different (``reports/tsdff_strike.md``).
-     - Done. With the two clock pairs drawn, no case of the 256 per corner
+     - Done. With the two clock pairs drawn, no case of the 272 per corner
        was upset at 100 or 500 fC, at tt or ss, on the extracted cell of
-       commit f622c4a. A
+       commit 0292ae3. A
        strike on CKN_A or CKP_A with D different from Q only glitches Q.
    * - X2
      - TD 0.8 ns, step 0.2 ns at tt: S rises 1.0 ns before CK and a pulse of
@@ -621,7 +626,7 @@ findings, each taken into the plan.
      - The ten listed pairs are measured on the GDS, the closest at 2.04 um
        (B_M with D_M, and B_S with D_S) against 2.0 um, and the fault that
        draws B_M and D_M 1.26 um apart fails the measurement (GDS and
-       ``faults`` check of commit f622c4a). The
+       ``faults`` check of commit 0292ae3). The
        double-strike bench is not written yet
        (``plan:study:pair_spacing``).
    * - X4

@@ -29,13 +29,13 @@ A value the generators need is added to the tables first. No PCell is used.
 | `atslice_maj3_1` | X = AB + AC + BC (symmetric complex gate and inverter) | 8 | 14.52 |
 | `atslice_fa_1` | S = A ^ B ^ CI, CO = maj(A, B, CI) (see Full adder) | 27 | 48.99 |
 | `atslice_tsdly_1` | X = A after the separation delay TD (see Delay element) | 39 | 70.76 |
-| `atslice_tsdff_1` | dual-rail flip-flop on CK rising, two DICE latches (see Flip-flop) | 52 | 94.35 |
+| `atslice_tsdff_1` | dual-rail flip-flop on CK rising, two DICE latches (see Flip-flop) | 55 | 99.79 |
 | `atslice_tap_1` | ntap1 to VDD, ptap1 to VSUB | 2 | 3.63 |
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/atslice.toml`,
 as run by `.ci/run` on a clean clone at commit 82c15ed for the first three
 cells, at commit ea92206 for the full adder and the delay element and at
-commit f622c4a for the flip-flop (also in those runs'
+commit 0292ae3 for the flip-flop (also in those runs'
 `build/signoff/atslice/report.json`).
 Cells sit on the kit's `CoreSite` (0.48 by 3.78 um) and abut kit cells. Rails
 are Metal1, 0.44 um wide, and pins are on Metal1. Every signal pin holds a
@@ -404,40 +404,43 @@ which leave 29 (see Routed block).
 S through the delay element. Each of its two latches is a dual interlocked
 storage cell written at node A by DP and at node C by DN, so with the inputs
 apart it keeps its last agreed bit, and only both inputs together flip it.
-The A-side and C-side write gates have clock inverter pairs of their own. The
-cell is one row of 52 sites (94.35 um2). It fits between two taps of the
-routed block's inner rows, which leave 60 sites, but not in its end rows.
+The A-side and C-side write gates have clock inverter pairs of their own,
+and Q and QN are driven from the slave by separate stages, so a load on QN
+does not slow Q. The cell is one row of 55 sites (99.79 um2). It fits between
+two taps of the routed block's inner rows, which leave 60 sites, but not in
+its end rows.
 `doc/tsdff.md` gives the circuit, the sizes, the layout and the runs.
 
-Its five benches are judged by the `tsdff_*` rows of
+Its six benches are judged by the `tsdff_*` rows of
 `signoff/atslice.limits.toml` on the netlist that `signoff extract` writes,
 and the hold, sequence and immunity rows also run in 20 mismatch samples at
 each corner. The bench figures below are from the `.ci/run` of commit
-f622c4a. The strikes and the supply current are from `python3 -m
+0292ae3. The strikes and the supply current are from `python3 -m
 atslice.strike` on the build of that commit (`reports/tsdff_strike.md`).
 
 | figure | tt | ss |
 | --- | --- | --- |
 | function, hold on split inputs, R2's sequence, one-input immunity | met | met |
 | the same in each of 20 mismatch samples | met | met |
-| CK to Q into 5 fF, Q rising / falling | 369 / 307 ps | 570 / 499 ps |
+| CK to Q into 5 fF, Q rising / falling | 343 / 279 ps | 525 / 455 ps |
 | capture time with both inputs wrong, bit 0 / bit 1 | 187 / 208 ps | 300 / 298 ps |
-| single-net strikes, 100 and 500 fC, 256 cases each | no upset | no upset |
+| CK to Q with QN at 5 or 40 fF, worst error against the Liberty | 1.5% | 1.5% |
+| single-net strikes, 100 and 500 fC, 272 cases each | no upset | no upset |
 | supply current, master open, DP = 1 and DN = 0 | 83 to 122 uA | 47 to 66 uA |
 
 Beside the kit's `sg13g2_dfrbpq_1`, run through the same function bench on
 its own extracted netlist (`reports/kit.md`, written by `python3 -m
-atslice.compare` on the build of commit f622c4a):
+atslice.compare` on the build of commit 0292ae3):
 
 | design | area (um2) | CK to Q at tt, rise / fall | at ss |
 | --- | --- | --- | --- |
-| `atslice_tsdff_1` with `atslice_tsdly_1` | 165.11 | 369 / 307 ps | 570 / 499 ps |
+| `atslice_tsdff_1` with `atslice_tsdly_1` | 170.55 | 343 / 279 ps | 525 / 455 ps |
 | `sg13g2_dfrbpq_1` | 48.99 | 161 / 171 ps | 247 / 266 ps |
 
-So the hardened bit takes 3.4 times the kit flop's area and about 2.1 to 2.3
-times its CK to Q. Extraction adds about 85 ps to our CK to Q at tt. About
-35 ps of that is in the A-side clock pair and about 50 ps on the slave's A_S,
-which runs most of the length of the cell on Metal2.
+So the hardened bit takes 3.5 times the kit flop's area and 1.6 to 2.1
+times its CK to Q. Extraction adds about 76 ps to our CK to Q at tt. About
+35 ps of that is in the A-side clock pair and about 26 ps on the slave's A_S,
+which runs most of the length of the cell on Metal2 (`doc/tsdff.md`).
 
 `python3 -m atslice.characterise` also runs the flip-flop's timing on the
 extracted netlist at tt and ss, and its Liberty states the master as a
@@ -448,20 +451,20 @@ inside ngspice, each table point starting from its neighbour's figure.
 Signoff's liberty, logic and arcs checks pass on it at both corners.
 `doc/tsdff.md` gives the method, and `tests/test_constraints.py` checks setup
 and hold at one point against a second, separately written bench. From the
-characterisation in the build of commit 07f2959, at slews of 0.1 ns and a
+characterisation in the build of commit 0292ae3, at slews of 0.1 ns and a
 load of 20 fF, beside the kit flop's own Liberty at the same slews and load
 (`reports/kit.md`):
 
 | figure | `atslice_tsdff_1` tt | ss | `sg13g2_dfrbpq_1` tt | ss |
 | --- | --- | --- | --- | --- |
-| CK to Q, Q rising / falling | 460 / 496 ps | 719 / 788 ps | 251 / 240 ps | 374 / 363 ps |
-| setup, worse pin and edge | 127 ps | 211 ps | 127 ps | 208 ps |
-| hold, worse pin and edge | 103 ps | 143 ps | -43 ps | -58 ps |
-| pulse width of CK, high / low | 252 / 201 ps | 381 / 339 ps | | |
+| CK to Q, Q rising / falling | 475 / 512 ps | 744 / 813 ps | 251 / 240 ps | 374 / 363 ps |
+| setup, worse pin and edge | 127 ps | 210 ps | 127 ps | 208 ps |
+| hold, worse pin and edge | 101 ps | 142 ps | -43 ps | -58 ps |
+| pulse width of CK, high / low | 252 / 201 ps | 374 / 339 ps | | |
 
-The characterisation took 804 CPU s at tt and 687 CPU s at ss (1109 and 1121
-transients) on 6 workers, and 644 and 717 CPU s in the 2-core CI run of
-commit 8bc13b6.
+The characterisation took 916 CPU s at tt and 890 CPU s at ss (1109 and 1120
+transients) on 8 workers, and 954 and 923 CPU s in the 2-core CI run of
+commit 0292ae3.
 
 The pairs of nodes whose simultaneous upset flips the cell are listed in
 `sizing/cells.yaml`, and `python3 -m atslice.pairs atslice_tsdff_1` measures
@@ -538,13 +541,13 @@ failing item is on `signoff/pending`, the list of what is not met or not built
 yet, with its reason. CI (`.ci/run`) checks for the system's tools, runs
 `make test` and prints the block's figures and that list.
 
-On a clean clone at commit 8bc13b6, `.ci/run` under `taskset -c 0,1` took
-2410 s and ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock,
-goals`. Its stages took 812 s for characterisation (the flip-flop 644 CPU s
-at tt and 717 CPU s at ss), 246 s for the block, 200 s for pytest and 1135 s
-for signoff, whose spec benches ran 1122 s. The routed block met its 5 ns
-clock at ss with 1.108 ns of plain setup slack (met at 3.892 ns), and the
-hardened setup missed it by 8 ps (met at 5.008 ns), as `doc/block.md` sets
+On a clean clone at commit 0292ae3, `.ci/run` under `taskset -c 0,1` took
+3078 s and ended with `SIGNOFF PASS atslice: 13 passed; not applicable: lock,
+goals`. Its stages took 1139 s for characterisation (the flip-flop 954 CPU s
+at tt and 923 CPU s at ss), 280 s for the block, 260 s for pytest and 1378 s
+for signoff, whose spec benches ran 1362 s. The routed block met its 5 ns
+clock at ss with 1.126 ns of plain setup slack (met at 3.874 ns), and the
+hardened setup met it with 4 ps (met at 4.996 ns), as `doc/block.md` sets
 out.
 The library that the plan asks for is not finished: `signoff/pending` still
 lists the cells, studies, checks and faults not built yet. No release is made

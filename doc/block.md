@@ -152,7 +152,7 @@ them in inner rows. With sixteen such cells the core grew from 126 sites by
 16 rows to 154 by 20, so that the cells fill about half of it before the taps.
 In the smaller core the block routed, but global placement could not hold its
 density and legalisation moved cells by up to 62 um to reach the inner rows'
-gaps. In the larger core the largest move was 13.9 um. Before the stagger every row had a tap
+gaps. In the larger core the largest move was 12.8 um (run of commit 0292ae3). Before the stagger every row had a tap
 every 31 sites, and the cell could not be placed at all (DPL-0036). A TSDLY
 with a tap of its own (45 sites) was tried then and not taken. Its review is
 in `doc/design_review.rst` ("A change that was reviewed and not taken").
@@ -180,7 +180,7 @@ its wire, so the block's own TD is somewhat longer than the figure used.
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 8bc13b6 under
+These come from `.ci/run` on a clean clone of commit 0292ae3 under
 `taskset -c 0,1`, with an empty HOME (`build/block/summary.json`,
 `build/block/sta.txt`, the flow's logs and `build/signoff/atslice/report.json`
 of that run).
@@ -189,24 +189,25 @@ of that run).
 | --- | --- |
 | our cells | 98: 4 `atslice_fa_1`, 8 `atslice_xor2_1`, 4 `atslice_maj3_1`, 8 `atslice_tsdly_1`, 8 `atslice_tsdff_1`, 66 `atslice_tap_1` |
 | kit cells | 54: 18 `sg13g2_dfrbpq_1`, 29 `sg13g2_buf_1`, 5 `sg13g2_buf_4`, 2 `sg13g2_inv_8` |
-| fill cells | 701 (`sg13g2_fill_1` and `_2`) |
+| fill cells | 684 (`sg13g2_fill_1` and `_2`) |
 | core | 73.92 by 75.6 um (5588 um2), 20 rows, die 114.24 by 113.4 um |
-| utilisation | 56.0% (cells other than fill, by LEF size, over the core) |
+| utilisation | 56.8% (cells other than fill, by LEF size, over the core) |
 | taps | 66, a column every 62 sites in the inner rows and every 31 in the end rows |
 | worst tap reach | 7.423 um NMOS, 7.135 um PMOS (both at a full adder), against 7.5 um, with all 8 TSDFF and 8 TSDLY measured |
-| worst setup slack, ss / tt | 1.108 / 2.593 ns, met at 3.892 / 2.407 ns |
-| worst hold slack, ss / tt | 0.400 / 0.246 ns |
+| worst setup slack, ss / tt | 1.126 / 2.603 ns, met at 3.874 / 2.397 ns |
+| worst hold slack, ss / tt | 0.401 / 0.248 ns |
 | hardened setup H, ss / tt | 2.337 ns (TD 1.018, C 0.300) / 1.490 ns (TD 0.641, C 0.208) |
-| worst hardened slack, ss / tt | -0.008 / 1.858 ns, met at 5.008 / 3.142 ns, both at bit 7's DP for a falling edge |
+| worst hardened slack, ss / tt | 0.004 / 1.865 ns, met at 4.996 / 3.135 ns, both at bit 7's DP for a falling edge |
 | detailed routing | 0 violations |
-| flow, 2 cores | 118 s (its `make block` stage took 246 s, most of the rest in the four bench runs) |
-| signoff `routed` | passed: LVS 1740 devices match, KLayout DRC finds no violation, and the block uses every row cell, TSDFF included, as now drawn |
+| flow, 2 cores | 128 s (its `make block` stage took 280 s, most of the rest in the four bench runs) |
+| signoff `routed` | passed: LVS 1756 devices match, KLayout DRC finds no violation, and the block uses every row cell, TSDFF included, as now drawn |
 
 So the plain setup meets the 5 ns clock at ss with 1.1 ns to spare, and the
-hardened setup misses it by 8 ps. In the block, bit 7's TSDLY takes 1.050 ns
-at ss from A to X, 32 ps more than the bench's TD, where it drives TSDFF's
-DN and a wire in place of the bench's 1.42 fF. With that TD, H would be 2.401 ns, the hardened slack at ss
--0.072 ns and the period at which it is met 5.072 ns. The block does not take
+hardened setup meets it with 4 ps. In the block, bit 7's TSDLY takes 1.046 ns
+at ss from A to X, 28 ps more than the bench's TD, where it drives TSDFF's
+DN and a wire in place of the bench's 1.42 fF. With that TD, H would be
+2.393 ns, the hardened slack at ss -0.052 ns and the period at which it is
+met 5.052 ns. The block does not take
 its own TD yet.
 
 Before the stagger, the block of commit b78af23 held 80 taps, a column every
@@ -220,7 +221,7 @@ The worst ss register path runs from the carry-in register through the carry
 out of the four full adders, the MAJ3 of bits 4 to 6 and the bit-7 sum XOR2,
 then through bit 7's `atslice_tsdly_1` to its TSDFF's DN. Each full adder's
 carry takes 0.28 to 0.30 ns and each MAJ3 0.30 to 0.31 ns, the delay element
-1.050 ns, and TSDFF's setup on DN is 0.175 ns (run of commit 8bc13b6).
+1.046 ns, and TSDFF's setup on DN is 0.173 ns (run of commit 0292ae3).
 `tests/test_block.py` sums that path again, stage by stage, from the Liberty
 tables. It takes each stage's input slew and load from the
 report, interpolates bilinearly and extrapolates linearly, as OpenSTA does,
@@ -230,6 +231,6 @@ bound catches a swapped edge, and it would catch a factor of 2.
 
 Signoff notes that `routed` does not judge the block's timing, antennas or
 density. The flow's own antenna check found no violation (GRT-0012, run of
-commit 8bc13b6). The flow adds
+commit 0292ae3). The flow adds
 metal fill (`USE_FILL`), and the block's DRC ran with it, but no density
 rule was run on the block.

@@ -95,7 +95,7 @@ DPB and DNB, XA and XC, and the two clock pairs, which keeps every listed
 sensitive pair at least `sensitive_pair_spacing` apart. The closest pairs
 are B_M with D_M and B_S with D_S, at 2.04 um across the spacers
 (`reports/tsdff_pairs.md`, from `python3 -m atslice.pairs atslice_tsdff_1` on
-the GDS of commit f622c4a). Each ring
+the GDS of commit 0292ae3). Each ring
 half's own connections are Metal1 straps, two of the four nets that cross a
 spacer are poly buses under the node lines, and the other two ride Metal2
 tracks that the cell needs anyway. The rest is routed on eight horizontal
@@ -108,32 +108,47 @@ block (60 sites) but not of its end rows (29 sites), like TSDLY.
 
 ## Results
 
-The five benches of `benches/tsdff_*.sp` are judged by the `tsdff_*` rows of
+The benches of `benches/tsdff_*.sp` are judged by the `tsdff_*` rows of
 `signoff/atslice.limits.toml`, on the netlist that `signoff extract` writes.
 The hold, sequence and immunity rows also run 20 mismatch samples at tt and
 at ss, and every sample must hold. The figures below are from the signoff run
-of `.ci/run` on a clean clone of commit f622c4a, where every row was met.
+of `.ci/run` on a clean clone of commit 0292ae3, where every row was met.
 
 | bench | figure | tt | ss |
 | --- | --- | --- | --- |
 | `tsdff_function` | D flip-flop with DP = DN | met | met |
-| | CK to Q into 5 fF, Q rising / falling | 369 / 307 ps | 570 / 499 ps |
+| | CK to Q into 5 fF, Q rising / falling | 343 / 279 ps | 525 / 455 ps |
 | `tsdff_hold` | four split cases held for 2.5 ns, 20 samples | met | met |
 | `tsdff_sequence` | R2's sequence and its mirror, 20 samples | met | met |
 | `tsdff_immunity` | one input wrong, eight cases, 20 samples | met | met |
 | `tsdff_capture` | both inputs wrong before CK: shortest captured, bit 0 / bit 1 | 187 / 208 ps | 300 / 298 ps |
+| `tsdff_qn_load` | CK to Q with QN loaded, worst error against the Liberty | 1.5% | 1.5% |
 
 The capture row keeps the plan's expectation of 100 ps as a stretch goal, and
-misses it. Extraction adds about 85 ps to CK to Q at tt. An ngspice run at tt
-on each netlist that probed the nodes after CK rose (a one-off deck, not kept
-in the project) put 35 ps of it in the clock pair by the time CKP_A switches,
-29 ps more by A_S and 19 ps more by QN. The slave's A_S runs on Metal2 from its
-write gate near the left end to its ring at the right (6.9 fF of wiring), and
-the A-side clock nets carry 4.6 and 2.6 fF.
+misses it. Extraction adds about 76 ps to CK to Q at tt. An ngspice run at tt
+on each netlist of commit 0292ae3 that probed the nodes after CK rose (a
+one-off deck, not kept in the project) put 35 ps of it in the clock pair by
+the time CKP_A switches, 26 ps more by A_S and 12 ps more by QI. The slave's
+A_S runs on Metal2 from its write gate near the left end to its ring and the
+output stage at the right (7.3 fF of wiring), and the A-side clock nets carry
+4.6 and 2.6 fF.
 
-The benches step at 10 ps. At 2 ps, on the same extracted netlist at tt and
-ss, every held, stored and kept figure was the same, CK to Q moved by at most
-0.14 ps and the capture time by at most 1 ps, one step of its bisection.
+The Liberty's CK to Q tables are indexed by Q's load alone and are
+characterised with QN unloaded. The `tsdff_qn_load` row holds them to that.
+`python3 -m atslice.qn_load` runs `benches/tsdff_qn_load.sp` at CK slew
+0.1 ns with Q at 5 and 40 fF and QN at 5 fF and at its `max_capacitance`
+(40 fF), both edges, DP back at the old bit, and prints the worst
+difference from the Liberty in percent, counting a difference within 2 ps
+as none. A load on QN makes Q slightly faster, because QN then swings more
+slowly and couples less back onto A_S. At tt, Q rising into 5 fF takes
+423.5 ps with QN at 5 fF and 421.6 ps with QN at 40 fF, against 428.2 ps in
+the Liberty. With QN open the bench gives the Liberty's figure within 1%
+(`tests/test_qn_load.py`).
+
+The benches step at 10 ps. At 2 ps, on the extracted netlist of commit
+0292ae3 at tt and ss, every held, stored and kept figure was the same, CK to
+Q moved by at most 0.21 ps and the capture time by at most 1 ps, one step of
+its bisection.
 
 ## Timing
 
@@ -191,34 +206,34 @@ figure is within 1 ps above the boundary. A point whose bracket can't be
 found stops the run.
 
 The figures below are from the characterisation in the build of commit
-07f2959, at slews of 0.1 ns and a load of 20 fF (delays) or 5 fF (constraints),
+0292ae3, at slews of 0.1 ns and a load of 20 fF (delays) or 5 fF (constraints),
 with the kit's `sg13g2_dfrbpq_1` from its own Liberty at the same slews and
 load (`reports/kit.md`):
 
 | figure | tt | ss | `sg13g2_dfrbpq_1` tt | ss |
 | --- | --- | --- | --- | --- |
-| CK to Q, Q rising / falling | 460 / 496 ps | 719 / 788 ps | 251 / 240 ps | 374 / 363 ps |
-| setup of DP, rise / fall | 127 / 93 ps | 211 / 139 ps | 127 ps (D, worse edge) | 208 ps |
-| setup of DN, rise / fall | 126 / 101 ps | 204 / 152 ps | | |
-| hold of DP, rise / fall | 103 / 44 ps | 143 / 79 ps | -43 ps (D, worse edge) | -58 ps |
-| hold of DN, rise / fall | -55 / 26 ps | -72 / 43 ps | | |
-| pulse width of CK, high / low | 252 / 201 ps | 381 / 339 ps | | |
+| CK to Q, Q rising / falling | 475 / 512 ps | 744 / 813 ps | 251 / 240 ps | 374 / 363 ps |
+| setup of DP, rise / fall | 127 / 95 ps | 210 / 141 ps | 127 ps (D, worse edge) | 208 ps |
+| setup of DN, rise / fall | 126 / 104 ps | 202 / 155 ps | | |
+| hold of DP, rise / fall | 101 / 42 ps | 142 / 77 ps | -43 ps (D, worse edge) | -58 ps |
+| hold of DN, rise / fall | -54 / 27 ps | -74 / 42 ps | | |
+| pulse width of CK, high / low | 252 / 201 ps | 374 / 339 ps | | |
 | pin capacitance of DP / DN / CK | 3.07 / 3.10 / 9.75 fF | 2.96 / 2.99 / 9.57 fF | | |
-| leakage with DP = DN | 0.83 to 1.06 nW | 4.9 to 7.0 nW | | |
+| leakage with DP = DN | 0.89 to 1.11 nW | 5.1 to 7.1 nW | | |
 
-The bench figure of CK to Q above (369 and 307 ps at tt) has both pins
+The bench figure of CK to Q above (343 and 279 ps at tt) has both pins
 agreed, a 50 ps edge and 5 fF, so it is the cell's normal case. The Liberty
-gives the slowest side state, whose table entry at 50 ps and 5 fF is 390 ps
-for Q rising and 426 ps for Q falling at tt. Hold of DP
+gives the slowest side state, whose table entry at 50 ps and 5 fF is 406 ps
+for Q rising and 442 ps for Q falling at tt. Hold of DP
 is positive where the kit flop's is negative, and longer than hold of DN.
 The A-side clock nets carry more wiring than the C side (above), but we have
 not traced which delay sets it. Every path into DP in the routed block
 starts at a kit flip-flop, whose own CK to Q is longer.
 
-The characterisation took 804 CPU s at tt and 687 CPU s at ss, 1109 and 1121
-transients, 270 s on 6 workers. In the CI run of commit 8bc13b6 under
-`taskset -c 0,1` it took 644 and 717 CPU s, and the whole stage, with the
-other cells, 812 s. Signoff's arcs check then ran each
+The characterisation took 916 CPU s at tt and 890 CPU s at ss, 1109 and 1120
+transients, and the whole stage 289 s on 8 workers. In the CI run of commit
+0292ae3 under `taskset -c 0,1` it took 954 and 923 CPU s, and the whole
+stage, with the other cells, 1139 s. Signoff's arcs check then ran each
 constraint, the pulse widths, the delays, the capacitances, three leakage
 states and the energies again at one table point and found each within its
 bound (the same build). `tests/test_constraints.py` runs second, separately
@@ -234,23 +249,24 @@ falling at tt), so there a figure is less sharply defined than the search's
 
 ## Strikes
 
-`python3 -m atslice.strike --corner tt --corner ss` strikes each of the 16
-internal nets (A to D of both latches, DPB, DNB, XA, XC and the four clock
-nets) with a double-exponential current (tau_r 5 ps, tau_f 50 ps, from the
+`python3 -m atslice.strike --corner tt --corner ss` strikes each of the 17
+internal nets (A to D of both latches, DPB, DNB, XA, XC, the four clock nets
+and QI) with a double-exponential current (tau_r 5 ps, tau_f 50 ps, from the
 rule table) of 100 and 500 fC, in each direction its drains allow. Every net
 and direction is struck with Q holding 0 and 1, in both phases of CK, and with
 D equal to Q or changed to the other value before the strike, which is the
-case where a strike on a clock net shows (design review X1). That is 256
+case where a strike on a clock net shows (design review X1). That is 272
 cases per corner and charge. On the extracted netlist no case was upset at
 either charge, at tt or at ss (`reports/tsdff_strike.md`, written from the
-build of commit f622c4a).
+build of commit 0292ae3).
 
-Q glitched and came back in 18 cases at 100 fC and in 27 (tt) and 24 (ss) at
-500 fC. Every one is a node that reaches Q while it is struck: the slave's
-A_S, B_S and its write path XA, the master's A_M and DPB while the slave is
-open, and the A-side clock nets with D different from Q. The lowest glitch
-thresholds bisected were 30 fC at tt and 28 fC at ss (A_M pulled up, CK
-high). A glitch on Q is a transient for the next stage, which its own
+Q glitched and came back in 30 (tt) and 26 (ss) cases at 100 fC and in 38
+(tt) and 33 (ss) at 500 fC. Every one is a node that reaches Q while it is
+struck: QI, the slave's A_S, B_S and its write path XA, the master's A_M and
+DPB while the slave is open, and the A-side clock nets with D different from
+Q. Of the cases bisected in the report's step check, the lowest glitch
+thresholds were 32 fC at tt (A_S pulled down, CK high) and 25 fC at ss (A_M
+pulled up, CK high). A glitch on Q is a transient for the next stage, which its own
 temporal separation must filter. The kit's `sg13g2_dfrbpq_1` is reported to
 upset at 8.9 fC at its weakest net in this kind of bench (tt, schematic); we
 have not rerun that figure.
