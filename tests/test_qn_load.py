@@ -79,7 +79,8 @@ def test_missing_or_garbled_qn_limit_fails(tmp_path, line, message):
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(SystemExit, match="Liberty file not found"):
-        qn_load.main(["--corner", "tt", "--lib", str(tmp_path), "--out", str(tmp_path / "run")])
+        qn_load.main(["--corner", "tt", "--netlist", str(tmp_path / "cell.spice"), "--lib", str(tmp_path),
+                      "--out", str(tmp_path / "run")])
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -89,7 +90,8 @@ def test_unknown_corner_fails(tmp_path):
 
 def test_missing_header_fails(tmp_path):
     with pytest.raises(SystemExit, match="no model header"):
-        qn_load.main(["--corner", "tt", "--header", str(tmp_path / "none.spice"), "--out", str(tmp_path)])
+        qn_load.main(["--corner", "tt", "--netlist", str(tmp_path / "cell.spice"), "--header",
+                      str(tmp_path / "none.spice"), "--out", str(tmp_path)])
 
 
 def test_output_that_never_switches_fails(tmp_path):
