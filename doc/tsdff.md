@@ -134,13 +134,14 @@ output stage at the right (7.3 fF of wiring), and the A-side clock nets carry
 4.6 and 2.6 fF.
 
 The Liberty's CK to Q tables are indexed by Q's load alone and are
-characterised with QN unloaded. The `tsdff_qn_load` row holds them to that.
-`python3 -m atslice.qn_load` runs `benches/tsdff_qn_load.sp` at CK slew
+characterised with QN unloaded, and the `tsdff_qn_load` row checks that a
+load on QN leaves Q within 5% or 2 ps of them. `python3 -m atslice.qn_load`
+runs `benches/tsdff_qn_load.sp` at CK slew
 0.1 ns with Q at 5 and 40 fF and QN at 5 fF and at its `max_capacitance`
 (40 fF), both edges, DP back at the old bit, and prints the worst
 difference from the Liberty in percent, counting a difference within 2 ps
-as none. A load on QN makes Q slightly faster, because QN then swings more
-slowly and couples less back onto A_S. At tt, Q rising into 5 fF takes
+as none. A load on QN makes Q slightly faster, most likely because a slower
+QN couples less back onto A_S, which we have not traced. At tt, Q rising into 5 fF takes
 423.5 ps with QN at 5 fF and 421.6 ps with QN at 40 fF, against 428.2 ps in
 the Liberty. With QN open the bench gives the Liberty's figure within 1%
 (`tests/test_qn_load.py`).
